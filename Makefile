@@ -1,0 +1,43 @@
+PYTHON_BASE ?= /usr/bin/python3
+VENV := .venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PIP_NO_CACHE_DIR := 1
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup chain balun generated test signoff check clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install -q -r requirements.txt
+	touch $@
+
+# MAIN JOB
+chain: setup
+	signoff sim signoff/venmix.toml chain_cg --corner tt
+
+# GENERATED NETLISTS
+balun: setup
+	python -m balun.design
+
+generated: balun
+	git diff --exit-code -- netlist
+
+# TESTS AND SIGN-OFF
+test: setup
+	python -m pytest -q tests
+
+signoff: setup
+	@status=0; for config in $(CONFIGS); do \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+check: generated test signoff
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,39 @@
+* VENMIX bench fixtures
+
+* RF SOURCE
+* The source resistor is held at 290 K, so the noise bench reads noise figure
+* against the standard source temperature.
+.subckt venmix_rf_source OUT VSS pdbm=-40 freq=2.45e9 acmag=0
+.param vopen={2*sqrt(100*1e-3*pwr(10, pdbm/10))}
+vsig emf VSS dc 0 ac {acmag} sin(0 {vopen} {freq})
+rsrc emf OUT 50 temp=16.85
+.ends venmix_rf_source
+
+* OFF-CHIP GATE COIL
+* Series loss fixed for Q 30 at 2.45 GHz
+.subckt venmix_gate_coil A B ind=8n
+lcoil A mid {ind}
+rloss mid B {2*3.14159265*2.45e9*ind/30}
+.ends venmix_gate_coil
+
+* PAD ESTIMATE
+.subckt venmix_pad PAD VSS
+cpad PAD VSS 0.2p
+croute PAD VSS 0.05p
+.ends venmix_pad
+
+* LO SOURCE
+* Sine on each side, 180 degrees apart, 50 ohm each side, no DC.
+* vpk=0 leaves the quad at its DC balance point for AC and noise benches.
+.subckt venmix_lo_source P N VSS vpk=0.32 freq=2.43e9
+vlop ep VSS dc 0 sin(0 {vpk} {freq} 0 0 0)
+vlon en VSS dc 0 sin(0 {vpk} {freq} 0 0 180)
+rlop ep P 50
+rlon en N 50
+.ends venmix_lo_source
+
+* IF LOAD
+.subckt venmix_if_load P N
+rload P N 1k
+cload P N 1p
+.ends venmix_if_load

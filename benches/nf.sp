@@ -1,0 +1,25 @@
+* VENMIX LNA and balun noise figure
+.include ../netlist/venmix.spice
+.include fixtures.spice
+
+* STIMULUS
+xrf rfsrc 0 venmix_rf_source acmag=1
+xlg rfsrc rfin venmix_gate_coil ind=4n
+xpad rfin 0 venmix_pad
+xlo loinp loinn 0 venmix_lo_source vpk=0
+vdd vdd 0 {vdd}
+
+* DEVICE UNDER TEST
+xdut rfin loinp loinn ifoutp ifoutn vdd 0 venmix
+xif ifoutp ifoutn venmix_if_load
+
+* The noise command's last argument makes ngspice keep every generator's own
+* output density, which the figure needs to leave out the mixer's generators.
+.control
+set num_threads=1
+set filetype=ascii
+noise v(xdut.rfp, xdut.rfn) v.xrf.vsig lin 11 2.4g 2.5g 1
+setplot noise1
+write noise.raw
+.endc
+.end

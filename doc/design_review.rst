@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work from the requirements and the plan alone, by hand calculation
+with the kit's model parameters. Each finding below was shown with a failing case, and the plan carries
+its fix. No limit was eased. The last column names the test or run that now covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - The noise bench read the output at the common-gate sources with the pair's own noise in it. The
+       balun shows 150 to 480 ohm to each source, so the pair's noise is magnified by (gm Z) squared,
+       and the bench would print 4.2 to 5.4 dB at tt for an LNA and balun near 3.5 dB.
+     - Blocks the noise row
+     - The figure sums only the generators of the source, gate coil, pad, LNA, bias and balun, with the
+       mixer core still loading the balun. The pair's noise is budgeted in the mixer.
+     - nf bench at every corner. The matched-pad test of the noise arithmetic.
+   * - 2
+     - A coil Q of 8 makes the balun lose 3.2 to 4.8 dB, not 2.5 dB. With series loss alone the mode
+       Qs are 8(1+k) and 8(1-k), and 200/55 ohm mode impedances give 3.4 dB, which leaves the worst corner
+       at 13.7 to 15.3 dB of conversion gain against 14 dB.
+     - Risks conversion gain
+     - The balun script splits each coil's loss between skin effect and substrate and reports both mode
+       Qs. k of 0.45 to 0.55, 3.5 dB in the gain budget, and R_L raised to 800 ohm with a fixed bleed.
+     - Balun script tests on mode Q and loss. chain_cg at every corner.
+   * - 3
+     - The CMRR design point left out the MIM and termination corners and the unequal mode Qs. MIM moves
+       by 12 percent either way and the terminations from 85 to 116 ohm, and with k of 0.68 the balun
+       alone gives 21.4 dB at 2.7 GHz before any loading.
+     - Risks the CMRR row
+     - The script holds 23 dB or more from 2.2 to 2.7 GHz at MIM factors 0.88, 1.00 and 1.12 and with
+       terminations of 85, 100 and 116 ohm, with a loss-equalising element where it is needed.
+     - That sweep as a balun script test. cmrr at every corner and over ten mismatch samples.
+   * - 4
+     - The drawn core had no locked limits file of its own, so its configuration and the layout fault
+       could not pass CI.
+     - Blocks CI at the layout step
+     - The core's limits file, of kind analog with the conversion-gain row on the core, is locked before
+       the layout work starts.
+     - Not built yet. The core layout and its configuration stand in the pending list.
+   * - 5
+     - At the high resistor corner a 700 ohm load becomes 822 ohm and drops 0.49 V with the bleed. Without
+       the bleed the drop is 0.82 V, the IF node sits at 0.80 V at 1.62 V and the follower's sink leaves
+       saturation.
+     - Risks conversion gain
+     - The bleed is fixed, not optional, and sized at ss_hot with high resistors. Headroom is checked at
+       ss_hot and at the ff crossing at 1.62 V and 85 C.
+     - chain_cg at ss_hot. The crossing runs, recorded in the corner notes.
+   * - 6
+     - The bias replicas ignored the coils' DC resistance. A balun secondary of 19 to 29 ohm lifts each
+       common-gate source by 19 to 29 mV at 1 mA, the pair runs at 0.78 to 0.84 mA and loses about 1 dB.
+       The LNA runs 10 to 20 percent below its replica.
+     - Minor
+     - Each coil's DC resistance is the metal's, and each replica's source carries res_high_po equal to its
+       coil's DC resistance times the replica ratio.
+     - Operating currents printed by chain_cg at every corner.
+   * - 7
+     - With the coil loss fixed for Q 8 at 2.45 GHz the coils reach Q 33 at 10 GHz, and mu falls to 1.02
+       to 1.05 there.
+     - Minor, risks stability
+     - Frequency-dependent coil loss from the skin-effect and substrate equations, still Q 8 at 2.45 GHz.
+       The stability bench prints mu at 10 GHz beside its least value.
+     - stability at every corner.
+   * - 8
+     - The CI time did not add up. The benches' budgets came to about 73 CPU minutes, and an IIP3 fault
+       rerunning a 10 minute model bench at four corners added 40 more.
+     - Minor
+     - Model bench at 5 CPU minutes or less, benches run side by side, and one whole CI run timed.
+     - The recorded CI time in the README.
+   * - 9
+     - The linearity cascade added intercepts in amplitude. Stage intercepts of -3 and -7 dBm give
+       -8.5 dBm by the in-phase cascade, not -11 dBm.
+     - Minor, pessimistic
+     - Budget restated as the sum of 1/IIP3.
+     - iip3 from the model at every corner, not built yet.
