@@ -5,7 +5,7 @@
 * STIMULUS
 .param pdbm=-40
 xrf rfsrc 0 venmix_rf_source pdbm={pdbm} freq=2.45e9
-xlg rfsrc rfin venmix_gate_coil ind=4n
+xlg rfsrc rfin venmix_gate_coil
 xpad rfin 0 venmix_pad
 xlo loinp loinn 0 venmix_lo_source vpk=0.32 freq=2.43e9
 vdd vdd 0 {vdd}

@@ -4,7 +4,7 @@
 
 * STIMULUS
 xrf rfsrc 0 venmix_rf_source acmag=1
-xlg rfsrc rfin venmix_gate_coil ind=4n
+xlg rfsrc rfin venmix_gate_coil
 xpad rfin 0 venmix_pad
 xlo loinp loinn 0 venmix_lo_source vpk=0
 vdd vdd 0 {vdd}

@@ -1,17 +1,18 @@
 * VENMIX bench fixtures
 
 * RF SOURCE
-* The source resistor is held at 290 K, so the noise bench reads noise figure
-* against the standard source temperature.
-.subckt venmix_rf_source OUT VSS pdbm=-40 freq=2.45e9 acmag=0
-.param vopen={2*sqrt(100*1e-3*pwr(10, pdbm/10))}
+* The source resistor runs at the circuit temperature. An instance temp on it is
+* not honoured by ngspice's noise analysis, so the noise figure script refers the
+* source's noise to 290 K itself.
+.subckt venmix_rf_source OUT VSS pdbm=-40 freq=2.45e9 acmag=0 enable=1
+.param vopen={enable*2*sqrt(100*1e-3*pwr(10, pdbm/10))}
 vsig emf VSS dc 0 ac {acmag} sin(0 {vopen} {freq})
-rsrc emf OUT 50 temp=16.85
+rsrc emf OUT 50
 .ends venmix_rf_source
 
 * OFF-CHIP GATE COIL
 * Series loss fixed for Q 30 at 2.45 GHz
-.subckt venmix_gate_coil A B ind=8n
+.subckt venmix_gate_coil A B ind=6.8n
 lcoil A mid {ind}
 rloss mid B {2*3.14159265*2.45e9*ind/30}
 .ends venmix_gate_coil

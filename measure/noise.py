@@ -14,23 +14,45 @@ from measure.waveform import MeasurementError
 def generator_totals(vectors):
     """Each generator's total output density, keyed by its instance path.
 
-    ngspice adds component vectors (name_thermal, name_id, ...) beside each
-    generator's total, so a vector that extends another one's name is a part.
+    ngspice names a generator's total onoise_r.x1.r1 or onoise.m.x1.m1 (BSIM4
+    devices), and adds its parts beside it (onoise_r.x1.r1_thermal,
+    onoise.m.x1.m1.id), so a vector that extends another one's name is a part.
+    The totals must add up to onoise_spectrum, which catches a generator missed
+    by a naming form that is not known here.
     """
-    names = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
+    names = [name for name in vectors
+             if (name.startswith("onoise_") or name.startswith("onoise.")) and name != "onoise_spectrum"]
+    named = set(names)
     totals = {}
     for name in names:
-        if any(name != other and name.startswith(other + "_") for other in names):
+        if any(name[:cut] in named for cut in range(len(name)) if name[cut] in "_."):
             continue
         path = name[len("onoise_"):]
         match = re.match(r"^[a-z]\.(.+)$", path)
         totals[match.group(1) if match else path] = np.real(vectors[name])
     if not totals:
         raise MeasurementError("no per-generator noise vectors (give the noise command its summary argument)")
+    if "onoise_spectrum" not in vectors:
+        raise MeasurementError("onoise_spectrum is missing")
+    whole = np.real(vectors["onoise_spectrum"]) ** 2
+    summed = sum(value ** 2 for value in totals.values())
+    if not np.allclose(summed, whole, rtol=1e-3, atol=0):
+        raise MeasurementError("the generators do not add up to onoise_spectrum")
     return totals
 
 
-def noise_figure_db(vectors, included, source):
+STANDARD_KELVIN = 290.0
+
+
+def noise_figure_db(vectors, included, source, temperature_c):
+    """Noise figure with the source's noise referred to 290 K.
+
+    The source resistor runs at the circuit temperature, and its noise power is
+    proportional to that temperature, so it is scaled to the standard one.
+    """
+    kelvin = temperature_c + 273.15
+    if kelvin <= 0:
+        raise MeasurementError(f"temperature {temperature_c} C is below absolute zero")
     totals = generator_totals(vectors)
     if source not in totals:
         raise MeasurementError(f"source generator {source} is missing")
@@ -40,11 +62,12 @@ def noise_figure_db(vectors, included, source):
     for prefix in included:
         if not any(path == prefix or path.startswith(prefix + ".") for path in totals):
             raise MeasurementError(f"no generator under {prefix}")
-    numerator = sum(totals[path] ** 2 for path in selected)
-    source_power = totals[source] ** 2
-    if np.any(source_power <= 0):
+    simulated_source = totals[source] ** 2
+    if np.any(simulated_source <= 0):
         raise MeasurementError("source noise is zero")
-    return 10.0 * np.log10(numerator / source_power)
+    standard_source = simulated_source * STANDARD_KELVIN / kelvin
+    others = sum(totals[path] ** 2 for path in selected if path != source)
+    return 10.0 * np.log10((standard_source + others) / standard_source)
 
 
 def main(argv=None):
@@ -53,14 +76,23 @@ def main(argv=None):
     parser.add_argument("--source", required=True)
     parser.add_argument("--include", nargs="+", required=True)
     parser.add_argument("--band", nargs=2, type=float, default=(2.4e9, 2.5e9))
+    parser.add_argument("--temperature", type=float, help="circuit temperature in C (default: SIGNOFF_TEMP)")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.raw)
     try:
+        temperature = args.temperature
+        if temperature is None:
+            if "SIGNOFF_TEMP" not in os.environ:
+                raise MeasurementError("no circuit temperature given (--temperature or SIGNOFF_TEMP)")
+            try:
+                temperature = float(os.environ["SIGNOFF_TEMP"])
+            except ValueError as error:
+                raise MeasurementError(f"SIGNOFF_TEMP is not a number: {error}") from error
         vectors = read_ascii_raw(path)
         if "frequency" not in vectors:
             raise MeasurementError("no frequency vector")
         frequency = np.real(vectors["frequency"])
-        figure = noise_figure_db(vectors, args.include, args.source)
+        figure = noise_figure_db(vectors, args.include, args.source, temperature)
         band = (frequency >= args.band[0] * (1 - 1e-9)) & (frequency <= args.band[1] * (1 + 1e-9))
         if not np.any(band):
             raise MeasurementError("no point inside the band")

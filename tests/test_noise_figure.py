@@ -9,24 +9,46 @@ from measure.rawfile import read_ascii_raw
 from measure.waveform import MeasurementError
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
+PAD = ["xrf", "rshunt1", "rseries", "rshunt2"]
 
 
-def pad_vectors(tmp_path, ngspice):
-    ngspice(os.path.join(CASES, "matched_pad_noise.sp"), str(tmp_path))
-    return read_ascii_raw(str(tmp_path / "matched_pad_noise.raw"))
+def pad_vectors(folder, ngspice, temperature=None):
+    deck = os.path.join(CASES, "matched_pad_noise.sp")
+    if temperature is not None:
+        text = open(deck).read().replace(".temp 16.85", f".temp {temperature}")
+        deck = os.path.join(folder, "pad_at_temperature.sp")
+        text = text.replace("../../benches/fixtures.spice", os.path.join(CASES, "..", "..", "benches", "fixtures.spice"))
+        open(deck, "w").write(text)
+    ngspice(deck, folder)
+    return read_ascii_raw(os.path.join(folder, "matched_pad_noise.raw"))
 
 
 def test_matched_pad_reads_its_loss(tmp_path, ngspice):
-    vectors = pad_vectors(tmp_path, ngspice)
-    figure = noise.noise_figure_db(vectors, ["xrf", "rshunt1", "rseries", "rshunt2"], "xrf.rsrc")
+    figure = noise.noise_figure_db(pad_vectors(str(tmp_path), ngspice), PAD, "xrf.rsrc", 16.85)
     assert np.allclose(figure, 6.0, atol=0.02)
 
 
+def test_warm_pad_reads_above_its_loss(tmp_path, ngspice):
+    # F = 1 + (L - 1) T / T0 for a pad at T against a source referred to T0
+    vectors = pad_vectors(str(tmp_path), ngspice, temperature=85)
+    figure = noise.noise_figure_db(vectors, PAD, "xrf.rsrc", 85)
+    loss = 10 ** 0.6
+    expected = 10 * math.log10(1 + (loss - 1) * (85 + 273.15) / 290)
+    assert np.allclose(figure, expected, atol=0.02)
+
+
+def test_wrong_temperature_moves_the_figure(tmp_path, ngspice):
+    vectors = pad_vectors(str(tmp_path), ngspice)
+    right = noise.noise_figure_db(vectors, PAD, "xrf.rsrc", 16.85)
+    wrong = noise.noise_figure_db(vectors, PAD, "xrf.rsrc", 85)
+    assert np.all(np.abs(wrong - right) > 0.5)
+
+
 def test_excluded_generators_are_left_out(tmp_path, ngspice):
-    vectors = pad_vectors(tmp_path, ngspice)
-    source_only = noise.noise_figure_db(vectors, ["xrf"], "xrf.rsrc")
+    vectors = pad_vectors(str(tmp_path), ngspice)
+    source_only = noise.noise_figure_db(vectors, ["xrf"], "xrf.rsrc", 16.85)
     assert np.allclose(source_only, 0.0, atol=1e-9)
-    partial = noise.noise_figure_db(vectors, ["xrf", "rseries"], "xrf.rsrc")
+    partial = noise.noise_figure_db(vectors, ["xrf", "rseries"], "xrf.rsrc", 16.85)
     assert np.all(partial > 0.1) and np.all(partial < 5.9)
 
 
@@ -39,19 +61,49 @@ def test_component_vectors_are_not_counted_twice():
         "onoise_m.xa.m1_1overf": np.array([0.6]),
         "onoise_spectrum": np.array([math.sqrt(2)]),
     }
-    figure = noise.noise_figure_db(vectors, ["xs", "xa"], "xs.rsrc")
+    figure = noise.noise_figure_db(vectors, ["xs", "xa"], "xs.rsrc", 16.85)
     assert figure[0] == pytest.approx(10 * math.log10(2.0))
+
+
+def test_bsim4_names_are_counted():
+    # BSIM4 devices name their totals and parts with dots, resistors with underscores
+    vectors = {
+        "onoise_r.xs.rsrc": np.array([1.0]),
+        "onoise_r.xs.rsrc_thermal": np.array([1.0]),
+        "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8": np.array([2.0]),
+        "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.id": np.array([1.9]),
+        "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.1overf": np.array([0.5]),
+        "onoise_spectrum": np.array([math.sqrt(5)]),
+    }
+    totals = noise.generator_totals(vectors)
+    assert sorted(totals) == ["xa.xm1.msky130_fd_pr__nfet_01v8", "xs.rsrc"]
+    figure = noise.noise_figure_db(vectors, ["xs", "xa"], "xs.rsrc", 16.85)
+    assert figure[0] == pytest.approx(10 * math.log10(5.0))
+
+
+def test_generators_that_miss_the_total_fail():
+    vectors = {
+        "onoise_r.xs.rsrc": np.array([1.0]),
+        "onoise.m.xa.m1": np.array([1.0]),
+        "onoise_spectrum": np.array([2.0]),
+    }
+    with pytest.raises(MeasurementError):
+        noise.generator_totals(vectors)
+    del vectors["onoise_spectrum"]
+    with pytest.raises(MeasurementError):
+        noise.generator_totals(vectors)
 
 
 def test_missing_source_fails():
     with pytest.raises(MeasurementError):
-        noise.noise_figure_db({"onoise_r.xa.r1": np.array([1.0])}, ["xa"], "xs.rsrc")
+        noise.noise_figure_db({"onoise_r.xa.r1": np.array([1.0]), "onoise_spectrum": np.array([1.0])},
+                              ["xa"], "xs.rsrc", 27)
 
 
 def test_include_that_matches_nothing_fails():
-    vectors = {"onoise_r.xs.rsrc": np.array([1.0])}
+    vectors = {"onoise_r.xs.rsrc": np.array([1.0]), "onoise_spectrum": np.array([1.0])}
     with pytest.raises(MeasurementError):
-        noise.noise_figure_db(vectors, ["xs", "xdut.xlna"], "xs.rsrc")
+        noise.noise_figure_db(vectors, ["xs", "xdut.xlna"], "xs.rsrc", 27)
 
 
 def test_missing_and_garbled_raw_files_fail(tmp_path):
@@ -66,4 +118,14 @@ def test_missing_and_garbled_raw_files_fail(tmp_path):
 
 def test_main_fails_without_a_raw_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
     assert noise.main(["--source", "xs.rsrc", "--include", "xs"]) == 1
+
+
+def test_main_fails_without_a_temperature(tmp_path, monkeypatch, ngspice):
+    pad_vectors(str(tmp_path), ngspice)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert noise.main(["--raw", "matched_pad_noise.raw", "--source", "xrf.rsrc", "--include", *PAD]) == 1
+    assert noise.main(["--raw", "matched_pad_noise.raw", "--source", "xrf.rsrc", "--include", *PAD,
+                       "--temperature", "16.85"]) == 0

@@ -1,11 +1,12 @@
 * Matched 6 dB pi attenuator between 50 ohm terminations
 .include ../../benches/fixtures.spice
 
-* The pad's resistors sit at 290 K like the source, so its noise figure is its loss.
+* At 290 K the pad's noise figure is its loss.
+.temp 16.85
 xrf rfsrc 0 venmix_rf_source acmag=1
-rshunt1 rfsrc 0 150.4760 temp=16.85
-rseries rfsrc out 37.3519 temp=16.85
-rshunt2 out 0 150.4760 temp=16.85
+rshunt1 rfsrc 0 150.4760
+rseries rfsrc out 37.3519
+rshunt2 out 0 150.4760
 rload out 0 50 noisy=0
 
 .control

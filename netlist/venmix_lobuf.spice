@@ -1,0 +1,21 @@
+.subckt venmix_lobuf LOINP LOINN LOP LON IB VDD VSS
+
+* BIAS
+xref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, 50 uA
+xgb vgb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, 50 uA
+xrgb VDD vgb VSS sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm, gate common mode tracks the output common mode
+
+* INPUT COUPLING
+xcinp LOINP gp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, large against the gate
+xcinn LOINN gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, large against the gate
+xrbp vgb gp VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 16 MHz
+xrbn vgb gn VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 16 MHz
+
+* CML PAIR
+xinp LON gp tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.19 $ low Vov for sharp LO edges
+xinn LOP gn tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.19 $ low Vov for sharp LO edges
+xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ 30 units, 1.5 mA
+xrlp VDD LOP VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.3 V
+xrln VDD LON VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.3 V
+
+.ends venmix_lobuf
