@@ -8,7 +8,10 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup chain balun generated test signoff check clean
+BENCHES := chain_cg cmrr s11 nf stability startup
+CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
+
+.PHONY: setup chain balun generated test signoff check crossings clean
 
 setup: $(VENV)/.done
 
@@ -38,6 +41,13 @@ signoff: setup
 	done; exit $$status
 
 check: generated test signoff
+
+# CROSSINGS OUTSIDE CI
+crossings: setup
+	@mkdir -p build
+	@status=0; for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
+		signoff sim crossings/venmix.toml $$bench --corner $$corner || status=1; \
+	done; done 2>&1 | tee build/crossings.log; exit $$status
 
 clean:
 	rm -rf build $(VENV)

@@ -80,3 +80,15 @@ its fix. No limit was eased. The last column names the test or run that now cove
      - Minor, pessimistic
      - Budget restated as the sum of 1/IIP3.
      - iip3 from the model at every corner, not built yet.
+   * - 10
+     - The plan named ss_hot with high resistors as the tightest headroom. A constant-gm current goes as
+       1/(beta R^2), so the load drop goes as 1/(beta R) and is largest with low resistors. At ss,
+       1.62 V and 85 C that corner was in no run, and it could leave the IF sinks in triode while every
+       listed corner passed.
+     - Risks conversion gain
+     - The bleed, loads and LO common mode are sized with both resistor corners at ss, 1.62 V and 85 C.
+       The IF sinks were widened after the chain showed 0.06 V of saturation margin there. That corner
+       and ff at -40 C with high resistors, the least-current case, are corners of the project's own
+       configuration.
+     - Every row at ss_hot_low and ff_cold_high in CI. Headroom printed by chain_cg, recorded in the
+       corner notes.
