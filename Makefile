@@ -28,8 +28,8 @@ chain: setup
 balun: setup
 	python -m balun.design
 
-generated: balun
-	git diff --exit-code -- netlist
+generated: setup
+	python -m balun.design --check
 
 # TESTS AND SIGN-OFF
 test: setup

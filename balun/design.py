@@ -1,7 +1,9 @@
 import argparse
 import json
 import pathlib
+import re
 import sys
+import tempfile
 from dataclasses import replace
 
 import numpy as np
@@ -137,6 +139,37 @@ def summary(design, sizes):
     }
 
 
+GENERATED = ("venmix_coil.spice", "venmix_xfmr.spice", "venmix_balun.spice")
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
+
+
+def same_text(written, committed, tolerance=1e-6):
+    """Equal but for numbers within a relative tolerance.
+
+    The coil fit is a least-squares solve whose last digits move between numpy
+    builds, so the check allows that much and nothing else.
+    """
+    if NUMBER.split(written) != NUMBER.split(committed):
+        return False
+    for new, old in zip(NUMBER.findall(written), NUMBER.findall(committed)):
+        a, b = float(new), float(old)
+        if abs(a - b) > tolerance * max(abs(a), abs(b)):
+            return False
+    return True
+
+
+def stale_netlists(design, sizes, folder, root=ROOT):
+    """Names of committed netlists that the script no longer writes."""
+    write_netlists(design, sizes, folder)
+    stale = []
+    for name in GENERATED:
+        committed = pathlib.Path(root) / "netlist" / name
+        written = (pathlib.Path(folder) / "netlist" / name).read_text()
+        if not committed.exists() or not same_text(written, committed.read_text()):
+            stale.append(name)
+    return stale
+
+
 def write_netlists(design, sizes, root=ROOT):
     folder = pathlib.Path(root) / "netlist"
     folder.mkdir(parents=True, exist_ok=True)
@@ -161,6 +194,8 @@ def main(argv=None):
                         help="print venmix_coil values for this inductance in nH")
     parser.add_argument("--root", default=str(ROOT), help="project root to write netlist/ under")
     parser.add_argument("--no-write", action="store_true")
+    parser.add_argument("--check", action="store_true",
+                        help="fail if the committed netlists differ from what the script writes")
     parser.add_argument("--json", action="store_true", help="print the figures as JSON")
     args = parser.parse_args(argv)
 
@@ -178,7 +213,13 @@ def main(argv=None):
 
     design, sizes = build(**chosen)
     figures = summary(design, sizes)
-    if not args.no_write:
+    if args.check:
+        with tempfile.TemporaryDirectory() as folder:
+            stale = stale_netlists(design, sizes, folder, args.root)
+        if stale:
+            print("stale generated netlists: " + " ".join(stale), file=sys.stderr)
+            return 1
+    elif not args.no_write:
         write_netlists(design, sizes, args.root)
     if args.json:
         print(json.dumps(figures, indent=1))
