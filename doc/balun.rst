@@ -9,11 +9,13 @@ Integrated Passive Device Technology" (its Fig. 2), with element values from the
 equations. Kit MIM capacitors complete both modes of each section to a quarter wave at
 2.45 GHz.
 
-We size everything with the script, never by tuning in ngspice::
+We size everything with the script, never by tuning in ngspice. From the project root, with
+.venv/bin on PATH after ``make setup``::
 
-    /work/venv/bin/python -m balun.design            # writes netlist/venmix_*.spice
-    /work/venv/bin/python -m balun.design --search   # reruns the coupling search first
-    /work/venv/bin/python -m balun.design --coil 1.5 --no-write
+    python -m balun.design            # writes netlist/venmix_*.spice
+    python -m balun.design --search   # reruns the coupling search first
+    python -m balun.design --coil 1.5 --no-write
+    python -m balun.design --check    # fails if the committed netlists are stale
 
 The three netlists are generated and must not be edited by hand.
 
