@@ -8,7 +8,7 @@ export PIP_DISABLE_PIP_VERSION_CHECK := 1
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := chain_cg cmrr s11 nf stability startup
+BENCHES := chain_cg cmrr s11 nf stability startup stress
 CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
 
 .PHONY: setup chain balun generated test signoff check crossings clean

@@ -34,7 +34,7 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - 1.51
      - 0.69
      - 0.53
-     - 0.48
+     - 0.47
    * - ss_hot
      - 3.17
      - 0.90
@@ -79,7 +79,7 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - 1.77
      - 0.95
      - 0.56
-     - 0.79
+     - 0.78
 
 Every case keeps at least 0.2 V on the common-gate device, 0.25 V on each switch and at most 0.5 V
 across each load, and the IF sinks stay saturated. The bias at ss_cold runs at 25 uA against 40 uA at
@@ -91,7 +91,7 @@ Crossings
 
 ``make crossings`` runs every bench once at the crossings of the specification's ranges, outside CI,
 through crossings/venmix.toml. The run of 2026-12-25 met every row at every crossing, on the
-schematic.
+schematic (the stress figures were rerun alone after the stress bench was added).
 
 .. list-table::
    :header-rows: 1
@@ -104,47 +104,57 @@ schematic.
      - nf_max_db
      - mu_min
      - iref_ua
+     - device_vmax_v
      - IF sink margin (V)
    * - ss, 1.62 V, -40 C, low R and C
-     - 24.25
+     - 24.23
      - 14.65
      - 32.8
      - -14.8
      - 1.71
      - 1.067
      - 40.7
+     - 1.56
      - 0.30
    * - ff, 1.62 V, 85 C, low R and C
-     - 25.21
-     - 22.04
+     - 25.17
+     - 22.03
      - 32.8
      - -15.1
      - 2.22
      - 1.064
      - 62.6
-     - 0.28
+     - 1.52
+     - 0.27
    * - sf, 1.8 V, 27 C
-     - 25.22
-     - 16.90
+     - 25.19
+     - 16.89
      - 37.2
      - -15.6
      - 2.25
      - 1.052
      - 40.2
+     - 1.72
      - 0.53
    * - fs, 1.8 V, 27 C
-     - 25.58
+     - 25.55
      - 18.17
      - 37.5
      - -16.4
      - 2.24
      - 1.055
      - 40.6
-     - 0.42
+     - 1.72
+     - 0.41
 
 The power row binds at tt only. It is printed here because ss_hot_low (23.0 mW) and the ff crossing
 at 1.62 V and 85 C (22.0 mW) come closest to 25 mW.
 
-Device voltages at 1.98 V were checked by operating point in the block runs, not in a committed
-bench. The largest voltage across two terminals of any MOSFET was 1.90 V (LNA cascode, gate to
-body) and 1.72 V in the mixer, LO and IF buffers, against the kit's 1.95 V.
+Device voltages
+---------------
+
+The kit rates its 1.8 V devices to 1.95 V across any two terminals. The stress bench takes every
+MOSFET's vgs, vds and vbs at the operating point, and the project's own row device_voltage holds the
+largest of the six terminal pairs to 1.95 V at every CI corner. The worst is 1.924 V at
+ff_cold_high, from drain to body of an IF follower, whose drains sit behind a small supply drop for
+that reason. The LO drive adds swing on top of these DC figures, which the row does not cover.

@@ -3,9 +3,18 @@
 * BIAS
 xref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror unit, 50 uA
 
+* SUPPLY DROP
+* The follower drains sit below VDD so that no drain holds the whole 1.98 V to its body.
+xrd1 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5 $ five strips of 158 ohm, 75 mV at 2.4 mA
+xrd2 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
+xrd3 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
+xrd4 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
+xrd5 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
+xcdf vdf VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds the drains at AC ground through the IF band
+
 * FOLLOWERS
-xfp VDD INP OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm of 15 mS against the 2 mS load
-xfn VDD INN OUTN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm of 15 mS against the 2 mS load
+xfp vdf INP OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm of 15 mS against the 2 mS load
+xfn vdf INN OUTN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm of 15 mS against the 2 mS load
 
 * SINKS
 xsp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=36.25 pd=250.32 ps=260.75 $ 24 units, 1.2 mA, Vdsat low enough for ss at 85 C with low R
