@@ -122,10 +122,6 @@ class CoilModel:
         y = self.admittance(frequency)
         return -y.imag / y.real
 
-    def effective_inductance(self, frequency):
-        y = self.admittance(frequency)
-        return -1 / (2 * math.pi * frequency * y.imag)
-
 
 def spiral_outer(inductance, width=COIL_WIDTH, spacing=COIL_SPACING, turns=COIL_TURNS):
     pitch = width + spacing

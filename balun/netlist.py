@@ -31,17 +31,6 @@ def _element(model, name):
     return getattr(model, name)
 
 
-def fitted_coil(fits, inductance):
-    x = math.log(inductance / 1e-9)
-    values = {name: math.exp(np.polyval(p, x)) for name, p in fits.items()}
-    model = coil.design_coil(inductance)
-    for name, value in values.items():
-        if name != "rtotal":
-            setattr(model, name, value)
-    model.rexcess = values["rtotal"] - values["rdc"]
-    return model
-
-
 def _polynomial(coefficients):
     if len(coefficients) == 1:
         return "%.9g" % math.exp(coefficients[0])
