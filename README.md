@@ -91,4 +91,8 @@ The Python packages are those of requirements.txt, all served as named.
 ## CI
 
 `.ci/run` installs the Debian packages and the Python packages it uses into `.venv`, then calls
-`make check`.
+`make check`. It passes with an empty HOME.
+
+One whole `.ci/run` on a clean clone took 48 s of wall time on 8 cores on 2026-12-25 (the tree of
+commit 1e43140, before the stress bench was added), with `signoff run` at about 10 s of it. The
+benches run side by side, and chain_cg, the longest, takes about 7 s of CPU a corner.
