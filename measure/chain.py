@@ -1,4 +1,3 @@
-"""Conversion gain and supply power of the chain bench."""
 import argparse
 import math
 import os

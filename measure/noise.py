@@ -1,4 +1,3 @@
-"""Noise figure from ngspice's per-generator output noise densities."""
 import argparse
 import math
 import os

@@ -1,4 +1,3 @@
-"""Largest voltage across two terminals of any MOSFET, from ngspice's show table."""
 import argparse
 import os
 import sys
