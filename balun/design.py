@@ -1,7 +1,6 @@
 import argparse
 import json
 import pathlib
-import re
 import sys
 import tempfile
 from dataclasses import replace
@@ -140,24 +139,6 @@ def summary(design, sizes):
 
 
 GENERATED = ("venmix_coil.spice", "venmix_xfmr.spice", "venmix_balun.spice")
-NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
-
-
-def same_text(written, committed, tolerance=1e-6):
-    """Equal but for numbers within a relative tolerance.
-
-    The coil fit is a least-squares solve whose last digits move between numpy
-    builds, so the check allows that much and nothing else.
-    """
-    if NUMBER.split(written) != NUMBER.split(committed):
-        return False
-    for new, old in zip(NUMBER.findall(written), NUMBER.findall(committed)):
-        a, b = float(new), float(old)
-        if abs(a - b) > tolerance * max(abs(a), abs(b)):
-            return False
-    return True
-
-
 def stale_netlists(design, sizes, folder, root=ROOT):
     """Names of committed netlists that the script no longer writes."""
     write_netlists(design, sizes, folder)
@@ -165,7 +146,7 @@ def stale_netlists(design, sizes, folder, root=ROOT):
     for name in GENERATED:
         committed = pathlib.Path(root) / "netlist" / name
         written = (pathlib.Path(folder) / "netlist" / name).read_text()
-        if not committed.exists() or not same_text(written, committed.read_text()):
+        if not committed.exists() or written != committed.read_text():
             stale.append(name)
     return stale
 

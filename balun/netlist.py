@@ -31,12 +31,14 @@ def _element(model, name):
     return getattr(model, name)
 
 
+# The least-squares fit is good to about eight digits, and its ninth digit moves
+# with the BLAS kernel, so coefficients are written to seven.
 def _polynomial(coefficients):
     if len(coefficients) == 1:
-        return "%.9g" % math.exp(coefficients[0])
+        return "%.7g" % math.exp(coefficients[0])
     terms = []
     for power, value in enumerate(reversed(coefficients)):
-        term = "%.9g" % value
+        term = "%.7g" % value
         if power:
             term += "*" + "*".join(["x"] * power)
         terms.append(term)

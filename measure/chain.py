@@ -5,6 +5,7 @@ import sys
 
 import numpy as np
 
+from measure.post import report
 from measure.waveform import MeasurementError, read_columns, tone_amplitude
 
 WINDOW_S = (50e-9, 150e-9)
@@ -32,14 +33,7 @@ def main(argv=None):
     parser.add_argument("--if-frequency", type=float, default=20e6)
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.wave)
-    try:
-        figures = chain_figures(read_columns(path), args.rf, args.if_frequency)
-    except MeasurementError as error:
-        print(f"chain: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
-    return 0
+    return report("chain", lambda: chain_figures(read_columns(path), args.rf, args.if_frequency))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@ import sys
 
 import numpy as np
 
+from measure.post import report
+
 COLUMNS = ["frequency", "s11re", "s11im", "s12re", "s12im", "s21re", "s21im", "s22re", "s22im"]
 BAND_HZ = (0.1e9, 10e9)
 
@@ -49,16 +51,8 @@ def figures(freq, sparams):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        freq, sparams = load_sparams(os.path.join(folder, "stability_sp.txt"))
-        result = figures(freq, sparams)
-    except (OSError, ValueError) as error:
-        print(f"stability: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), "stability_sp.txt")
+    return report("stability", lambda: figures(*load_sparams(path)))
 
 
 if __name__ == "__main__":
