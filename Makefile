@@ -4,6 +4,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -11,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCHES := chain_cg cmrr s11 nf stability startup stress
 CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
 
-.PHONY: setup chain balun generated test signoff check crossings clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings clean
 
 setup: $(VENV)/.done
 
@@ -31,14 +32,23 @@ balun: setup
 generated: setup
 	python -m balun.design --check
 
+# LAYOUT
+# The drawn mixer core, never committed
+layout:
+	$(LAYOUT_PYTHON) layout/venmix_mixer_core.py build/gds/venmix_mixer_core.gds
+
 # TESTS AND SIGN-OFF
 test: setup
 	python -m pytest -q tests
 
-signoff: setup
+signoff: setup layout
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
-	done; exit $$status
+	done; $(MAKE) --no-print-directory pending; exit $$status
+
+pending:
+	@echo "OPEN ITEMS (signoff/pending)"
+	@cat signoff/pending
 
 check: generated test signoff
 

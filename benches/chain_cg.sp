@@ -1,5 +1,14 @@
 * VENMIX chain conversion gain and supply power
 .include ../netlist/venmix.spice
+.include ../netlist/venmix_bias.spice
+.include ../netlist/venmix_lna.spice
+.include ../netlist/venmix_coil.spice
+.include ../netlist/venmix_xfmr.spice
+.include ../netlist/venmix_balun.spice
+.include ../netlist/venmix_mixer_core.spice
+.include ../netlist/venmix_mixer_load.spice
+.include ../netlist/venmix_lobuf.spice
+.include ../netlist/venmix_ifbuf.spice
 .include fixtures.spice
 
 * STIMULUS
