@@ -31,7 +31,7 @@ xlif ibif ibif 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10
 .control
 set num_threads=1
 
-sp lin 991 0.1e9 10e9
+sp lin 5991 0.1e9 60e9
 let s11re = real(S_1_1)
 let s11im = imag(S_1_1)
 let s12re = real(S_1_2)

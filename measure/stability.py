@@ -47,7 +47,17 @@ def figures(freq, sparams):
     inside = (freq >= low * 0.999) & (freq <= high * 1.001)
     mu = edwards_sinsky_mu(sparams)
     at_10g = np.argmin(abs(freq - high))
-    return {"mu_min": float(mu[inside].min()), "mu_10g": float(mu[at_10g])}
+    result = {"mu_min": float(mu[inside].min()), "mu_10g": float(mu[at_10g])}
+
+    # WHOLE SWEEP
+    # Above the band mu is only watched: the least value, where it lies, and the
+    # number of interior minima, which is zero while mu falls smoothly to the top.
+    if freq[-1] > high * 1.001:
+        least = int(np.argmin(mu))
+        dips = np.count_nonzero((mu[1:-1] < mu[:-2]) & (mu[1:-1] < mu[2:]))
+        result.update({"mu_sweep_min": float(mu[least]), "mu_sweep_min_ghz": float(freq[least] / 1e9),
+                       "mu_top": float(mu[-1]), "mu_dips": int(dips)})
+    return result
 
 
 def main():

@@ -50,6 +50,30 @@ def test_least_mu_in_either_order(tmp_path, order):
     assert result["mu_10g"] == pytest.approx(expected_10g, rel=1e-6)
 
 
+@pytest.mark.parametrize("order", [[0, 1, 2, 3], [3, 2, 1, 0]])
+def test_wide_sweep_figures(tmp_path, order):
+    freq = np.array([0.1e9, 10e9, 30e9, 60e9])
+    gains = np.array([0.5, 0.6, 0.9, 0.7])[order]
+    sparams = np.array([constant([[0, a], [a, 0]], 1)[0] for a in gains])
+    path = write_sweep(tmp_path, freq, sparams)
+    result = stability.figures(*stability.load_sparams(path))
+    assert result["mu_min"] == pytest.approx(1 / gains[:2].max() ** 2, rel=1e-6)
+    assert result["mu_sweep_min"] == pytest.approx(1 / 0.81, rel=1e-6)
+    assert result["mu_sweep_min_ghz"] == pytest.approx(freq[list(gains).index(0.9)] / 1e9)
+    assert result["mu_top"] == pytest.approx(1 / gains[-1] ** 2, rel=1e-6)
+    assert result["mu_dips"] == 1
+
+
+def test_smooth_fall_has_no_dip(tmp_path):
+    freq = np.linspace(0.1e9, 60e9, 7)
+    gains = np.linspace(0.5, 0.95, 7)
+    sparams = np.array([constant([[0, a], [a, 0]], 1)[0] for a in gains])
+    path = write_sweep(tmp_path, freq, sparams)
+    result = stability.figures(*stability.load_sparams(path))
+    assert result["mu_dips"] == 0
+    assert result["mu_sweep_min"] == pytest.approx(result["mu_top"])
+
+
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     freq = np.linspace(0.1e9, 10e9, 5)
     write_sweep(tmp_path, freq, constant([[0, 0.5], [0.5, 0]], 5))
@@ -58,6 +82,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     assert "mu_min = 4" in output
     assert "mu_10g = 4" in output
+    assert "mu_top" not in output
 
 
 def test_missing_file_fails(tmp_path, monkeypatch):
