@@ -53,7 +53,7 @@ pending:
 check: generated test signoff
 
 # CROSSINGS OUTSIDE CI
-crossings: setup
+crossings: setup layout
 	@mkdir -p build
 	@status=0; for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim crossings/venmix.toml $$bench --corner $$corner || status=1; \

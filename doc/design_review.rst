@@ -44,7 +44,7 @@ its fix. No limit was eased. The last column names the test or run that now cove
      - Blocks CI at the layout step
      - The core's limits file, of kind analog with the conversion-gain row on the core, is locked before
        the layout work starts.
-     - Not built yet. The core layout and its configuration stand in the pending list.
+     - signoff run on the core's configuration in CI, with the fault caught by lvs.
    * - 5
      - At the high resistor corner a 700 ohm load becomes 822 ohm and drops 0.49 V with the bleed. Without
        the bleed the drop is 0.82 V, the IF node sits at 0.80 V at 1.62 V and the follower's sink leaves
@@ -92,3 +92,53 @@ its fix. No limit was eased. The last column names the test or run that now cove
        configuration.
      - Every row at ss_hot_low and ff_cold_high in CI. Headroom printed by chain_cg, recorded in the
        corner notes.
+
+Layout and model plan
+---------------------
+
+A second review read the specification, the layout and model sections of the plan and the landed
+netlists before the core was drawn and the model written. Case 12 was also simulated on the
+schematic at three corners. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - Per-block cubic fits count the common-gate input's feedback twice. The pair's distortion
+       current returns through the balun to OUT, so an LNA a3 fitted at OUT with the mixer loading
+       books it as LNA distortion, and the model sends it forward again. By hand that overstates the
+       mixer's IM3 by 1.7 times, and the model's IIP3 could read 2 to 4 dB low.
+     - Risks iip3 and its fault
+     - The LNA's a3 is fitted with the balun outputs on linear resistors equal to the common-gate input
+       resistance, the mixer's a3 from the whole chain less the LNA's own, and each a1 from the in-situ
+       runs. The model bench also runs a transistor two-tone at every corner.
+     - Not built yet. The model and its bench stand in the pending list.
+   * - 12
+     - At ss_hot_low the IF sinks have 0.10 V of margin, and at -30 dBm a tone the IF output reaches
+       0.17 V a side. On the schematic IIP3 read -11.8 dBm at -40 dBm a tone, -12.5 dBm at -30 dBm and
+       -12.9 dBm at -25 dBm, against 0.2 dB or less of movement at tt and ss_cold. The stretch row of
+       -12 dBm is at risk there.
+     - Minor, risks the IIP3 stretch row
+     - The model bench states its level and checks the transistor IM3 slope, and the datasheet gives
+       the input level at which the IF sinks leave saturation.
+     - Not built yet. The model bench stands in the pending list.
+   * - 13
+     - A layout fault could not fail if the GDS were not rebuilt. Only kind analog has lvs, and signoff
+       builds nothing, so a patch to the layout script without a build step leaves the clean GDS in the
+       fault's copy.
+     - Blocks the faults check
+     - The quad-swap fault sits in the core's analog configuration with fails = "lvs" and a build step
+       that redraws the GDS to a relative path.
+     - signoff's faults check on venmix_core in CI.
+   * - 14
+     - Quad end dummies that share the IF diffusion fail LVS. A dummy with its gate on VSS, one side on
+       IFP and the other on VSS is an extra nfet, not a shorted dummy, so Netgen does not drop it.
+     - Minor, blocks lvs
+     - Each end dummy of the quad sits on its own diffusion with every terminal on VSS.
+     - lvs on venmix_core in CI.
