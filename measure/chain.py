@@ -23,7 +23,12 @@ def chain_figures(columns, rf_hz, if_hz):
     if available <= 0 or if_amplitude <= 0:
         raise MeasurementError("no tone found")
     power = np.mean(columns["vsupply"][:-1] * columns["isupply"][:-1])
-    return {"cg_db": 20.0 * math.log10(if_amplitude / available), "power_mw": 1e3 * power}
+    offset = np.mean(columns["vif"][:-1])
+    return {
+        "cg_db": 20.0 * math.log10(if_amplitude / available),
+        "power_mw": 1e3 * power,
+        "if_offset_mv": 1e3 * offset,
+    }
 
 
 def main(argv=None):
