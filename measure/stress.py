@@ -2,9 +2,28 @@ import argparse
 import os
 import sys
 
-from measure.waveform import MeasurementError
+import numpy as np
+
+from measure.waveform import MeasurementError, read_columns
 
 QUANTITIES = ("vgs", "vds", "vbs")
+GROUND = "0"
+
+# SWUNG DEVICES
+# Drain, gate, source and body nets of the MOSFETs that the LO and RF drive.
+SWUNG = {
+    "xcore.xswa": ("xdut.ifp", "xdut.lop", "xdut.xcore.xp", GROUND),
+    "xcore.xswb": ("xdut.ifn", "xdut.lon", "xdut.xcore.xp", GROUND),
+    "xcore.xswc": ("xdut.ifn", "xdut.lop", "xdut.xcore.xn", GROUND),
+    "xcore.xswd": ("xdut.ifp", "xdut.lon", "xdut.xcore.xn", GROUND),
+    "xlobuf.xinp": ("xdut.lon", "xdut.xlobuf.gp", "xdut.xlobuf.tail", GROUND),
+    "xlobuf.xinn": ("xdut.lop", "xdut.xlobuf.gn", "xdut.xlobuf.tail", GROUND),
+    "xlna.xm2": ("xdut.lna_out", "xdut.xlna.vddl", "xdut.xlna.x", GROUND),
+    "xlna.xm1": ("xdut.xlna.x", "xdut.xlna.g", "xdut.xlna.s1", GROUND),
+}
+TERMINALS = "dgsb"
+PAIRS = ("gs", "ds", "bs", "gd", "gb", "db")
+RECORD_S = (0.0, 150e-9)
 
 
 def read_show_tables(lines):
@@ -61,23 +80,65 @@ def worst_device(devices):
     return worst
 
 
+def node_voltage(columns, node):
+    if node == GROUND:
+        return np.zeros_like(columns["time"])
+    name = f"v({node})"
+    if name not in columns:
+        raise MeasurementError(f"column {name} is missing")
+    return columns[name]
+
+
+def device_swings(columns, devices=SWUNG, record=RECORD_S):
+    """Each swung device's largest voltage across two terminals over the record, with its pair."""
+    if "time" not in columns:
+        raise MeasurementError("column time is missing")
+    time = columns["time"]
+    if abs(time[0] - record[0]) > 1e-12 or abs(time[-1] - record[1]) > 1e-12:
+        raise MeasurementError(f"record spans {time[0]:.4g} to {time[-1]:.4g} s, not {record[0]:.4g} to {record[1]:.4g} s")
+    swings = {}
+    for name, nodes in devices.items():
+        voltages = dict(zip(TERMINALS, (node_voltage(columns, node) for node in nodes)))
+        peaks = {pair: float(np.max(np.abs(voltages[pair[0]] - voltages[pair[1]]))) for pair in PAIRS}
+        pair = max(peaks, key=peaks.get)
+        swings[name] = (pair, peaks[pair])
+    return swings
+
+
+def worst_swing(swings):
+    worst = None
+    for name, (pair, value) in swings.items():
+        if worst is None or value > worst[2]:
+            worst = (name, pair, value)
+    return worst
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--log", default="run.log")
+    parser.add_argument("--wave", default="stress_wave.txt")
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.log)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = os.path.join(folder, args.log)
     try:
         with open(path) as handle:
             devices = read_show_tables(handle.read().splitlines())
+        swings = device_swings(read_columns(os.path.join(folder, args.wave)))
     except OSError as error:
         print(f"stress: cannot read {path}: {error}", file=sys.stderr)
         return 1
     except MeasurementError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    name, pair, value = worst_device(devices)
-    print(f"device_vmax_v = {value:.4f}")
-    print(f"stress: {len(devices)} devices, worst {name} across {pair}")
+    operating = worst_device(devices)
+    swing = worst_swing(swings)
+    print(f"device_vmax_op_v = {operating[2]:.4f}")
+    print(f"device_vmax_swing_v = {swing[2]:.4f}")
+    print(f"device_vmax_v = {max(operating[2], swing[2]):.4f}")
+    print(f"stress: operating point, {len(devices)} devices, worst {operating[0]} across {operating[1]}")
+    print(f"stress: swing, {len(swings)} devices, worst {swing[0]} across {swing[1]}")
+    for name, (pair, value) in swings.items():
+        print(f"stress: swing of {name}, {value:.4f} V across {pair}")
     return 0
 
 

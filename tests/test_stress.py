@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from measure import stress
@@ -57,4 +58,95 @@ def test_no_table_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main([]) == 1
     (tmp_path / "run.log").write_text("garbled\n")
+    assert stress.main([]) == 1
+
+
+def swing_record(peak_drain=1.90, peak_gate=1.70, order=None):
+    """Two swung devices on a sine: the second device's drain peaks at peak_drain."""
+    time = np.linspace(0.0, 150e-9, 3001)
+    sine = np.sin(2 * np.pi * 2.43e9 * time)
+    columns = {
+        "time": time,
+        "v(a.d)": 1.2 + 0.3 * sine,
+        "v(a.g)": 1.0 - 0.2 * sine,
+        "v(a.s)": np.full_like(time, 0.4),
+        "v(b.d)": (peak_drain - 0.25) + 0.25 * sine,
+        "v(b.g)": (peak_gate - 0.3) - 0.3 * sine,
+        "v(b.s)": 0.8 + 0.05 * sine,
+    }
+    devices = {
+        "a": ("a.d", "a.g", "a.s", stress.GROUND),
+        "b": ("b.d", "b.g", "b.s", stress.GROUND),
+    }
+    if order is not None:
+        devices = {name: devices[name] for name in order}
+    return columns, devices
+
+
+def test_swing_known_drain_peak():
+    columns, devices = swing_record()
+    name, pair, value = stress.worst_swing(stress.device_swings(columns, devices))
+    assert (name, pair) == ("b", "db")
+    assert value == pytest.approx(1.90, abs=2e-3)
+
+
+def test_swing_known_gate_peak_in_both_orders():
+    columns, devices = swing_record(peak_drain=1.60, peak_gate=1.85)
+    for order in (("a", "b"), ("b", "a")):
+        name, pair, value = stress.worst_swing(stress.device_swings(columns, {key: devices[key] for key in order}))
+        assert (name, pair) == ("b", "gb")
+        assert value == pytest.approx(1.85, abs=2e-3)
+
+
+def test_swing_missing_node_fails():
+    columns, devices = swing_record()
+    del columns["v(b.s)"]
+    with pytest.raises(MeasurementError):
+        stress.worst_swing(stress.device_swings(columns, devices))
+
+
+def test_swing_short_record_fails():
+    columns, devices = swing_record()
+    keep = columns["time"] <= 100e-9
+    columns = {name: values[keep] for name, values in columns.items()}
+    with pytest.raises(MeasurementError):
+        stress.worst_swing(stress.device_swings(columns, devices))
+
+
+def write_wave(path, lo_peak):
+    """Every swung net at 1 V except LOP, which swings from 1 V up to lo_peak."""
+    nodes = sorted({node for nets in stress.SWUNG.values() for node in nets if node != stress.GROUND})
+    time = np.linspace(0.0, 150e-9, 1501)
+    lines = [" ".join(["time"] + [f"v({node})" for node in nodes])]
+    for instant in time:
+        lop = 1.0 + (lo_peak - 1.0) * abs(np.sin(2 * np.pi * 2.43e9 * instant))
+        values = [lop if node == "xdut.lop" else 1.0 for node in nodes]
+        lines.append(" ".join(f"{value:.10e}" for value in [instant] + values))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def figures(output):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+@pytest.mark.parametrize("lo_peak, expected", [(2.3, 2.3), (1.5, 2.1)])
+def test_main_takes_the_larger_of_operating_point_and_swing(tmp_path, monkeypatch, capsys, lo_peak, expected):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(TABLE)
+    write_wave(tmp_path / "stress_wave.txt", lo_peak)
+    assert stress.main([]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["device_vmax_op_v"] == pytest.approx(2.1, abs=1e-4)
+    assert printed["device_vmax_swing_v"] == pytest.approx(lo_peak, abs=2e-3)
+    assert printed["device_vmax_v"] == pytest.approx(expected, abs=2e-3)
+
+
+def test_main_fails_on_a_missing_or_garbled_wave(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.log").write_text(TABLE)
+    assert stress.main([]) == 1
+    write_wave(tmp_path / "stress_wave.txt", 1.9)
+    text = (tmp_path / "stress_wave.txt").read_text().splitlines()
+    text[7] = text[7].replace("e+00", "e+0x", 1)
+    (tmp_path / "stress_wave.txt").write_text("\n".join(text) + "\n")
     assert stress.main([]) == 1
