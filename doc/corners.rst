@@ -91,7 +91,8 @@ Crossings
 
 ``make crossings`` runs every bench once at the crossings of the specification's ranges, outside CI,
 through crossings/venmix.toml. The run of 2026-12-25 met every row at every crossing, on the
-schematic (the stress figures were rerun alone after the stress bench was added).
+schematic. The stress figures were rerun alone with ``signoff sim crossings/venmix.toml stress``
+after the stress bench took in the LO swing, on 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +115,7 @@ schematic (the stress figures were rerun alone after the stress bench was added)
      - 1.71
      - 1.067
      - 40.7
-     - 1.56
+     - 1.67
      - 0.30
    * - ff, 1.62 V, 85 C, low R and C
      - 25.17
@@ -124,7 +125,7 @@ schematic (the stress figures were rerun alone after the stress bench was added)
      - 2.22
      - 1.064
      - 62.6
-     - 1.52
+     - 1.62
      - 0.27
    * - sf, 1.8 V, 27 C
      - 25.19
@@ -134,7 +135,7 @@ schematic (the stress figures were rerun alone after the stress bench was added)
      - 2.25
      - 1.052
      - 40.2
-     - 1.72
+     - 1.81
      - 0.53
    * - fs, 1.8 V, 27 C
      - 25.55
@@ -144,7 +145,7 @@ schematic (the stress figures were rerun alone after the stress bench was added)
      - 2.24
      - 1.055
      - 40.6
-     - 1.72
+     - 1.81
      - 0.41
 
 The power row binds at tt only. It is printed here because ss_hot_low (23.0 mW) and the ff crossing
@@ -154,7 +155,11 @@ Device voltages
 ---------------
 
 The kit rates its 1.8 V devices to 1.95 V across any two terminals. The stress bench takes every
-MOSFET's vgs, vds and vbs at the operating point, and the project's own row device_voltage holds the
-largest of the six terminal pairs to 1.95 V at every CI corner. The worst is 1.924 V at
-ff_cold_high, from drain to body of an IF follower, whose drains sit behind a small supply drop for
-that reason. The LO drive adds swing on top of these DC figures, which the row does not cover.
+MOSFET's vgs, vds and vbs at the operating point, and the node voltages of the switching quad, the LO
+buffer's CML pair and the LNA's two devices through the chain_cg stimulus (0 to 150 ns). The project's
+own row device_voltage holds the larger of the two to 1.95 V at every CI corner.
+
+At the operating point the worst is 1.924 V at ff_cold_high, from drain to body of an IF follower,
+whose drains sit behind a small supply drop for that reason. Under the LO swing the row fails at both
+1.98 V corners, with the CML pair's gates at 2.013 V (ff_cold) and 2.060 V (ff_cold_high) and the quad
+gates at the full rail. The note on the LO swing over the device rating gives the cause and a fix.
