@@ -43,14 +43,15 @@ model.
 | Noise figure of LNA and balun (dB) | at most 4.5 | 2.24 | 3.41 | ss_hot | met, schematic (.noise) |
 | LNA mu, 0.1 to 10 GHz | at least 1 | 1.053 | 1.043 | ff_cold_high | met, schematic |
 | Bias reference after a 100 us ramp (uA) | at least 10 | 40.4 | 25.0 | ss_cold | met, schematic |
-| Largest MOSFET terminal voltage (V), own row | at most 1.95 | 1.72 | 1.92 | ff_cold_high | met, schematic |
+| Largest MOSFET terminal voltage (V), own row | at most 1.95 | 1.81 | 2.06 | ff_cold_high | missed at ff_cold and ff_cold_high, schematic: the LO swing, see the note on it |
 | IIP3 (dBm) | at least -15 | | | | not built: the model is not written yet |
 | IIP3, stretch (dBm) | at least -12 | | | | not built |
 | Model gain against transistors (dB) | at most 1 | | | | not built |
 
-The verdict of that run is SIGNOFF OPEN, because the model rows and parts in signoff/pending are not
-built yet. The noise figure covers the source, gate coil, LNA, bias and balun generators with the
-mixer core loading the balun, as ngspice's .noise gives them.
+The verdict of that run is SIGNOFF FAIL. The device voltage row, which covers the LO swing as well
+as the operating point, is missed at both 1.98 V corners, and the model rows and parts in
+signoff/pending are not built yet. The noise figure covers the source, gate coil, LNA, bias and
+balun generators with the mixer core loading the balun, as ngspice's .noise gives them.
 
 Currents at tt from the same chain_cg run, read from the coils that carry them:
 
