@@ -56,50 +56,60 @@ There are two causes, and both follow VDD:
 Because a constant-gm current goes as 1/R, every IR drop is smallest at ff_cold_high, and a drop sized
 there alone is twice as large at ss_hot_low, where the LO common mode and the tail have the least room.
 
-Proposed fix
-------------
+Fix
+---
 
-Both parts are needed. A trial on a copy of the LO buffer (not in the netlist) added:
+Both parts were needed, and both are now in the LO buffer:
 
 - three 158 ohm res_high_po strips (53 ohm) from VDD to a local supply for the two loads, with a 2 pF
   MIM to VSS, as on the IF followers' drains
 - a 0.25 pF MIM between the pair's gates, which halves the gate swing with the 0.5 pF input couplings
 
-The gate bias stayed on VDD, to keep the tail's headroom at ss_hot_low. The trial gave:
+The gate bias stays on VDD, to keep the tail's headroom at ss_hot_low. A trial on a copy first gave
+the same figures as the netlist now does. From ``signoff run signoff/venmix.toml`` on 2026-12-25, on
+the schematic:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - device_vmax_v (V)
-     - Worst
+     - Swing alone (V)
      - cg_db (dB)
+     - LO common mode (V)
    * - tt
      - 1.723
-     - IF follower drain to body
-     - 24.91
+     - 1.717
+     - 24.90
+     - 1.44
    * - ss_hot
      - 1.539
-     - IF follower drain to body
+     - 1.530
      - 23.07
+     - 1.24
    * - ss_cold
      - 1.569
-     - IF follower drain to body
+     - 1.569
      - 22.33
+     - 1.37
    * - ff_cold
      - 1.912
-     - IF follower drain to body
+     - 1.906
      - 25.69
+     - 1.66
    * - ss_hot_low
      - 1.516
-     - IF follower drain to body
+     - 1.508
      - 23.96
+     - 1.24
    * - ff_cold_high
      - 1.924
-     - IF follower drain to body
+     - 1.922
      - 24.82
+     - 1.72
 
-The swung devices then peak at 1.922 V (quad gate to body at ff_cold_high). The gain at tt falls from
-25.39 to 24.91 dB, 0.36 dB of it from the gate capacitor. At ss_hot_low the LO common mode falls from 1.30
-to 1.24 V and the common-gate device keeps 0.40 V, against the 0.2 V that it needs. The fix is not in the
-netlist yet, so device_voltage still fails at ff_cold and ff_cold_high.
+The operating point now sets the row at every corner (an IF follower, drain to body). The gain at tt
+fell from 25.39 to 24.90 dB, 0.36 dB of it from the gate capacitor. The lower LO common mode also
+lowers the quad's sources, so the bleed PMOS, with its short channel, takes more of the common-gate
+current and the load drop at tt falls from 0.34 to 0.27 V. At ss_hot_low the common-gate device keeps
+0.40 V against the 0.2 V that it needs, and the IF sink margin there rises from 0.10 to 0.16 V.
