@@ -441,4 +441,6 @@ for side in (-1, 1):
     via1(x, mim_top + 0.25)
     via2(x, mim_top + 0.25)
 
-layout.write(sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{CELL}.gds")
+target = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{CELL}.gds")
+target.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(target))
