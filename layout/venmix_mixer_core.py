@@ -120,6 +120,20 @@ def bus(y, x1, x2, layer="m2"):
     rect(layer, x1, y - HALF, x2, y + HALF)
 
 
+def crossover(y_near, y_far, x, span):
+    """Two buses that trade places at the row centre: the first net is near on the left
+    and far on the right, and jumps over on met3 at -x and x."""
+    bus(y_near, -span, -x + 0.14)
+    bus(y_far, x - 0.14, span)
+    via2(-x, y_near)
+    via2(x, y_far)
+    rect("m3", -x - 0.245, y_near - 0.245, x + 0.245, y_near + 0.245)
+    rect("m3", x - 0.245, y_far, x + 0.245, y_near)
+    bus(y_far, -span, HALF)
+    rect("m2", -HALF, min(y_near, y_far) - HALF, HALF, max(y_near, y_far) + HALF)
+    bus(y_near, -HALF, span)
+
+
 # TRANSISTOR ROWS
 def row(x0, y0, nets, implant="nsdm"):
     """One diffusion with len(nets) - 1 gates; returns strip centres, gate centres and the x extent."""
@@ -219,14 +233,14 @@ BUS_CG = CG_Y + W + PAD_MID
 BUS_XN_CG = BUS_CG + STEP
 BUS_XP_CG = BUS_XN_CG + STEP
 MIDDLE = BUS_XP_CG + STEP / 2
-BUS_XP_Q = MIDDLE + STEP / 2
-BUS_XN_Q = BUS_XP_Q + STEP
-BUS_IFN = BUS_XN_Q + STEP
-BUS_LON = BUS_IFN + STEP
+BUS_XN_Q = MIDDLE + STEP / 2
+BUS_XP_Q = BUS_XN_Q + STEP
+BUS_LON = BUS_XP_Q + STEP
 Q_Y = BUS_LON + PAD_MID
 BUS_LOP = Q_Y + W + PAD_MID
-BUS_IFP = BUS_LOP + STEP
-RING_TOP = BUS_IFP + 0.375
+BUS_IF_NEAR = BUS_LOP + STEP
+BUS_IF_FAR = BUS_IF_NEAR + STEP
+RING_TOP = BUS_IF_FAR + 0.375
 P_Y = RING_TOP + TAP + 1.84
 BUS_XN_P = P_Y - 0.5
 BUS_XP_P = BUS_XN_P - STEP
@@ -276,17 +290,8 @@ for nets, (strips, _, _) in islands:
 # RF CROSSOVER
 # RFP runs near the row on the left and far on the right, RFN the other way round,
 # so that both nets see the same strips and the same bus.
-cross = 1.5
 span = half_width + 0.6
-bus(BUS_RF_NEAR, -span, -cross + 0.185)
-bus(BUS_RF_FAR, cross - 0.185, span)
-via2(-cross, BUS_RF_NEAR)
-via2(cross, BUS_RF_FAR)
-rect("m3", -cross - 0.245, BUS_RF_NEAR - 0.245, cross + 0.245, BUS_RF_NEAR + 0.245)
-rect("m3", cross - 0.245, BUS_RF_FAR, cross + 0.245, BUS_RF_NEAR)
-bus(BUS_RF_FAR, -span, 0.15)
-rect("m2", -0.15, BUS_RF_FAR - HALF, 0.15, BUS_RF_NEAR + HALF)
-bus(BUS_RF_NEAR, -0.15, span)
+crossover(BUS_RF_NEAR, BUS_RF_FAR, 1.5, span)
 label("m2", "RFP", -span + 0.2, BUS_RF_NEAR)
 label("m2", "RFN", span - 0.2, BUS_RF_NEAR)
 
@@ -310,17 +315,22 @@ quad_length = 2 * END + len(fingers) * GATE + (len(fingers) - 1) * INNER
 strips, gate_x, (q_left, q_right) = row(-quad_length / 2, Q_Y, quad_nets, implant=None)
 for net, side in (("LOP", 1), ("LON", -1)):
     gate_pads([g for g, letter in zip(gate_x, fingers) if SWITCHES[letter][1] == net], Q_Y + (W if side > 0 else 0), side)
-quad_bus = {"IFP": BUS_IFP, "IFN": BUS_IFN, "XP": BUS_XP_Q, "XN": BUS_XN_Q}
+# IFP is near the row on the left and IFN on the right, as at the RF entry.
+quad_bus = {"XP": BUS_XP_Q, "XN": BUS_XN_Q,
+            ("IFP", -1): BUS_IF_NEAR, ("IFN", -1): BUS_IF_FAR, ("IFP", 1): BUS_IF_FAR, ("IFN", 1): BUS_IF_NEAR}
 for x, net in zip(strips, quad_nets):
-    exit_strip(x, Q_Y, quad_bus[net])
+    exit_strip(x, Q_Y, quad_bus.get(net) or quad_bus[net, 1 if x > 0 else -1])
     if net == "XN":
         landing(x, BUS_LOP)
     if net == "IFP":
         landing(x, BUS_LON)
 ring_b = q_right + GAP + single_width + GAP + 0.03
-for name, y in (("LOP", BUS_LOP), ("IFP", BUS_IFP), ("IFN", BUS_IFN), ("LON", BUS_LON)):
+for name, y in (("LOP", BUS_LOP), ("LON", BUS_LON)):
     bus(y, -ring_b - 0.2, ring_b + 0.2)
     label("m2", name, -ring_b, y)
+crossover(BUS_IF_NEAR, BUS_IF_FAR, PITCH, ring_b + 0.2)
+label("m2", "IFP", -ring_b, BUS_IF_NEAR)
+label("m2", "IFN", ring_b, BUS_IF_NEAR)
 
 # Each quad dummy has its own diffusion, with every terminal on VSS.
 for side in (-1, 1):
