@@ -28,7 +28,7 @@ PAD_NEAR, PAD_FAR = 0.16, 0.49    # gate pad, from the diffusion edge
 PAD_MID = (PAD_NEAR + PAD_FAR) / 2
 STEP = 0.60           # bus pitch
 HALF = 0.15           # bus half width
-HEAD = 2.10           # res_high_po poly beyond its marker, so its contact sits 2.16 beyond the body
+HEAD = 2.10           # poly beyond the res_high_po marker, at least 2.08 (licon.1c + li.5)
 TAP = 0.41
 
 
@@ -116,8 +116,8 @@ def landing(x, y):
     via1(x, y)
 
 
-def bus(y, x1, x2, layer="m2"):
-    rect(layer, x1, y - HALF, x2, y + HALF)
+def bus(y, x1, x2):
+    rect("m2", x1, y - HALF, x2, y + HALF)
 
 
 def crossover(y_near, y_far, x, span):
@@ -358,9 +358,8 @@ for side in (-1, 1):
     tap_strip(side * ring_b, MIDDLE + TAP / 2, side * (ring_b + TAP), RING_TOP)
 
 # BLEED PMOS ROW
-# One diffusion with every source on VDD. The drains alternate XN and XP out from the
-# diode xbd in the middle, mirrored on either side, and end on XP at the left and XN
-# at the right.
+# One diffusion with every source on VDD. Out from the diode xbd in the middle the drains
+# take XP and XN by turns, mirrored, and the end fingers are XP at the left and XN at the right.
 drains = ["XP"] + ["XN", "XP"] * 3 + ["vbp"] + ["XP", "XN"] * 3 + ["XN"]
 p_nets = [net for drain in drains for net in (drain, "VDD")][:-1]
 p_length = 2 * END + (len(p_nets) - 1) * GATE + (len(p_nets) - 2) * INNER
