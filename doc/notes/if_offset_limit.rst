@@ -4,8 +4,11 @@ IF output offset limit
 The IF buffer is a pair of NMOS source followers, DC-coupled to the mixer load, each with a 1.2 mA
 NMOS sink. A differential offset at the IF output leaves the common mode where it is and lowers one
 output by half the offset, so it comes straight off that side's sink margin. The margin is least at
-ss_hot_low, where the follower output sits only 0.10 V above the sink's Vdsat (0.100 V in
-``signoff sim signoff/venmix_core.toml chain_cg --corner ss_hot_low --schematic``, 2026-12-25).
+ss_hot_low. When the limit was set, with the LO loads still on VDD, the follower output sat only
+0.10 V above the sink's Vdsat there (0.100 V in ``signoff sim signoff/venmix_core.toml chain_cg
+--corner ss_hot_low --schematic``, 2026-12-25). The LO loads now hang from a small drop, and the
+margin there is 0.19 V on the extracted core (``signoff run signoff/venmix.toml``, 2026-12-25). We
+keep the limit derived from the smaller margin, so it still holds if the margin falls back.
 
 Derivation
 ----------
@@ -33,7 +36,7 @@ was measured.
 The other bounds are looser:
 
 - The follower's input carries the offset divided by the buffer gain (about 0.77), so 13 mV a side
-  at the mixer's IF nodes. The switches keep at least 0.46 V of Vds at ss_hot_low against the 0.25 V
+  at the mixer's IF nodes. The switches keep at least 0.68 V of Vds at ss_hot_low against the 0.25 V
   they need, and the follower's drains sit above its gate, so the input range is not at risk.
 - The specification sets no IF stage after VENMIX. At 20 MHz that stage can be AC-coupled, and a
   DC-coupled one must accept 20 mV of differential offset, which the datasheet must state.
@@ -41,8 +44,7 @@ The other bounds are looser:
 Measured
 --------
 
-``signoff sim signoff/venmix_core.toml chain_cg --corner tt --schematic --samples 10`` on
-2026-12-25, with the core's schematic because its layout is not in this tree yet:
+``signoff run signoff/venmix_core.toml`` on 2026-12-25, on the extracted core:
 
 .. list-table::
    :header-rows: 1
@@ -51,36 +53,43 @@ Measured
      - cg_db
      - if_offset_mv
    * - 1
-     - 25.15
-     - -0.07
+     - 24.03
+     - -1.16
    * - 2
-     - 25.28
-     - -0.21
+     - 24.27
+     - -4.66
    * - 3
-     - 25.26
-     - 3.07
+     - 24.41
+     - 3.24
    * - 4
-     - 25.53
-     - -0.60
+     - 24.56
+     - -4.49
    * - 5
-     - 25.22
-     - 1.57
+     - 24.01
+     - -4.88
    * - 6
-     - 25.56
-     - -1.67
+     - 24.18
+     - -0.35
    * - 7
-     - 25.15
-     - -6.84
+     - 23.54
+     - 0.55
    * - 8
-     - 24.92
-     - -2.86
+     - 24.15
+     - -2.35
    * - 9
-     - 25.26
-     - -2.94
+     - 24.06
+     - -3.73
    * - 10
-     - 25.65
-     - -0.48
+     - 24.42
+     - -0.52
 
-The worst sample holds a third of the limit. Note that mismatch also moves the common mode and the
-sink's Vdsat. The same ten seeds at ss_hot_low, run once while checking the derivation, left the P
-sink with 0.047 to 0.136 V of margin, so the offset is the smaller of the two threats to that sink.
+The worst sample holds a quarter of the limit. With no mismatch the extracted core gives -1.0 to
+-1.9 mV at the six corners, against 0.001 mV on the schematic, so about -1.7 mV at tt is systematic.
+Capacitance alone moves no DC level, so it comes from the small wiring imbalance of the quad's
+nets, which the LO drive rectifies.
+
+Note that mismatch also moves the common mode and the sink's Vdsat. Before the LO load drop, the same
+ten seeds at ss_hot_low on the schematic left the P sink with 0.047 to 0.136 V of margin. On the
+extracted core with the drop they leave 0.136 to 0.233 V, with offsets of -4.9 to 4.1 mV
+(``signoff sim signoff/venmix_core.toml chain_cg --corner ss_hot_low --samples 10``, 2026-12-25). The
+offset is the smaller of the two threats to that sink. No row holds the sink margin under mismatch.
