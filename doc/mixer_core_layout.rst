@@ -75,7 +75,7 @@ VSS    met1   resistor return bar, left
 Results
 -------
 
-From ``taskset -c 0-3 signoff run signoff/venmix_core.toml`` on 2026-12-25, which passed:
+From ``signoff run signoff/venmix_core.toml`` on 2026-12-25, which ended SIGNOFF PASS:
 
 - DRC, 0 errors in the kit's KLayout deck and 0 in Magic's full rules;
 - LVS, 17 devices and 9 ports match, the quad dummies dropped as shorted;
@@ -84,23 +84,32 @@ From ``taskset -c 0-3 signoff run signoff/venmix_core.toml`` on 2026-12-25, whic
   the bypass);
 - faults, quad_swap caught by lvs.
 
-===========  ====================  ===================
-Corner       Extracted core (dB)   Schematic core (dB)
-===========  ====================  ===================
-tt           24.77                 25.39
-ss_hot       22.73                 23.62
-ss_cold      21.74                 22.72
-ff_cold      25.70                 26.05
-===========  ====================  ===================
+===============  ====================  ===================
+Corner           Extracted core (dB)   Schematic core (dB)
+===============  ====================  ===================
+tt               24.20                 24.91
+ss_hot           22.04                 23.08
+ss_cold          21.24                 22.34
+ff_cold          25.32                 25.69
+ss_hot_low       23.31                 23.97
+ff_cold_high     24.47                 24.83
+===============  ====================  ===================
 
-The conversion gain (conversion_gain_extracted, at least 14 dB) is from chain_cg with the
-extracted core. The schematic column is from ``signoff sim signoff/venmix.toml chain_cg`` at
-each corner on the same day. The wiring costs 0.35 to 1.0 dB.
+The extracted column is conversion_gain_extracted (at least 14 dB), from chain_cg in that run. The
+schematic column is from ``signoff sim signoff/venmix.toml chain_cg --corner X --schematic`` on the
+same day and tree, so it carries the top level's estimates for the core's port nets but none of the
+core's inner wiring. The wiring costs 0.4 to 1.1 dB, most at the ss corners, where the common-gate
+pair runs the least current and the capacitance at the quad sources takes the largest share of it.
+
+With no mismatch the extracted core gives an IF offset of -1.0 to -1.9 mV at the six corners, where
+the schematic gives under 0.002 mV. Capacitance moves no DC level by itself, so this is the small
+wiring imbalance of the quad's nets, rectified by the LO drive. It is a tenth of the offset limit.
 
 Open points
 -----------
 
-- The models configuration still simulates the schematic core, because it has no layout key for
-  venmix_mixer_core yet.
 - Wire resistance is not extracted (parasitics "c").
 - The XP and XN buses lie side by side, and their coupling (15.5 fF) is the largest term after cg.
+- The two end fingers of the bleed row are XP at the left and XN at the right, so that row is not
+  quite mirror-symmetric.
+- Antenna and density rules were not run.
