@@ -10,8 +10,8 @@ the load drop goes as 1/(beta R) and the mixer stack and the IF sinks have the l
 Operating points
 ----------------
 
-The figures below come from chain_cg in ``signoff run signoff/venmix.toml`` on 2026-12-25, on the
-schematic. The load drop and the IF input are means over 50 to 150 ns, the Vds figures the least
+The figures below come from chain_cg in ``signoff run signoff/venmix.toml`` on 2026-12-25, with the
+mixer core extracted and every other block on its schematic. The load drop and the IF input are means over 50 to 150 ns, the Vds figures the least
 over that window, and the sink margin is the follower output less the sink's Vdsat at 150 ns.
 
 .. list-table::
@@ -28,63 +28,63 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - IF sink margin (V)
    * - tt
      - 3.50
-     - 0.98
-     - 0.34
-     - 1.46
-     - 1.51
+     - 0.94
+     - 0.27
+     - 1.53
+     - 1.44
+     - 0.63
      - 0.69
      - 0.53
-     - 0.47
    * - ss_hot
      - 3.17
-     - 0.90
-     - 0.37
-     - 1.25
-     - 1.32
-     - 0.52
-     - 0.50
+     - 0.82
      - 0.26
+     - 1.36
+     - 1.24
+     - 0.47
+     - 0.72
+     - 0.35
    * - ss_cold
      - 2.03
-     - 0.58
-     - 0.28
-     - 1.34
-     - 1.42
-     - 0.55
-     - 0.62
-     - 0.37
+     - 0.52
+     - 0.21
+     - 1.41
+     - 1.37
+     - 0.52
+     - 0.75
+     - 0.43
    * - ff_cold
      - 3.80
-     - 1.05
-     - 0.31
-     - 1.67
-     - 1.73
-     - 0.89
-     - 0.55
-     - 0.71
+     - 1.07
+     - 0.29
+     - 1.69
+     - 1.66
+     - 0.83
+     - 0.64
+     - 0.72
    * - ss_hot_low
      - 5.14
-     - 1.47
-     - 0.46
-     - 1.16
-     - 1.30
-     - 0.45
-     - 0.46
-     - 0.10
+     - 1.36
+     - 0.35
+     - 1.27
+     - 1.24
+     - 0.40
+     - 0.68
+     - 0.19
    * - ff_cold_high
      - 2.55
-     - 0.70
+     - 0.73
      - 0.27
      - 1.71
-     - 1.77
-     - 0.95
-     - 0.56
-     - 0.78
+     - 1.72
+     - 0.90
+     - 0.63
+     - 0.79
 
 Every case keeps at least 0.2 V on the common-gate device, 0.25 V on each switch and at most 0.5 V
 across each load, and the IF sinks stay saturated. The bias at ss_cold runs at 25 uA against 40 uA at
 tt, because colder devices and high resistors both lower a constant-gm current, so the LNA and mixer
-run at about 60 percent of their typical currents there and the chain still gives 22.7 dB.
+run at 55 to 60 percent of their typical currents there and the chain still gives 21.2 dB.
 
 Crossings
 ---------

@@ -25,31 +25,37 @@ whole lumped circuit before writing its netlist. See doc/balun.rst.
 
 ## Results
 
-Every figure below is from the transistor-level schematic (kit devices, lumped coil models, estimated
-pad and wire loads), from `signoff run signoff/venmix.toml` on 2026-12-25 on this tree. Worst is
-the worst of six corners: tt, ss_hot, ss_cold and ff_cold of the specification, and ss_hot_low and
-ff_cold_high of our own (doc/corners.rst). No figure yet comes from an extracted layout or from the
-model.
+Every figure below is from `signoff run signoff/venmix.toml` and `signoff run
+signoff/venmix_core.toml` on 2026-12-25 on this tree, on transistors with kit devices, lumped coil
+models and estimated pad and wire loads. The mixer core is drawn (doc/mixer_core_layout.rst) and
+extracted with capacitance only, and every bench that holds it (all but stability) simulates that
+extraction. The other blocks are schematics. Worst is the worst of six corners: tt, ss_hot, ss_cold
+and ff_cold of the specification, and ss_hot_low and ff_cold_high of our own (doc/corners.rst). No
+figure comes from the model yet.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Conversion gain at typical (dB) | at least 14 | 25.4 | 25.4 | tt | met, schematic |
-| Conversion gain (dB) | at least 14 | 25.4 | 22.7 | ss_cold | met on the schematic; the extracted core is not drawn yet |
-| Supply power at typical (mW) | at most 25 | 17.5 | 17.5 | tt | met, schematic |
-| Balun-output CMRR, 2.2 to 2.7 GHz (dB) | at least 20 | 37.3 | 29.3 | ss_hot | met, schematic |
-| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 32.6 | sample 4 | met, schematic |
-| Balun-output CMRR, stretch (dB) | at least 24 | 37.3 | 29.3 | ss_hot | met, schematic |
-| Input S11, 2.4 to 2.5 GHz (dB) | at most -8 | -16.0 | -11.7 | ss_cold | met, schematic |
-| Noise figure of LNA and balun (dB) | at most 4.5 | 2.24 | 3.41 | ss_hot | met, schematic (.noise) |
+| Conversion gain at typical (dB) | at least 14 | 24.2 | 24.2 | tt | met, extracted core |
+| Conversion gain (dB) | at least 14 | 24.2 | 21.2 | ss_cold | met, extracted core |
+| Conversion gain, venmix_core (dB) | at least 14 | 24.2 | 21.2 | ss_cold | met, extracted core |
+| Conversion gain, ten mismatch samples at tt (dB), own row | at least 14 | | 23.5 | sample 7 | met, extracted core |
+| IF differential DC offset, ten mismatch samples at tt (mV), own row | within 20 either way | | -4.9 | sample 5 | met, extracted core |
+| Supply power at typical (mW) | at most 25 | 17.4 | 17.4 | tt | met, extracted core |
+| Balun-output CMRR, 2.2 to 2.7 GHz (dB) | at least 20 | 36.4 | 29.3 | ss_hot | met, extracted core loading |
+| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 29.9 | sample 10 | met, extracted core loading |
+| Balun-output CMRR, stretch (dB) | at least 24 | 36.4 | 29.3 | ss_hot | met, extracted core loading |
+| Input S11, 2.4 to 2.5 GHz (dB) | at most -8 | -16.0 | -11.7 | ss_cold | met, schematic LNA with the pad estimate |
+| Noise figure of LNA and balun (dB) | at most 4.5 | 2.24 | 3.41 | ss_hot | met, .noise on the schematic LNA and balun, extracted core loading |
 | LNA mu, 0.1 to 10 GHz | at least 1 | 1.053 | 1.043 | ff_cold_high | met, schematic |
-| Bias reference after a 100 us ramp (uA) | at least 10 | 40.4 | 25.0 | ss_cold | met, schematic |
-| Largest MOSFET terminal voltage (V), own row | at most 1.95 | 1.81 | 2.06 | ff_cold_high | missed at ff_cold and ff_cold_high, schematic: the LO swing, see the note on it |
+| Bias reference after a 100 us ramp (uA) | at least 10 | 40.4 | 25.0 | ss_cold | met, extracted core loading |
+| Largest MOSFET terminal voltage, operating point and LO swing (V), own row | at most 1.95 | 1.72 | 1.92 | ff_cold_high | met, extracted core |
 | IIP3 (dBm) | at least -15 | | | | not built: the model is not written yet |
 | IIP3, stretch (dBm) | at least -12 | | | | not built |
 | Model gain against transistors (dB) | at most 1 | | | | not built |
 
-The verdict of that run is SIGNOFF FAIL. The device voltage row, which covers the LO swing as well
-as the operating point, is missed at both 1.98 V corners, and the model rows and parts in
+The core's own configuration ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and
+in Magic's full rules, an LVS match of 17 devices and 9 ports, 2072 um2 and 237 fF of wiring. The
+verdict of the models configuration is SIGNOFF OPEN, because the model rows and the parts in
 signoff/pending are not built yet. The noise figure covers the source, gate coil, LNA, bias and
 balun generators with the mixer core loading the balun, as ngspice's .noise gives them.
 
@@ -58,13 +64,15 @@ Currents at tt from the same chain_cg run, read from the coils that carry them:
 | Current | mA |
 |---|---|
 | LNA | 3.50 |
-| Common-gate pair, each side | 0.98 |
-| Whole chain while converting | 9.74 (17.5 mW at 1.8 V) |
+| Common-gate pair, each side | 0.94 |
+| Whole chain while converting | 9.65 (17.4 mW at 1.8 V) |
 
 ## Using it
 
 The project needs ngspice 45, the SKY130A PDK under `$PDK_ROOT` (default /opt/pdk), Python 3 with
-venv, GNU make and patch, and `signoff`, the project's sign-off tool. Only a run whose last line is
+venv, GNU make and patch, a Python with KLayout's klayout module (`$PYTHON_EXE`, default
+/opt/eda/bin/python3) for the core layout, Magic and Netgen, and `signoff`, the project's sign-off
+tool. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Set up, then run the main job (the chain at tt):
 
 ```
@@ -73,8 +81,9 @@ make chain
 ```
 
 The test command, which CI runs, is `make check`. It regenerates the balun netlists from the script
-and fails if they differ from the committed ones, runs the Python tests, then runs `signoff run` on
-every configuration in signoff/. `make crossings` runs every bench once at the crossings of the
+and fails if they differ from the committed ones, runs the Python tests, draws the mixer core into
+build/gds/ (`make layout`), runs `signoff run` on every configuration in signoff/, and then prints
+signoff/pending, the list of what is still open. `make crossings` runs every bench once at the crossings of the
 specification's ranges, outside CI.
 
 | Folder | Contents |
@@ -82,8 +91,9 @@ specification's ranges, outside CI.
 | netlist/ | One subcircuit a file. venmix_coil, venmix_xfmr and venmix_balun are generated by `python -m balun.design` and say so. The others are hand-written |
 | benches/ | ngspice decks: chain_cg, cmrr, s11, nf, stability, startup, stress, and the shared fixtures (RF source, gate coil, pad estimate, LO source, IF load) |
 | balun/ | The balun script |
+| layout/ | The klayout.db script that draws the mixer core, and the script that renders its picture |
 | measure/ | Figures that the benches hand to Python: chain gain and power by DFT, noise figure from the generators, mu, device voltages |
-| signoff/ | The configuration, the locked limits and the pending list |
+| signoff/ | The models configuration venmix, the drawn core's analog configuration venmix_core, the locked limits and the pending list |
 | tests/ | pytest tests, with tests/cases/ (inputs written here), tests/fixtures/ (figures typed in from the reference) and tests/faults/ (planted faults) |
 | doc/ | Design notes, the design review and the corner results |
 
