@@ -90,9 +90,9 @@ Crossings
 ---------
 
 ``make crossings`` runs every bench once at the crossings of the specification's ranges, outside CI,
-through crossings/venmix.toml. The run of 2026-12-25 met every row at every crossing, on the
-schematic. The stress figures were rerun alone with ``signoff sim crossings/venmix.toml stress``
-after the stress bench took in the LO swing, on 2026-12-25.
+through crossings/venmix.toml. The run of 2026-12-25 on this tree, with the mixer core extracted and
+the LO loads behind their supply drop, met every row at every crossing. The CMRR column is the least
+of the nominal run and its ten mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -108,48 +108,48 @@ after the stress bench took in the LO swing, on 2026-12-25.
      - device_vmax_v
      - IF sink margin (V)
    * - ss, 1.62 V, -40 C, low R and C
-     - 24.23
-     - 14.65
-     - 32.8
+     - 23.04
+     - 14.37
+     - 28.3
      - -14.8
      - 1.71
      - 1.067
      - 40.7
-     - 1.67
-     - 0.30
+     - 1.56
+     - 0.36
    * - ff, 1.62 V, 85 C, low R and C
-     - 25.17
-     - 22.03
-     - 32.8
+     - 24.09
+     - 21.91
+     - 28.8
      - -15.1
      - 2.22
      - 1.064
      - 62.6
-     - 1.62
-     - 0.27
+     - 1.52
+     - 0.33
    * - sf, 1.8 V, 27 C
-     - 25.19
-     - 16.89
-     - 37.2
+     - 24.42
+     - 17.05
+     - 30.6
      - -15.6
      - 2.25
      - 1.052
      - 40.2
-     - 1.81
-     - 0.53
+     - 1.72
+     - 0.51
    * - fs, 1.8 V, 27 C
-     - 25.55
-     - 18.17
-     - 37.5
+     - 23.87
+     - 17.73
+     - 28.8
      - -16.4
      - 2.24
      - 1.055
      - 40.6
-     - 1.81
-     - 0.41
+     - 1.72
+     - 0.56
 
-The power row binds at tt only. It is printed here because ss_hot_low (23.0 mW) and the ff crossing
-at 1.62 V and 85 C (22.0 mW) come closest to 25 mW.
+The power row binds at tt only. It is printed here because ss_hot_low (22.6 mW) and the ff crossing
+at 1.62 V and 85 C (21.9 mW) come closest to 25 mW.
 
 Device voltages
 ---------------
@@ -159,7 +159,8 @@ MOSFET's vgs, vds and vbs at the operating point, and the node voltages of the s
 buffer's CML pair and the LNA's two devices through the chain_cg stimulus (0 to 150 ns). The project's
 own row device_voltage holds the larger of the two to 1.95 V at every CI corner.
 
-At the operating point the worst is 1.924 V at ff_cold_high, from drain to body of an IF follower,
-whose drains sit behind a small supply drop for that reason. Under the LO swing the row fails at both
-1.98 V corners, with the CML pair's gates at 2.013 V (ff_cold) and 2.060 V (ff_cold_high) and the quad
-gates at the full rail. The note on the LO swing over the device rating gives the cause and a fix.
+The worst is 1.924 V at ff_cold_high, from drain to body of an IF follower at the operating point,
+whose drains sit behind a small supply drop for that reason. Under the LO swing the worst is 1.921 V
+there, quad gate to body. Before the LO loads were moved behind their own supply drop, the swing took
+the CML pair's gates to 2.060 V and the quad gates to the full rail at that corner. The note on the LO
+swing over the device rating gives the cause and the fix.
