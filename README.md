@@ -104,6 +104,8 @@ The Python packages are those of requirements.txt, all served as named.
 `.ci/run` installs the Debian packages and the Python packages it uses into `.venv`, then calls
 `make check`. It passes with an empty HOME.
 
-One whole `.ci/run` on a clean clone took 48 s of wall time on 8 cores on 2026-12-25 (the tree of
-commit 1e43140, before the stress bench was added), with `signoff run` at about 10 s of it. The
-benches run side by side, and chain_cg, the longest, takes about 7 s of CPU a corner.
+One whole `.ci/run` on a clean clone took 161 s of wall time on 8 cores on 2026-12-25, with an
+empty HOME and a read-only copy of shared/ beside it (the tree of commit 6c73644). Of that, `make
+setup` and `make check` took 158 s, pytest 9 s, and the spec checks of venmix and venmix_core about
+60 s each. The benches run side by side, and the ten mismatch samples of chain_cg on the core make
+venmix_core the longest configuration.
