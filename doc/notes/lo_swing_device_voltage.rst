@@ -66,8 +66,9 @@ Both parts were needed, and both are now in the LO buffer:
 - a 0.25 pF MIM between the pair's gates, which halves the gate swing with the 0.5 pF input couplings
 
 The gate bias stays on VDD, to keep the tail's headroom at ss_hot_low. A trial on a copy first gave
-the same figures as the netlist now does. From ``signoff run signoff/venmix.toml`` on 2026-12-25, on
-the schematic:
+the same figures as the netlist now does. From ``signoff run signoff/venmix.toml`` on 2026-12-25 at
+commit 78c5055, with the mixer core still on its schematic (the cg_db at ss_hot, ss_hot_low and
+ff_cold_high read again with ``signoff sim`` at that commit):
 
 .. list-table::
    :header-rows: 1
