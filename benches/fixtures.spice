@@ -38,3 +38,12 @@ rlon en N 50
 rload P N 1k
 cload P N 1p
 .ends venmix_if_load
+
+* TWO-TONE RF SOURCE
+* Both tones in series behind one 50 ohm resistor, each at pdbm available
+.subckt venmix_two_tone_source OUT VSS pdbm=-30 freq1=2.46e9 freq2=2.47e9
+.param vopen={2*sqrt(100*1e-3*pwr(10, pdbm/10))}
+vtone1 emf1 VSS dc 0 sin(0 {vopen} {freq1})
+vtone2 emf emf1 dc 0 sin(0 {vopen} {freq2})
+rsrc emf OUT 50
+.ends venmix_two_tone_source
