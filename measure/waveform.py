@@ -29,8 +29,8 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def tone_amplitude(time, signal, frequency):
-    """Peak amplitude of one tone by a single-bin DFT over a uniform record.
+def tone_phasor(time, signal, frequency):
+    """Complex amplitude of one tone by a single-bin DFT over a uniform record.
 
     The record's last sample closes the window, so it is dropped to keep the
     window an exact multiple of the step.
@@ -43,4 +43,9 @@ def tone_amplitude(time, signal, frequency):
     if np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
         raise MeasurementError("record is not on a uniform time grid")
     phase = np.exp(-2j * np.pi * frequency * time[:-1])
-    return 2.0 * abs(np.mean(signal[:-1] * phase))
+    return 2.0 * np.mean(signal[:-1] * phase)
+
+
+def tone_amplitude(time, signal, frequency):
+    """Peak amplitude of one tone by a single-bin DFT over a uniform record."""
+    return abs(tone_phasor(time, signal, frequency))
