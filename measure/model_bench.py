@@ -1,16 +1,16 @@
-import argparse
 import math
 import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
 from measure import chain
-from measure.waveform import MeasurementError, read_columns
+from measure import model_run
+from measure.iip3 import iip3_figures
+from measure.waveform import MeasurementError, read_columns, tone_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
 CHAIN_DECK = ROOT / "benches" / "chain_cg.sp"
@@ -37,6 +37,7 @@ FIT_DBM = TWO_TONE_DBM + 10.0 * math.log10(5.0)
 QUAD_SWITCH_V = 0.15
 
 AGREEMENT_DB = 0.05
+MODEL_STEP_S = 5e-12
 IF_BAND_TOP_HZ = 100e6
 SIMULATION_LIMIT_S = 600
 
@@ -168,14 +169,6 @@ def model_deck(name, header, netlist, extra, pdbm=None):
 
 
 # RECORDS
-def phasor(time_s, signal, frequency):
-    """Complex amplitude of one tone over a uniform record whose last sample closes the window."""
-    step = np.diff(time_s)
-    if time_s.size < 16 or np.any(step <= 0) or np.ptp(step) > 1e-6 * step.mean():
-        raise MeasurementError("record is not on a uniform time grid")
-    return 2.0 * np.mean(signal[:-1] * np.exp(-2j * np.pi * frequency * time_s[:-1]))
-
-
 def block_phasors(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
     columns = read_columns(folder / "block_wave.txt")
     for name in ("time", "vout", "vrfp", "vrfn", "vcore", "vlo", "vif", "vemf"):
@@ -183,13 +176,13 @@ def block_phasors(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
             raise MeasurementError(f"{folder.name}: column {name} is missing")
     time_s = columns["time"]
     return {
-        "available": phasor(time_s, columns["vemf"], rf_hz) / 2.0,
-        "out": phasor(time_s, columns["vout"], rf_hz),
-        "rfp": phasor(time_s, columns["vrfp"], rf_hz),
-        "rfn": phasor(time_s, columns["vrfn"], rf_hz),
-        "core": phasor(time_s, columns["vcore"], if_hz),
-        "if": phasor(time_s, columns["vif"], if_hz),
-        "lo": phasor(time_s, columns["vlo"], lo_hz),
+        "available": tone_phasor(time_s, columns["vemf"], rf_hz) / 2.0,
+        "out": tone_phasor(time_s, columns["vout"], rf_hz),
+        "rfp": tone_phasor(time_s, columns["vrfp"], rf_hz),
+        "rfn": tone_phasor(time_s, columns["vrfn"], rf_hz),
+        "core": tone_phasor(time_s, columns["vcore"], if_hz),
+        "if": tone_phasor(time_s, columns["vif"], if_hz),
+        "lo": tone_phasor(time_s, columns["vlo"], lo_hz),
     }
 
 
@@ -236,14 +229,14 @@ def pole_response(pole_hz, frequency):
     return 1.0 / math.sqrt(1.0 + (frequency / pole_hz) ** 2)
 
 
-def two_tone_iip3(time_s, vif, vemf):
-    tone = [abs(phasor(time_s, vemf, frequency)) / 2.0 for frequency in TONES_HZ]
+def two_tone_iip3(columns):
+    """IIP3 of a transistor two-tone record, each tone at its own available amplitude."""
+    for name in ("time", "vif", "vemf"):
+        if name not in columns:
+            raise MeasurementError(f"two-tone record has no column {name}")
+    tones = [abs(tone_phasor(columns["time"], columns["vemf"], frequency)) / 2.0 for frequency in TONES_HZ]
     if_hz = [frequency - TWO_TONE_LO_HZ for frequency in TONES_HZ]
-    fundamental = [abs(phasor(time_s, vif, frequency)) for frequency in if_hz]
-    products = [abs(phasor(time_s, vif, abs(2 * if_hz[0] - if_hz[1]))),
-                abs(phasor(time_s, vif, abs(2 * if_hz[1] - if_hz[0])))]
-    sides = [fundamental[k] * tone[0] * tone[1] / products[k] for k in (0, 1)]
-    return 10.0 * math.log10(min(sides) / 100.0 / 1e-3)
+    return iip3_figures(columns, if_hz[0], if_hz[1], tones[0], tones[1])
 
 
 # CHARACTERISATION
@@ -287,8 +280,8 @@ def characterise(work, header, netlist):
         for name in ("time", "vout", "vemf"):
             if name not in columns:
                 raise MeasurementError(f"{folder.name}: column {name} is missing")
-        lna[label] = (phasor(columns["time"], columns["vemf"], RF_HZ) / 2.0,
-                      phasor(columns["time"], columns["vout"], RF_HZ))
+        lna[label] = (tone_phasor(columns["time"], columns["vemf"], RF_HZ) / 2.0,
+                      tone_phasor(columns["time"], columns["vout"], RF_HZ))
 
     # IF RESPONSE
     if_dir = work / "if_ac"
@@ -316,8 +309,7 @@ def characterise(work, header, netlist):
     # TRANSISTOR TWO-TONE
     two_tone_dir = work / "two_tone"
     run_ngspice(two_tone_dir, chain_deck(header, netlist, pdbm=TWO_TONE_DBM, two_tone=True))
-    columns = read_columns(two_tone_dir / "block_wave.txt")
-    transistor_iip3 = two_tone_iip3(columns["time"], columns["vif"], columns["vemf"])
+    transistor_iip3 = two_tone_iip3(read_columns(two_tone_dir / "block_wave.txt"))["iip3_dbm"]
 
     parameters = {
         "lna_a1": lna_a1,
@@ -350,14 +342,7 @@ def characterise(work, header, netlist):
     return parameters, figures
 
 
-def write_parameters(path, parameters):
-    path.write_text("".join(f"{name} {value:.9e}\n" for name, value in parameters.items()))
-
-
 def main(argv=None):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--transistors-only", action="store_true")
-    args = parser.parse_args(argv)
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -367,10 +352,18 @@ def main(argv=None):
         return 1
     try:
         parameters, figures = characterise(work, header, netlist)
-        write_parameters(work / "model_parameters.txt", parameters)
+        parameter_file = work / "model_parameters.txt"
+        model_run.write_parameters(parameter_file, parameters)
+        image = model_run.compile_model(work / "model")
+        model = model_run.model_figures(image, str(parameter_file), str(work / "model"), MODEL_STEP_S, TWO_TONE_DBM)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    figures["two_tone_dbm"] = TWO_TONE_DBM
+    figures["cg_model_db"] = model["cg_model_db"]
+    figures["cg_error_db"] = abs(model["cg_model_db"] - figures["cg_transistor_db"])
+    figures["iip3_dbm"] = model["iip3_dbm"]
+    figures["iip3_error_db"] = abs(model["iip3_dbm"] - figures["iip3_transistor_dbm"])
     for name, value in {**figures, **parameters}.items():
         print(f"{name} = {value:.6g}")
     return 0
