@@ -20,5 +20,10 @@ let differential = mag(v(xdut.rfp) - v(xdut.rfn))
 let common = mag(v(xdut.rfp) + v(xdut.rfn))
 let rejection = 20*log10(differential/common)
 meas ac cmrr_min_db min rejection from=2.2g to=2.7g
+
+* SWEEP RECORD
+set wr_singlescale
+set wr_vecnames
+wrdata cmrr_sweep.txt rejection
 .endc
 .end

@@ -27,5 +27,10 @@ let gaindb = db(v(xdut.lna_out)/0.5)
 meas ac s11_max_db max s11db from=2.4e9 to=2.5e9
 meas ac s11_2g45_db find s11db at=2.45e9
 meas ac lna_gain_db find gaindb at=2.45e9
+
+* SWEEP RECORD
+set wr_singlescale
+set wr_vecnames
+wrdata s11_sweep.txt s11db
 .endc
 .end
