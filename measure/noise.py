@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from measure.rawfile import read_ascii_raw
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, write_columns
 
 
 def generator_totals(vectors):
@@ -76,6 +76,7 @@ def main(argv=None):
     parser.add_argument("--include", nargs="+", required=True)
     parser.add_argument("--band", nargs=2, type=float, default=(2.4e9, 2.5e9))
     parser.add_argument("--temperature", type=float, help="circuit temperature in C (default: SIGNOFF_TEMP)")
+    parser.add_argument("--record", help="file for the swept figure, beside the rawfile")
     args = parser.parse_args(argv)
     path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.raw)
     try:
@@ -95,7 +96,10 @@ def main(argv=None):
         band = (frequency >= args.band[0] * (1 - 1e-9)) & (frequency <= args.band[1] * (1 + 1e-9))
         if not np.any(band):
             raise MeasurementError("no point inside the band")
-    except MeasurementError as error:
+        if args.record:
+            record = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
+            write_columns(record, {"frequency": frequency, "nf_db": figure})
+    except (MeasurementError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     worst = int(np.argmax(np.where(band, figure, -math.inf)))

@@ -29,6 +29,16 @@ def read_columns(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def write_columns(path, columns):
+    """Write named columns in the layout that read_columns reads."""
+    names = list(columns)
+    data = np.column_stack([np.asarray(columns[name], dtype=float) for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
 def tone_amplitude(time, signal, frequency):
     """Peak amplitude of one tone by a single-bin DFT over a uniform record.
 

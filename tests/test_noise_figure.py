@@ -6,7 +6,7 @@ import pytest
 
 from measure import noise
 from measure.rawfile import read_ascii_raw
-from measure.waveform import MeasurementError
+from measure.waveform import MeasurementError, read_columns
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 PAD = ["xrf", "rshunt1", "rseries", "rshunt2"]
@@ -129,3 +129,20 @@ def test_main_fails_without_a_temperature(tmp_path, monkeypatch, ngspice):
     assert noise.main(["--raw", "matched_pad_noise.raw", "--source", "xrf.rsrc", "--include", *PAD]) == 1
     assert noise.main(["--raw", "matched_pad_noise.raw", "--source", "xrf.rsrc", "--include", *PAD,
                        "--temperature", "16.85"]) == 0
+
+
+def test_record_holds_the_swept_figure(tmp_path, monkeypatch, ngspice):
+    pad_vectors(str(tmp_path), ngspice)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(["--raw", "matched_pad_noise.raw", "--source", "xrf.rsrc", "--include", *PAD,
+                       "--temperature", "16.85", "--record", "nf_sweep.txt"]) == 0
+    record = read_columns(str(tmp_path / "nf_sweep.txt"))
+    assert np.allclose(record["frequency"], [2.4e9, 2.45e9, 2.5e9])
+    assert np.allclose(record["nf_db"], 6.0, atol=0.02)
+
+
+def test_record_in_a_missing_folder_fails(tmp_path, monkeypatch, ngspice):
+    pad_vectors(str(tmp_path), ngspice)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(["--raw", "matched_pad_noise.raw", "--source", "xrf.rsrc", "--include", *PAD,
+                       "--temperature", "16.85", "--record", "absent/nf_sweep.txt"]) == 1
