@@ -1,0 +1,53 @@
+Whole-chain noise figure estimate
+=================================
+
+ngspice has no periodic noise analysis, so the whole chain's noise figure is an estimate from
+.noise with the switching quad held at its LO balance point (LO sources at 0 V). The chain_noise
+bench runs three analyses and a transient, and measure/chain_noise.py combines them:
+
+- Front end. A .noise from the RF source to the quad's sources (xdut.xcore.xp - xdut.xcore.xn)
+  from 2.4 to 2.5 GHz. Every generator counts except the four switches, which are found by
+  their gate net (LOP or LON) in the simulated core netlist, so the same rule serves the
+  extracted core and the schematic.
+- Back end. A .noise at the IF output at 20 MHz, keeping the mixer load and IF buffer
+  generators. The 1 kohm IF load belongs to the next stage and is left out.
+- Gains. An AC run gives the gain from V_avail to the quad's sources, and a copy of the
+  chain_cg transient gives the chain's conversion gain. The back end is referred to the quad's
+  input by their ratio, which is taken as flat across the band.
+- The estimate is 10 log10 of the total over the source's own part, with the source resistor
+  referred to 290 K as in the nf row.
+
+We first took the front end across RFP and RFN, relying on the balun output being near 1/gm of
+the common-gate pair. At tt the generators there put the common-gate pair at 0.19 of noise
+factor and the bleed at 0.001, while at the quad's sources they read 0.32 and 0.27. The bleed
+injects its noise at the drains, where the RF input cannot see it, and the balun's output
+impedance is not exactly 1/gm. The quad's sources carry exactly the RF current that the quad
+commutates, so that node is used. The pair and bleed together then give 0.59 of noise factor,
+within the 0.45 to 0.65 that the noise budget expects of the mixer input.
+
+Figures at tt, 2.4 to 2.5 GHz, from `signoff sim signoff/venmix.toml chain_noise --corner tt`:
+
++------------------------------------------------+--------------+--------------+
+| Figure                                         | Worst (dB)   | 2.45 GHz (dB)|
++================================================+==============+==============+
+| nf_max_db, LNA and balun (nf bench)            | 2.24         | 2.12         |
++------------------------------------------------+--------------+--------------+
+| nf_front_estimate_db, to the quad's input      | 3.59         | 3.46         |
++------------------------------------------------+--------------+--------------+
+| nf_chain_estimate_db, whole chain              | 4.74         | 4.58         |
++------------------------------------------------+--------------+--------------+
+| Whole chain with the front end at RFP and RFN  | 4.07         | 3.94         |
++------------------------------------------------+--------------+--------------+
+
+The bench's chain gain is 24.20 dB, as chain_cg reads at tt, and the front gain to RFP and RFN
+is 13.37 dB, so the mixer and IF buffer give 10.83 dB. The back end adds 0.66 to the noise
+factor.
+
+The estimate leaves out:
+
+- Noise folded from the image band at 2.41 GHz, which a single-sideband figure of a mixer with
+  no image filter would add.
+- Noise converted by the LO harmonics.
+- Switch noise while the quad commutates. Held at balance, the switches alone would add 4.3 to
+  the noise factor at the IF, which is why they cannot be kept in a .noise run and are left out.
+- Flicker noise converted to the IF.
