@@ -11,8 +11,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BENCHES := chain_cg cmrr s11 nf stability startup stress
 CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
+PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
+PLOT_JOBS ?= 1
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots clean
 
 setup: $(VENV)/.done
 
@@ -58,6 +60,15 @@ crossings: setup layout
 	@status=0; for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
 		signoff sim crossings/venmix.toml $$bench --corner $$corner || status=1; \
 	done; done 2>&1 | tee build/crossings.log; exit $$status
+
+# DATASHEET PLOTS
+# Each bench runs at every corner in one call, because a call empties its run folder.
+plots: setup layout
+	signoff sim signoff/venmix.toml s11 --corner $(PLOT_CORNERS) -j $(PLOT_JOBS)
+	signoff sim signoff/venmix.toml nf --corner $(PLOT_CORNERS) -j $(PLOT_JOBS)
+	signoff sim signoff/venmix.toml cmrr --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS)
+	signoff sim signoff/venmix.toml chain_noise --corner tt -j $(PLOT_JOBS)
+	python -m doc.plots --corners $(PLOT_CORNERS)
 
 clean:
 	rm -rf build $(VENV)
