@@ -26,6 +26,7 @@ TONES_HZ = (2.46e9, 2.47e9)
 TWO_TONE_LO_HZ = 2.44e9
 LINEAR_DBM = -40.0
 TWO_TONE_DBM = -30.0
+SLOPE_DBM = TWO_TONE_DBM - 6.0
 
 # A single tone 10 log10(5) dB above the two-tone level gives a cubic fit whose
 # fifth-order share equals that of the two-tone's IM3, so the fit and the
@@ -239,6 +240,15 @@ def two_tone_iip3(columns):
     return iip3_figures(columns, if_hz[0], if_hz[1], tones[0], tones[1])
 
 
+def im3_dbv(columns, side):
+    if_hz = [frequency - TWO_TONE_LO_HZ for frequency in TONES_HZ]
+    product_hz = abs(2 * if_hz[0] - if_hz[1]) if side == "lower" else abs(2 * if_hz[1] - if_hz[0])
+    amplitude = abs(tone_phasor(columns["time"], columns["vif"], product_hz))
+    if not amplitude > 0:
+        raise MeasurementError(f"no IM3 at {product_hz:g} Hz")
+    return 20.0 * math.log10(amplitude)
+
+
 # CHARACTERISATION
 def characterise(work, header, netlist):
     """Transistor runs at this corner, and the model parameters that they give."""
@@ -307,9 +317,16 @@ def characterise(work, header, netlist):
     mixer_ratio = (chain_ratio - lna_ratio - ifbuf_ratio * ifbuf_gain_in ** 2) / mixer_gain_in ** 2
 
     # TRANSISTOR TWO-TONE
-    two_tone_dir = work / "two_tone"
-    run_ngspice(two_tone_dir, chain_deck(header, netlist, pdbm=TWO_TONE_DBM, two_tone=True))
-    transistor_iip3 = two_tone_iip3(read_columns(two_tone_dir / "block_wave.txt"))["iip3_dbm"]
+    # A second level below the stated one shows by the IM3 slope that the
+    # stated level still lies in the cubic region.
+    records = {}
+    for label, level in (("two_tone", TWO_TONE_DBM), ("two_tone_slope", SLOPE_DBM)):
+        folder = work / label
+        run_ngspice(folder, chain_deck(header, netlist, pdbm=level, two_tone=True))
+        records[label] = read_columns(folder / "block_wave.txt")
+    transistor = two_tone_iip3(records["two_tone"])
+    side = "lower" if transistor["iip3_lower_dbm"] <= transistor["iip3_upper_dbm"] else "upper"
+    slope = (im3_dbv(records["two_tone"], side) - im3_dbv(records["two_tone_slope"], side)) / (TWO_TONE_DBM - SLOPE_DBM)
 
     parameters = {
         "lna_a1": lna_a1,
@@ -329,7 +346,10 @@ def characterise(work, header, netlist):
     figures = {
         "cg_transistor_db": cg_transistor,
         "cg_chain_record_db": reference["cg_db"],
-        "iip3_transistor_dbm": transistor_iip3,
+        "iip3_transistor_dbm": transistor["iip3_dbm"],
+        "iip3_transistor_lower_dbm": transistor["iip3_lower_dbm"],
+        "iip3_transistor_upper_dbm": transistor["iip3_upper_dbm"],
+        "im3_slope": slope,
         "chain_cubic_per_v2": chain_ratio,
         "lna_cubic_per_v2": lna_ratio,
         "mixer_cubic_per_v2": mixer_ratio,

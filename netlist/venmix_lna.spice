@@ -15,6 +15,7 @@ xm2 OUT vddl x VSS sky130_fd_pr__nfet_01v8 w=196 l=0.15 nf=70 ad=28.42 as=29.23 
 * LOAD
 xld OUT vddl VSS venmix_coil ind=3.2n $ Rp near 400 ohm at Q 8
 xct OUT vddl sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.89 pF with the drain and coil plate capacitance resonates OUT at 2.45 GHz
+xrq OUT vddl VSS sky130_fd_pr__res_high_po w=5.73 l=5.1 $ 360 ohm across the tank gives 2 dB of surplus gain back as IIP3
 
 * SUPPLY FILTER
 * The 25 ohm drop keeps OUT and the cascode gate below 1.95 V to VSS when VDD is 1.98 V.
