@@ -22,6 +22,26 @@ set num_threads=1
 op
 show m : vgs vds vbs
 
+* BLOCK CURRENTS
+* The core is extracted, so its current is read from the balun secondaries,
+* which carry the common-gate pair and the bleed to ground. The bias block's
+* figure includes the mirror outputs into every block's replica. The rest is the
+* core's bleed reference, which the extracted netlist does not name.
+let lna_block_ma = 1e3*@m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
+let core_block_ma = 1e3*(abs(i(l.xdut.xbalun.xsecta.lsec)) + abs(i(l.xdut.xbalun.xsectb.lsec)))
+let lobuf_block_ma = 1e3*(@m.xdut.xlobuf.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xlobuf.xgb.msky130_fd_pr__nfet_01v8[id])
+let ifbuf_block_ma = 1e3*(@m.xdut.xifbuf.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xifbuf.xsn.msky130_fd_pr__nfet_01v8[id])
+let bias_block_ma = 1e3*(abs(@m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xp2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xplna.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpmix.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xplo.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpif.msky130_fd_pr__pfet_01v8[id]))
+let supply_idle_ma = -1e3*i(vdd)
+let other_block_ma = supply_idle_ma - lna_block_ma - core_block_ma - lobuf_block_ma - ifbuf_block_ma - bias_block_ma
+echo "lna_block_ma = $&lna_block_ma"
+echo "core_block_ma = $&core_block_ma"
+echo "lobuf_block_ma = $&lobuf_block_ma"
+echo "ifbuf_block_ma = $&ifbuf_block_ma"
+echo "bias_block_ma = $&bias_block_ma"
+echo "supply_idle_ma = $&supply_idle_ma"
+echo "other_block_ma = $&other_block_ma"
+
 * SWING
 * Terminal nets of the switching quad, the LO buffer's pair and the LNA. These are
 * schematic net names, which the extracted core keeps.
