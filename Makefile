@@ -67,7 +67,7 @@ plots: setup layout
 	signoff sim signoff/venmix.toml s11 --corner $(PLOT_CORNERS) -j $(PLOT_JOBS)
 	signoff sim signoff/venmix.toml nf --corner $(PLOT_CORNERS) -j $(PLOT_JOBS)
 	signoff sim signoff/venmix.toml cmrr --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS)
-	signoff sim signoff/venmix.toml chain_noise --corner tt -j $(PLOT_JOBS)
+	signoff sim signoff/venmix.toml chain_noise --corner $(PLOT_CORNERS) -j $(PLOT_JOBS)
 	python -m doc.plots --corners $(PLOT_CORNERS)
 
 clean:

@@ -10,8 +10,8 @@ the load drop goes as 1/(beta R) and the mixer stack and the IF sinks have the l
 Operating points
 ----------------
 
-The figures below come from chain_cg in ``signoff run signoff/venmix.toml`` on 2026-12-25, with the
-mixer core extracted and every other block on its schematic. The load drop and the IF input are means over 50 to 150 ns, the Vds figures the least
+The figures below come from chain_cg in ``signoff run signoff/venmix.toml`` on 2026-12-25 (the tree of
+commit 3b14a4b), with the mixer core extracted and every other block on its schematic. The load drop and the IF input are means over 50 to 150 ns, the Vds figures the least
 over that window, and the sink margin is the follower output less the sink's Vdsat at 150 ns.
 
 .. list-table::
@@ -32,8 +32,8 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - 0.27
      - 1.53
      - 1.44
-     - 0.63
-     - 0.69
+     - 0.64
+     - 0.70
      - 0.53
    * - ss_hot
      - 3.17
@@ -42,7 +42,7 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - 1.36
      - 1.24
      - 0.47
-     - 0.72
+     - 0.73
      - 0.35
    * - ss_cold
      - 2.03
@@ -60,7 +60,7 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - 1.69
      - 1.66
      - 0.83
-     - 0.64
+     - 0.65
      - 0.72
    * - ss_hot_low
      - 5.14
@@ -68,8 +68,8 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - 0.35
      - 1.27
      - 1.24
-     - 0.40
-     - 0.68
+     - 0.41
+     - 0.69
      - 0.19
    * - ff_cold_high
      - 2.55
@@ -77,21 +77,22 @@ over that window, and the sink margin is the follower output less the sink's Vds
      - 0.27
      - 1.71
      - 1.72
-     - 0.90
-     - 0.63
+     - 0.91
+     - 0.64
      - 0.79
 
 Every case keeps at least 0.2 V on the common-gate device, 0.25 V on each switch and at most 0.5 V
 across each load, and the IF sinks stay saturated. The bias at ss_cold runs at 25 uA against 40 uA at
 tt, because colder devices and high resistors both lower a constant-gm current, so the LNA and mixer
-run at 55 to 60 percent of their typical currents there and the chain still gives 21.2 dB.
+run at 55 to 60 percent of their typical currents there and the chain still gives 19.7 dB.
 
 Crossings
 ---------
 
 ``make crossings`` runs every bench once at the crossings of the specification's ranges, outside CI,
-through crossings/venmix.toml. The run of 2026-12-25 on this tree, with the mixer core extracted and
-the LO loads behind their supply drop, met every row at every crossing. The CMRR column is the least
+through crossings/venmix.toml. The run of 2026-12-25 on the tree of commit 3b14a4b, with the mixer core
+extracted, the LO loads behind their supply drop and the shunt across the LNA's load tank, met every
+row at every crossing. The CMRR column is the least
 of the nominal run and its ten mismatch samples.
 
 .. list-table::
@@ -108,42 +109,42 @@ of the nominal run and its ten mismatch samples.
      - device_vmax_v
      - IF sink margin (V)
    * - ss, 1.62 V, -40 C, low R and C
-     - 23.04
+     - 20.91
      - 14.37
-     - 28.3
-     - -14.8
-     - 1.71
-     - 1.067
+     - 26.7
+     - -14.9
+     - 1.98
+     - 1.104
      - 40.7
      - 1.56
      - 0.36
    * - ff, 1.62 V, 85 C, low R and C
-     - 24.09
+     - 22.04
      - 21.91
-     - 28.8
-     - -15.1
-     - 2.22
-     - 1.064
+     - 27.4
+     - -15.2
+     - 2.52
+     - 1.100
      - 62.6
      - 1.52
      - 0.33
    * - sf, 1.8 V, 27 C
-     - 24.42
-     - 17.05
-     - 30.6
-     - -15.6
-     - 2.25
-     - 1.052
+     - 22.50
+     - 17.04
+     - 28.8
+     - -15.7
+     - 2.51
+     - 1.078
      - 40.2
      - 1.72
      - 0.51
    * - fs, 1.8 V, 27 C
-     - 23.87
+     - 21.98
      - 17.73
-     - 28.8
-     - -16.4
-     - 2.24
-     - 1.055
+     - 26.8
+     - -16.5
+     - 2.50
+     - 1.080
      - 40.6
      - 1.72
      - 0.56

@@ -79,7 +79,8 @@ its fix. No limit was eased. The last column names the test or run that now cove
        -8.5 dBm by the in-phase cascade, not -11 dBm.
      - Minor, pessimistic
      - Budget restated as the sum of 1/IIP3.
-     - iip3 from the model at every corner, not built yet.
+     - iip3 from the model at every corner in CI. The model bench also prints each block's share of
+       the chain's cubic term.
    * - 10
      - The plan named ss_hot with high resistors as the tightest headroom. A constant-gm current goes as
        1/(beta R^2), so the load drop goes as 1/(beta R) and is largest with low resistors. At ss,
@@ -118,7 +119,9 @@ schematic at three corners. No limit was eased.
      - The LNA's a3 is fitted with the balun outputs on linear resistors equal to the common-gate input
        resistance, the mixer's a3 from the whole chain less the LNA's own, and each a1 from the in-situ
        runs. The model bench also runs a transistor two-tone at every corner.
-     - Not built yet. The model and its bench stand in the pending list.
+     - The own row iip3_model_agreement on the model bench at every corner in CI. The model's IIP3
+       lies within 0.13 dB of the transistor two-tone. The two-tone record at tt with the extracted
+       core (doc/records/two_tone.md).
    * - 12
      - At ss_hot_low the IF sinks have 0.10 V of margin, and at -30 dBm a tone the IF output reaches
        0.17 V a side. On the schematic IIP3 read -11.8 dBm at -40 dBm a tone, -12.5 dBm at -30 dBm and
@@ -127,7 +130,9 @@ schematic at three corners. No limit was eased.
      - Minor, risks the IIP3 stretch row
      - The model bench states its level and checks the transistor IM3 slope, and the datasheet gives
        the input level at which the IF sinks leave saturation.
-     - Not built yet. The model bench stands in the pending list.
+     - The model bench states its level of -30 dBm a tone, and the own row two_tone_cubic_region holds
+       the transistor IM3 slope from -36 to -30 dBm a tone within 2.5 to 3.5 at every corner in CI.
+       The datasheet gives the sinks' saturation levels.
    * - 13
      - A layout fault could not fail if the GDS were not rebuilt. Only kind analog has lvs, and signoff
        builds nothing, so a patch to the layout script without a build step leaves the clean GDS in the

@@ -58,5 +58,12 @@ signoff/venmix.toml model --corner tt,ff_cold` on a copy of the tree, read:
 The same copy's s11, nf, cmrr and stability benches at tt, ss_hot, ss_cold and ff_cold gave a noise
 figure of LNA and balun of 2.51 dB at tt and 3.69 dB at ss_hot (2.24 and 3.41 dB before, limit
 4.5 dB). S11 stayed at -11.7 dB or better, and CMRR did not move, because the ratio of the balun's
-two outputs does not depend on the impedance that drives it. The signed-off figures at every corner
+two outputs does not depend on the impedance that drives it.
+
+The cost is noise. With 2 dB less gain ahead of it, the common-gate pair, the bleed and the IF side
+count for more, and the whole-chain estimate from .noise at tt rose from 4.74 to 5.69 dB
+(``signoff sim signoff/venmix.toml chain_noise --corner tt``, before and after, 2026-12-25). No row
+binds that estimate. We took the trade because it meets the IIP3 stretch row at every corner while
+every binding row keeps its margin, the conversion gain by 5.7 dB and the noise figure of LNA and
+balun by 0.8 dB. The signed-off figures at every corner
 are in the corner results and the datasheet.

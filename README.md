@@ -25,47 +25,47 @@ whole lumped circuit before writing its netlist. See doc/balun.rst.
 
 ## Results
 
-Every figure below is from `signoff run signoff/venmix.toml` and `signoff run
-signoff/venmix_core.toml` on 2026-12-25 on this tree, on transistors with kit devices, lumped coil
-models and estimated pad and wire loads. The mixer core is drawn (doc/mixer_core_layout.rst) and
-extracted with capacitance only, and every bench that holds it (all but stability) simulates that
-extraction. The other blocks are schematics. Worst is the worst of six corners: tt, ss_hot, ss_cold
-and ff_cold of the specification, and ss_hot_low and ff_cold_high of our own (doc/corners.rst). No
-figure comes from the model yet.
+The datasheet is doc/datasheet.md. Every figure below is from `signoff run signoff/venmix.toml`
+and `signoff run signoff/venmix_core.toml` (`make signoff`) on 2026-12-25, on the tree of commit
+3b14a4b, on transistors with kit devices, lumped coil models and estimated pad and wire loads. The
+mixer core is drawn (doc/mixer_core_layout.rst) and extracted with capacitance only, and every bench
+that holds it (all but stability) simulates that extraction. The other blocks are schematics. The
+IIP3 rows judge the real-number SystemVerilog model in model/, whose parameters the model bench fits
+from transistor runs at the same corner. Worst is the worst of six corners: tt, ss_hot, ss_cold and
+ff_cold of the specification, and ss_hot_low and ff_cold_high of our own (doc/corners.rst).
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Conversion gain at typical (dB) | at least 14 | 24.2 | 24.2 | tt | met, extracted core |
-| Conversion gain (dB) | at least 14 | 24.2 | 21.2 | ss_cold | met, extracted core |
-| Conversion gain, venmix_core (dB) | at least 14 | 24.2 | 21.2 | ss_cold | met, extracted core |
-| Conversion gain, ten mismatch samples at tt (dB), own row | at least 14 | | 23.5 | sample 7 | met, extracted core |
-| IF differential DC offset, ten mismatch samples at tt (mV), own row | within 20 either way | | -4.9 | sample 5 | met, extracted core |
+| Conversion gain at typical (dB) | at least 14 | 22.3 | 22.3 | tt | met, extracted core |
+| Conversion gain (dB) | at least 14 | 22.3 | 19.7 | ss_cold | met, extracted core |
+| Conversion gain, venmix_core (dB) | at least 14 | 22.3 | 19.7 | ss_cold | met, extracted core |
+| Conversion gain, ten mismatch samples at tt (dB), own row | at least 14 | | 21.4 | sample 1 | met, extracted core |
+| IF differential DC offset, ten mismatch samples at tt (mV), own row | within 20 either way | | 7.2 | sample 10 | met, extracted core |
 | Supply power at typical (mW) | at most 25 | 17.4 | 17.4 | tt | met, extracted core |
 | Balun-output CMRR, 2.2 to 2.7 GHz (dB) | at least 20 | 36.4 | 29.3 | ss_hot | met, extracted core loading |
-| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 29.9 | sample 10 | met, extracted core loading |
+| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 28.0 | sample 10 | met, extracted core loading |
 | Balun-output CMRR, stretch (dB) | at least 24 | 36.4 | 29.3 | ss_hot | met, extracted core loading |
-| Input S11, 2.4 to 2.5 GHz (dB) | at most -8 | -16.0 | -11.7 | ss_cold | met, schematic LNA with the pad estimate |
-| Noise figure of LNA and balun (dB) | at most 4.5 | 2.24 | 3.41 | ss_hot | met, .noise on the schematic LNA and balun, extracted core loading |
-| LNA mu, 0.1 to 10 GHz | at least 1 | 1.053 | 1.043 | ff_cold_high | met, schematic |
+| Input S11, 2.4 to 2.5 GHz (dB) | at most -8 | -16.2 | -11.7 | ss_cold | met, schematic LNA with the pad estimate |
+| Noise figure of LNA and balun (dB) | at most 4.5 | 2.51 | 3.69 | ss_hot | met, .noise on the schematic LNA and balun, extracted core loading |
+| IIP3, tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz (dBm) | at least -15 | -11.1 | -11.5 | ff_cold_high | met, model |
+| IIP3, stretch (dBm) | at least -12 | -11.1 | -11.5 | ff_cold_high | met, model |
+| Model gain against transistors (dB) | at most 1 | 0.14 | 0.17 | ff_cold_high | met, model and extracted core |
+| Model IIP3 against the transistor two-tone (dB), own row | at most 1.5 | 0.07 | 0.13 | ss_cold | met, model and extracted core |
+| Transistor IM3 slope, -36 to -30 dBm a tone (dB/dB), own row | 2.5 to 3.5 | 2.83 | 2.77 | ff_cold | met, extracted core |
+| LNA mu, 0.1 to 10 GHz | at least 1 | 1.079 | 1.062 | ff_cold_high | met, schematic |
 | Bias reference after a 100 us ramp (uA) | at least 10 | 40.4 | 25.0 | ss_cold | met, extracted core loading |
 | Largest MOSFET terminal voltage, operating point and LO swing (V), own row | at most 1.95 | 1.72 | 1.92 | ff_cold_high | met, extracted core |
-| IIP3 (dBm) | at least -15 | | | | not built: the model is not written yet |
-| IIP3, stretch (dBm) | at least -12 | | | | not built |
-| Model gain against transistors (dB) | at most 1 | | | | not built |
 
-The core's own configuration ends SIGNOFF PASS, with zero DRC errors in the kit's KLayout deck and
+Both configurations end SIGNOFF PASS. The core's has zero DRC errors in the kit's KLayout deck and
 in Magic's full rules, an LVS match of 17 devices and 9 ports, 2072 um2 and 237 fF of wiring. The
-verdict of the models configuration is SIGNOFF OPEN, because the model rows and the parts in
-signoff/pending are not built yet. The noise figure covers the source, gate coil, LNA, bias and
-balun generators with the mixer core loading the balun, as ngspice's .noise gives them.
+planted faults are caught: the balun secondary grounded at its wrong end by balun_cmrr, the
+shorted LNA degeneration by iip3 through the model, and the swapped quad connection by lvs. The
+noise figure covers the source, gate coil, LNA, bias and balun generators with the mixer core
+loading the balun, as ngspice's .noise gives them. The whole chain's noise figure is only an
+estimate (doc/datasheet.md), because ngspice has no periodic noise analysis.
 
-Currents at tt from the same chain_cg run, read from the coils that carry them:
-
-| Current | mA |
-|---|---|
-| LNA | 3.50 |
-| Common-gate pair, each side | 0.94 |
-| Whole chain while converting | 9.65 (17.4 mW at 1.8 V) |
+The LNA's load tank carries a 360 ohm shunt that gives 2 dB of surplus gain back as IIP3, which
+meets the stretch row at every corner (doc/notes/lna_load_shunt_iip3.rst).
 
 ## Using it
 
