@@ -2,6 +2,7 @@ import argparse
 import csv
 import io
 import os
+import re
 import sys
 
 import numpy as np
@@ -42,40 +43,72 @@ def bench_record(runs, bench, corner, name, columns):
     return [data[column] for column in columns]
 
 
-def csv_record(path, columns, text_columns=()):
-    """Rows of a CSV with exactly the given header, numbers checked, or None when it is absent."""
+def csv_record(path, columns, text_columns=(), failures=None):
+    """The given columns of a generated CSV, numbers checked, or None when it is absent.
+
+    Lines that begin with '#' are comments. The header must hold the columns, and may hold more.
+    A row whose failure column is filled goes into failures, or fails the picture without that list.
+    """
     if not os.path.exists(path):
         return None
     try:
         with open(path, newline="") as handle:
-            rows = list(csv.reader(handle))
+            lines = [(number, line) for number, line in enumerate(handle.read().splitlines(), start=1)
+                     if not line.startswith("#")]
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error}") from error
-    if not rows or [field.strip() for field in rows[0]] != list(columns):
-        raise PlotError(f"{path}: header is not {','.join(columns)}")
+    rows = [(number, fields) for (number, _), fields in zip(lines, csv.reader(line for _, line in lines))]
+    if not rows:
+        raise PlotError(f"{path} holds no header")
+    header = [field.strip() for field in rows[0][1]]
+    missing = [column for column in columns if column not in header]
+    if missing or len(set(header)) != len(header):
+        raise PlotError(f"{path}: header {','.join(header)} does not hold {','.join(columns)} once each")
     table = {column: [] for column in columns}
-    for number, row in enumerate(rows[1:], start=2):
+    for number, row in rows[1:]:
         if not row:
             continue
-        if len(row) != len(columns):
-            raise PlotError(f"{path} line {number}: {len(row)} fields, expected {len(columns)}")
-        for column, field in zip(columns, row):
-            field = field.strip()
+        if len(row) != len(header):
+            raise PlotError(f"{path} line {number}: {len(row)} fields, expected {len(header)}")
+        fields = {name: value.strip() for name, value in zip(header, row)}
+        if fields.get("failure"):
+            if failures is None:
+                raise PlotError(f"{path} line {number}: the run failed: {fields['failure']}")
+            failures.append(fields)
+            continue
+        for column in columns:
+            value = fields[column]
             if column in text_columns:
-                if not field:
+                if not value:
                     raise PlotError(f"{path} line {number}: empty {column}")
-                table[column].append(field)
+                table[column].append(value)
                 continue
             try:
-                value = float(field)
+                parsed = float(value)
             except ValueError as error:
                 raise PlotError(f"{path} line {number}: {error}") from error
-            if not np.isfinite(value):
+            if not np.isfinite(parsed):
                 raise PlotError(f"{path} line {number}: {column} is not finite")
-            table[column].append(value)
+            table[column].append(parsed)
     if len(table[columns[0]]) < 2:
         raise PlotError(f"{path} holds fewer than two rows")
     return {column: values if column in text_columns else np.array(values) for column, values in table.items()}
+
+
+def record_netlists(path):
+    """The netlists named by a generated record's run lines, in words for a caption."""
+    try:
+        with open(path) as handle:
+            cores = {match.group(1) for line in handle if (match := re.match(r"#\s*run\b.*\bcore=(\S+)", line))}
+    except OSError as error:
+        raise PlotError(f"cannot read {path}: {error}") from error
+    if not cores or not cores <= {"extracted", "schematic"}:
+        raise PlotError(f"{path} names no run with its mixer core")
+    if cores == {"extracted"}:
+        return "the extracted mixer core and the other blocks as schematics"
+    if cores == {"schematic"}:
+        return "every block as its schematic"
+    return "the mixer core extracted at some corners and as its schematic at others"
 
 
 # INTERCEPT
@@ -168,9 +201,18 @@ def plot_cmrr(runs, corners, path):
            legend={"loc": "lower right", "ncol": 3})
 
 
+def left_out(name, points, record):
+    """Caption words for the failed points of a record, which are also reported on stderr."""
+    if not points:
+        return ""
+    print(f"plots: {name} leaves out the failed {', '.join(points)}", file=sys.stderr)
+    return f" Failed and left out (see {record}): {', '.join(points)}."
+
+
 def plot_if_gain(records, path):
     source = os.path.join(records, "if_sweep.csv")
-    table = csv_record(source, ["corner", "if_mhz", "cg_db"], text_columns=("corner",))
+    failures = []
+    table = csv_record(source, ["corner", "if_mhz", "cg_db"], text_columns=("corner",), failures=failures)
     if table is None:
         return f"{source} is not there"
     figure, axes = new_figure()
@@ -187,7 +229,12 @@ def plot_if_gain(records, path):
     axes.set_xlabel("IF frequency (MHz)")
     axes.set_ylabel("Conversion gain (dB)")
     axes.set_title("Conversion gain against IF frequency", fontsize=10)
-    finish(figure, axes, path, "Real-number model at each corner, from doc/records/if_sweep.csv.")
+    finish(figure, axes, path,
+           "Real-number model at each corner, RF -40 dBm at LO + IF, LO 2.43 GHz, from make if-sweep "
+           f"(doc/records/if_sweep.md). Parameters from transistor runs at the same corner with "
+           f"{record_netlists(source)}."
+           + left_out("if_gain.png", [f"{row['corner']} at {row['if_mhz']} MHz" for row in failures],
+                      "doc/records/if_sweep.md"))
     return None
 
 
@@ -195,16 +242,17 @@ def plot_two_tone(records, path):
     columns = ["pin_dbm", "fund_dbv", "im3_dbv"]
     model_source = os.path.join(records, "two_tone_model.csv")
     transistor_source = os.path.join(records, "two_tone_transistor.csv")
-    model = csv_record(model_source, columns)
-    transistor = csv_record(transistor_source, columns)
+    failures = {"model": [], "transistors": []}
+    model = csv_record(model_source, columns, failures=failures["model"])
+    transistor = csv_record(transistor_source, columns, failures=failures["transistors"])
     missing = [source for source, table in ((model_source, model), (transistor_source, transistor)) if table is None]
     if missing:
         return f"{' and '.join(missing)} {'is' if len(missing) == 1 else 'are'} not there"
 
     figure, axes = new_figure()
     iip3, oip3, fund_offset, im3_offset = intercept(model["pin_dbm"], model["fund_dbv"], model["im3_dbv"])
-    axes.plot(model["pin_dbm"], model["fund_dbv"], color="tab:blue", linewidth=1.3, label="fundamental, model")
-    axes.plot(model["pin_dbm"], model["im3_dbv"], color="tab:red", linewidth=1.3, label="IM3, model")
+    axes.plot(model["pin_dbm"], model["fund_dbv"], color="tab:blue", linewidth=1.3, label="fundamental, model at tt")
+    axes.plot(model["pin_dbm"], model["im3_dbv"], color="tab:red", linewidth=1.3, label="IM3, model at tt")
     reach = np.array([model["pin_dbm"].min(), max(iip3, model["pin_dbm"].max())])
     axes.plot(reach, reach + fund_offset, color="tab:blue", linestyle=":", linewidth=0.9)
     axes.plot(reach, 3 * reach + im3_offset, color="tab:red", linestyle=":", linewidth=0.9)
@@ -221,9 +269,11 @@ def plot_two_tone(records, path):
     axes.set_ylabel("IF output (dBV)")
     axes.set_title("Two-tone response, tones at 2.46 and 2.47 GHz", fontsize=10)
     finish(figure, axes, path,
-           "Lines: real-number model, doc/records/two_tone_model.csv. Points: transistors at tt with the "
-           "extracted mixer core, doc/records/two_tone_transistor.csv. Intercepts from slope 1 and 3 fits "
-           "over the lower half of the input powers.")
+           "make two-tone at tt (doc/records/two_tone.md). Lines: real-number model. Points: transistors "
+           f"with {record_netlists(transistor_source)}. Worse IM3 side. Intercepts from slope 1 and 3 fits "
+           "over the lower half of the input powers."
+           + left_out("two_tone.png", [f"{kind} at {float(row['pin_dbm']):g} dBm" for kind, rows in failures.items()
+                                       for row in rows], "doc/records/two_tone.md"))
     return None
 
 

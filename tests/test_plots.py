@@ -29,8 +29,11 @@ def write_runs(folder, corners=CORNERS):
     return folder
 
 
+RUN = "# Generated for a test\n# run corner=tt date=2026-12-25 core=extracted\n"
+
+
 def two_tone_rows(pins, iip3=-10.0, gain=5.0):
-    lines = ["pin_dbm,fund_dbv,im3_dbv"]
+    lines = [RUN + "pin_dbm,fund_dbv,im3_dbv"]
     for pin in pins:
         lines.append(f"{pin},{pin + gain},{3 * pin - 2 * iip3 + gain}")
     return "\n".join(lines) + "\n"
@@ -38,7 +41,7 @@ def two_tone_rows(pins, iip3=-10.0, gain=5.0):
 
 def write_records(folder):
     folder.mkdir(exist_ok=True)
-    rows = ["corner,if_mhz,cg_db"] + [f"{corner},{mhz},{24 - 0.01 * mhz}"
+    rows = [RUN + "corner,if_mhz,cg_db"] + [f"{corner},{mhz},{24 - 0.01 * mhz}"
                                       for corner in CORNERS for mhz in (1, 10, 20, 100, 300)]
     (folder / "if_sweep.csv").write_text("\n".join(rows) + "\n")
     (folder / "two_tone_model.csv").write_text(two_tone_rows(range(-40, -9, 2)))
@@ -133,5 +136,24 @@ def test_garbled_bench_record_fails(tmp_path):
 def test_garbled_model_record_fails(tmp_path, name, text):
     write_runs(tmp_path / "runs")
     records = write_records(tmp_path / "records")
-    (records / name).write_text(text)
+    (records / name).write_text(RUN + text)
+    assert run(tmp_path, records)[0] == 1
+
+
+def test_failed_rows_are_left_out_and_named(tmp_path, capsys):
+    write_runs(tmp_path / "runs")
+    records = write_records(tmp_path / "records")
+    (records / "two_tone_model.csv").write_text(
+        RUN + "pin_dbm,fund_dbv,im3_dbv,failure\n-40,-35,-105,\n-38,-33,-99,\n-36,,,\"no IM3, at 10 MHz\"\n"
+        "-34,-29,-87,\n")
+    status, out = run(tmp_path, records)
+    assert status == 0 and (out / "two_tone.png").exists()
+    assert "two_tone.png leaves out the failed model at -36 dBm" in capsys.readouterr().err
+
+
+def test_record_without_its_run_fails(tmp_path):
+    write_runs(tmp_path / "runs")
+    records = write_records(tmp_path / "records")
+    text = (records / "if_sweep.csv").read_text()
+    (records / "if_sweep.csv").write_text(text.replace("core=extracted", ""))
     assert run(tmp_path, records)[0] == 1
