@@ -13,8 +13,9 @@ BENCHES := chain_cg cmrr s11 nf stability startup stress
 CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
+RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings plots clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep clean
 
 setup: $(VENV)/.done
 
@@ -69,6 +70,17 @@ plots: setup layout
 	signoff sim signoff/venmix.toml cmrr --corner $(PLOT_CORNERS) --samples 0 -j $(PLOT_JOBS)
 	signoff sim signoff/venmix.toml chain_noise --corner tt -j $(PLOT_JOBS)
 	python -m doc.plots --corners $(PLOT_CORNERS)
+
+# MODEL RECORDS OUTSIDE CI
+# Both write doc/records/ from records/venmix.toml, and the corners of the IF sweep run one at a time.
+two-tone: setup layout
+	signoff sim records/venmix.toml two_tone --corner tt -j 1 --out build/signoff/records-two-tone
+
+if-sweep: setup layout
+	@status=0; \
+	signoff sim records/venmix.toml if_sweep --corner $(RECORD_CORNERS) -j 1 --out build/signoff/records-if-sweep || status=1; \
+	python -m measure.model_records if-merge --corners $(RECORD_CORNERS) || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build $(VENV)
