@@ -20,7 +20,9 @@ FAILURES = (MeasurementError, OSError, ValueError)
 # TWO-TONE SWEEP
 TWO_TONE_CORNER = "tt"
 TRANSISTOR_LEVELS_DBM = (-40.0, -35.0, -30.0, -25.0, -20.0)
-MODEL_LEVELS_DBM = tuple(float(level) for level in range(-40, -9, 2))
+# The model is a cubic, so its sweep ends with the transistors', short of the fold
+# where its two-tone fundamental falls to zero.
+MODEL_LEVELS_DBM = tuple(float(level) for level in range(-40, -19, 2))
 TONES_HZ = model_bench.TONES_HZ
 TWO_TONE_LO_HZ = model_bench.TWO_TONE_LO_HZ
 TWO_TONE_IF_HZ = tuple(frequency - TWO_TONE_LO_HZ for frequency in TONES_HZ)
