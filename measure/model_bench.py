@@ -9,6 +9,7 @@ import numpy as np
 
 from measure import chain
 from measure import model_run
+from measure.cubic_fit import cubic_ratio
 from measure.iip3 import iip3_figures
 from measure.waveform import MeasurementError, read_columns, tone_phasor
 
@@ -185,20 +186,6 @@ def block_phasors(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
         "if": tone_phasor(time_s, columns["vif"], if_hz),
         "lo": tone_phasor(time_s, columns["vlo"], lo_hz),
     }
-
-
-def cubic_ratio(low_in, low_out, high_in, high_out):
-    """a3/a1 of a1 x + a3 x^3 from the complex gain at two tone amplitudes.
-
-    The signed magnitude keeps compression negative and counts the AM-PM part,
-    which adds to IM3 as much as the in-phase part does.
-    """
-    change = (high_out / high_in) / (low_out / low_in)
-    spread = abs(high_in) ** 2 - change * abs(low_in) ** 2
-    if abs(high_in) < 2.0 * abs(low_in):
-        raise MeasurementError("the two fit levels are not far enough apart")
-    ratio = (change - 1.0) / (0.75 * spread)
-    return math.copysign(abs(ratio), ratio.real)
 
 
 def if_response(folder):

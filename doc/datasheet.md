@@ -6,7 +6,7 @@ degenerated cascode LNA, splits it into a balanced pair in a lumped Marchand bal
 to a 20 MHz differential IF in a double-balanced Gilbert mixer. A CML buffer squares the LO for the
 switching quad, a source-follower pair drives the IF load, and a constant-gm beta multiplier with
 start-up biases every block. The balun replaces the usual active single-to-differential stage, and
-is sized by a scalable lumped transformer model (doc/balun.rst).
+is sized by a scalable lumped transformer model (the design note "Marchand balun").
 
 The circuits use nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. The coils are lumped
 models with a Q of 8 outside the drawn core, and the mixer core is drawn and extracted.
@@ -140,7 +140,7 @@ these are estimates.
 | ff_cold_high | 0.79 | -8.9 | -14.9 |
 
 The transistor two-tone at tt from -40 to -20 dBm a tone, with the model's curve beside it, is in
-doc/records/two_tone.md (run C).
+the record "Two-tone input sweep at tt" (run C).
 
 ## Noise
 
@@ -149,7 +149,7 @@ ngspice has no periodic noise analysis, so the whole chain's figure is an estima
 the switching quad held at its LO balance point. It counts the common-gate pair and bleed at the
 quad's sources and the mixer load and IF buffer at the IF, and leaves out image-band folding, noise
 converted by the LO harmonics, switch noise while the quad commutates, and converted flicker noise
-(doc/notes/chain_noise_estimate.rst).
+(the note "Whole-chain noise figure estimate").
 
 ## Curves
 

@@ -8,9 +8,9 @@ The records give the fundamental and IM3 as peak amplitudes of the differential 
 
 ## Comparison at the model bench's level
 
-At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -12.73 dBm and the model -12.78 dBm, 0.05 dB apart.
+At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -11.04 dBm and the model -11.11 dBm, 0.07 dB apart.
 
-The characterised chain has a3/a1 = -237.6 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -17.3 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
+The characterised chain has a3/a1 = -163.9 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -15.7 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
 
 ## IIP3 against input level
 
@@ -18,28 +18,19 @@ The IM3 slope is taken from the level below in the same column, in dB per dB, on
 
 | Level (dBm) | Transistors, lower | Transistors, upper | Transistor IM3 slope | Model | Model IM3 slope |
 |---|---|---|---|---|---|
-| -40 | -12.88 | -13.41 |  | -12.67 |  |
-| -38 |  |  |  | -12.67 | 2.99 |
-| -36 |  |  |  | -12.68 | 2.99 |
-| -35 | -12.89 | -13.10 | 2.85 |  |  |
-| -34 |  |  |  | -12.70 | 2.98 |
-| -32 |  |  |  | -12.73 | 2.97 |
-| -30 | -12.66 | -12.73 | 2.78 | -12.78 | 2.96 |
-| -28 |  |  |  | -12.85 | 2.93 |
-| -26 |  |  |  | -12.98 | 2.90 |
-| -25 | -11.80 | -11.77 | 2.49 |  |  |
-| -24 |  |  |  | -13.21 | 2.85 |
-| -22 |  |  |  | -13.63 | 2.78 |
-| -20 | -9.76 | -9.69 | 1.88 | -14.47 | 2.69 |
-| -18 |  |  |  | -16.49 | 2.56 |
-| -16 |  |  |  | failed |  |
-| -14 |  |  |  | -13.92 | 1.97 |
-| -12 |  |  |  | -8.83 | 0.11 |
-| -10 |  |  |  | -2.49 | -3.25 |
-
-## Failures
-
-- model at -16 dBm: the tones' gains differ by 1.10 dB, so the fundamentals disagree with the amplitudes 0.0501187 and 0.0501187 V
+| -40 | -10.94 | -11.71 |  | -11.05 |  |
+| -38 |  |  |  | -11.05 | 2.99 |
+| -36 |  |  |  | -11.06 | 2.99 |
+| -35 | -11.08 | -11.38 | 2.86 |  |  |
+| -34 |  |  |  | -11.07 | 2.99 |
+| -32 |  |  |  | -11.08 | 2.98 |
+| -30 | -10.92 | -11.04 | 2.82 | -11.11 | 2.96 |
+| -28 |  |  |  | -11.15 | 2.94 |
+| -26 |  |  |  | -11.22 | 2.91 |
+| -25 | -10.41 | -10.42 | 2.63 |  |  |
+| -24 |  |  |  | -11.33 | 2.87 |
+| -22 |  |  |  | -11.54 | 2.80 |
+| -20 | -8.57 | -8.52 | 2.02 | -11.91 | 2.69 |
 
 ## Run
 
