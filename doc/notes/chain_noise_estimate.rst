@@ -25,23 +25,27 @@ impedance is not exactly 1/gm. The quad's sources carry exactly the RF current t
 commutates, so that node is used. The pair and bleed together then give 0.59 of noise factor,
 within the 0.45 to 0.65 that the noise budget expects of the mixer input.
 
-Figures at tt, 2.4 to 2.5 GHz, from `signoff sim signoff/venmix.toml chain_noise --corner tt`:
+Figures at tt, 2.4 to 2.5 GHz, from ``make plots`` (``signoff sim signoff/venmix.toml chain_noise``)
+on 2026-12-25, with the 360 ohm shunt across the LNA's load tank:
 
 +------------------------------------------------+--------------+--------------+
 | Figure                                         | Worst (dB)   | 2.45 GHz (dB)|
 +================================================+==============+==============+
-| nf_max_db, LNA and balun (nf bench)            | 2.24         | 2.12         |
+| nf_max_db, LNA and balun (nf bench)            | 2.51         |              |
 +------------------------------------------------+--------------+--------------+
-| nf_front_estimate_db, to the quad's input      | 3.59         | 3.46         |
+| nf_front_estimate_db, to the quad's input      | 4.20         |              |
 +------------------------------------------------+--------------+--------------+
-| nf_chain_estimate_db, whole chain              | 4.74         | 4.58         |
-+------------------------------------------------+--------------+--------------+
-| Whole chain with the front end at RFP and RFN  | 4.07         | 3.94         |
+| nf_chain_estimate_db, whole chain              | 5.69         | 5.51         |
 +------------------------------------------------+--------------+--------------+
 
-The bench's chain gain is 24.20 dB, as chain_cg reads at tt, and the front gain to RFP and RFN
-is 13.37 dB, so the mixer and IF buffer give 10.83 dB. The back end adds 0.66 to the noise
-factor.
+The bench's chain gain is 22.30 dB, as chain_cg reads at tt, and the front gain to RFP and
+RFN is 11.48 dB, so the mixer and IF buffer give 10.81 dB. Over the six corners the whole-chain
+estimate runs from 4.33 dB (ff_cold) to 7.68 dB (ss_hot).
+
+Before the shunt, the same bench at tt gave 2.24 dB for the LNA and balun, 3.59 dB to the quad's
+input and 4.74 dB for the whole chain (4.58 dB at 2.45 GHz), and the front end taken across RFP and
+RFN instead gave 4.07 dB. The shunt gives 2 dB of gain back as IIP3, so the stages after the LNA
+count for more.
 
 The estimate leaves out:
 

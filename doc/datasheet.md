@@ -72,12 +72,13 @@ table.
 | IM3 slope, -36 to -30 dBm a tone | as above | 2.77 | 2.83 | 2.89 | dB/dB | transistors, extracted core | A |
 | Input S11, 2.4 to 2.5 GHz, greatest | pad estimate | | -16.2 | -11.7 | dB | transistors, extracted core loading | A |
 | Noise figure of LNA and balun, 2.4 to 2.5 GHz, greatest | LO at DC balance | 1.62 | 2.51 | 3.69 | dB | .noise, extracted core loading | A |
-| Whole-chain noise figure, estimate | 2.4 to 2.5 GHz, greatest | | | | dB | .noise, quad at LO balance, estimate | B |
+| Whole-chain noise figure, estimate | 2.4 to 2.5 GHz, greatest | 4.33 | 5.69 | 7.68 | dB | .noise, quad at LO balance, extracted core, estimate | B |
 | Balun-output CMRR, 2.2 to 2.7 GHz, least | LO at DC balance | 29.28 | 36.36 | | dB | transistors AC, extracted core loading | A |
 | Balun-output CMRR, ten mismatch samples at tt | as above | 27.97 | | | dB | transistors AC, extracted core loading | A |
 | IF differential offset, ten mismatch samples at tt | RF -40 dBm | -5.4 | | 7.2 | mV | transistors, extracted core | A |
 | IF output common mode | RF -40 dBm | 0.37 | 0.66 | 0.87 | V | transistors, extracted core | A |
 | IF pole | single pole fitted at 100 MHz | 247 | 328 | 460 | MHz | transistors AC, extracted core | A |
+| Gain fall from 1 to 100 MHz IF | RF -40 dBm at LO + IF, LO 2.43 GHz | 0.20 | 0.40 | 0.68 | dB | model | D |
 | LNA mu, 0.1 to 10 GHz, least | | 1.062 | 1.079 | 1.102 | | transistors, LNA alone | A |
 | Bias reference after a 100 us supply ramp | RF and LO off | 25.0 | 40.4 | 65.9 | uA | transistors, extracted core | A |
 | Largest MOSFET terminal voltage | operating point and LO swing | | 1.72 | 1.92 | V | transistors, extracted core | A |
@@ -86,9 +87,12 @@ Runs:
 
 - A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` (`make signoff`),
   2026-12-25, on the tree of commit 3b14a4b. Both ended SIGNOFF PASS.
-- B: `make plots`, 2026-12-25, on the same circuits.
-- C: `make two-tone`, 2026-12-25, on the same circuits.
-- D: `make if-sweep`, 2026-12-25, on the same circuits.
+- B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
+  the same circuits as run A.
+- C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
+  same circuits.
+- D: `make if-sweep` (`signoff sim records/venmix.toml if_sweep` at every corner), 2026-12-25, on
+  the same circuits.
 
 The model is the real-number SystemVerilog model in model/, run in Icarus at a 5 ps step with the
 parameters that the model bench fits at the same corner. The mu row holds no core, because the
