@@ -73,7 +73,8 @@ its fix. No limit was eased. The last column names the test or run that now cove
        rerunning a 10 minute model bench at four corners added 40 more.
      - Minor
      - Model bench at 5 CPU minutes or less, benches run side by side, and one whole CI run timed.
-     - The recorded CI time in the README.
+     - The recorded CI time in the README. The model bench took 2 min 18 s of CPU at tt
+       (``signoff sim signoff/venmix.toml model --corner tt``, 2026-12-25).
    * - 9
      - The linearity cascade added intercepts in amplitude. Stage intercepts of -3 and -7 dBm give
        -8.5 dBm by the in-phase cascade, not -11 dBm.

@@ -117,8 +117,9 @@ The Python packages are those of requirements.txt, all served as named.
 `.ci/run` installs the Debian packages and the Python packages it uses into `.venv`, then calls
 `make check`. It passes with an empty HOME.
 
-One whole `.ci/run` on a clean clone took 161 s of wall time on 8 cores on 2026-12-25, with an
-empty HOME and a read-only copy of shared/ beside it (the tree of commit 6c73644). Of that, `make
-setup` and `make check` took 158 s, pytest 9 s, and the spec checks of venmix and venmix_core about
-60 s each. The benches run side by side, and the ten mismatch samples of chain_cg on the core make
-venmix_core the longest configuration.
+One whole `.ci/run` on a clean clone took 496 s of wall time, with 37 min 43 s of CPU, on 8
+cores on 2026-12-25, with an empty HOME and a read-only copy of shared/ beside it (the tree of commit
+f71f754). pytest took 29 s, the spec checks of venmix 145 s and its two planted faults 239 s, and
+venmix_core's spec checks 61 s. The benches run side by side, and the model bench, at about 2.3 CPU
+minutes a corner, is the longest of them. Both configurations ended SIGNOFF PASS with the same
+figures, to the last printed digit, as the run that the results table quotes.
