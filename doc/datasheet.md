@@ -86,7 +86,8 @@ table.
 Runs:
 
 - A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` (`make signoff`),
-  2026-12-25, on the tree of commit 3b14a4b. Both ended SIGNOFF PASS.
+  2026-12-25, on the tree of commit 3b14a4b. Both ended SIGNOFF PASS. The CI run on a clean clone of
+  commit f71f754 gave the same figures.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
   the same circuits as run A.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
