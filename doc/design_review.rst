@@ -121,7 +121,8 @@ schematic at three corners. No limit was eased.
        resistance, the mixer's a3 from the whole chain less the LNA's own, and each a1 from the in-situ
        runs. The model bench also runs a transistor two-tone at every corner.
      - The own row iip3_model_agreement on the model bench at every corner in CI. The model's IIP3
-       lies within 0.13 dB of the transistor two-tone. The two-tone record at tt with the extracted
+       lies within 0.13 dB of the transistor two-tone in ``signoff run signoff/venmix.toml`` of
+       2026-12-25. The two-tone record at tt with the extracted
        core (doc/records/two_tone.md).
    * - 12
      - At ss_hot_low the IF sinks have 0.10 V of margin, and at -30 dBm a tone the IF output reaches

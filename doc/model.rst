@@ -80,8 +80,10 @@ run disagree on the gain by more than 0.05 dB. It takes about 2.3 CPU minutes a 
 Accuracy
 --------
 
-Against the analytic cascade of its own parameters the model is within 0.003 dB in gain and IIP3 at
-both 1 ps and 5 ps steps, so it runs at 5 ps. Against the transistors, in ``signoff run
+Against the analytic cascade of its own parameters (measure/cascade.py), on the parameter set in
+tests/cases/model_typical.txt, ``python -m measure.model_run`` gave gain and IIP3 within 0.003 dB at
+both 1 ps and 5 ps steps on 2026-12-25, so the model runs at 5 ps. The model tests hold the gain to
+0.05 dB and the IIP3 to 0.3 dB of the cascade. Against the transistors, in ``signoff run
 signoff/venmix.toml`` of 2026-12-25 (the tree of commit 3b14a4b), the model's gain is 0.05 to
 0.17 dB high, because the balun's AC gains with the LO at DC balance sit above its in-situ gains
 while the quad switches. Its IIP3 lies within 0.13 dB of the transistor two-tone at every corner.

@@ -15,7 +15,9 @@ times the square of the front gain ahead of it, and the chain had about 10 dB mo
 conversion gain row needs.
 
 We tried three changes at tt, each as a transistor two-tone at -30 dBm a tone with the extracted
-core:
+core. Each is the model bench's two-tone deck, run by ngspice on a copy of the bench's tt netlist
+(from ``signoff sim signoff/venmix.toml model --corner tt``) with the change edited in, on
+2026-12-25:
 
 +------------------------------------------------------+----------------+------------+
 | Change                                               | IIP3 (dBm)     | Gain (dB)  |
@@ -41,8 +43,8 @@ Fix
 
 A 360 ohm res_high_po strip (xrq, 5.73 by 5.1 um) now sits across the LNA's load tank, from OUT to
 its supply node. It carries no DC current, because the coil holds both ends at the same DC level.
-The strip lowers the tank's parallel resistance and gives back 2 dB of the surplus gain. It also
-flattens the tank, so mu rises by about 0.03. The first run with the strip, `signoff sim
+The strip lowers the tank's parallel resistance and gives back 2 dB of the surplus gain. The first
+run with the strip, `signoff sim
 signoff/venmix.toml model --corner tt,ff_cold` on a copy of the tree, read:
 
 +-------------------------------+-------------+-------------+
@@ -57,7 +59,8 @@ signoff/venmix.toml model --corner tt,ff_cold` on a copy of the tree, read:
 
 The same copy's s11, nf, cmrr and stability benches at tt, ss_hot, ss_cold and ff_cold gave a noise
 figure of LNA and balun of 2.51 dB at tt and 3.69 dB at ss_hot (2.24 and 3.41 dB before, limit
-4.5 dB). S11 stayed at -11.7 dB or better, and CMRR did not move, because the ratio of the balun's
+4.5 dB). S11 stayed at -11.7 dB or better, mu at tt rose from 1.053 to 1.079 because the tank is flatter, and
+CMRR did not move, because the ratio of the balun's
 two outputs does not depend on the impedance that drives it.
 
 The cost is noise. With 2 dB less gain ahead of it, the common-gate pair, the bleed and the IF side

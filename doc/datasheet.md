@@ -130,7 +130,7 @@ the pair's distortion current that returns through the balun is counted once. At
 carries 87% of the chain's cubic term referred to the input, the LNA 8% and the IF buffer 5%.
 
 The IF followers leave saturation first at large inputs. Scaled linearly from the -40 dBm operating
-point (the follower output less its sink's Vdsat, against half the differential IF swing), a single
+point of chain_cg in run A (the follower output less its sink's Vdsat, against half the differential IF swing), a single
 tone takes one follower out of saturation near the input levels below. Two equal tones reach the
 same peak 6 dB lower a tone. Compression ahead of the followers raises the real levels a little, so
 these are estimates.
