@@ -96,7 +96,8 @@ def tune_mims(xfmr, requal=0.0, frequency=stack.F0):
     omega = 2 * math.pi * frequency
     l_even = xfmr.inductance + xfmr.mutual
     l_odd = xfmr.inductance - xfmr.mutual
-    first_even = max(1 / (omega ** 2 * l_even) - xfmr.coil.cpo, 1e-15)
+    cpo = (xfmr.primary.cpo + xfmr.secondary.cpo) / 2
+    first_even = max(1 / (omega ** 2 * l_even) - cpo, 1e-15)
     first_mutual = max((1 / (omega ** 2 * l_odd) - 1 / (omega ** 2 * l_even)) / 2 - xfmr.cps, 1e-15)
 
     def error(values):

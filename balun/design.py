@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import json
 import pathlib
 import sys
@@ -18,10 +19,12 @@ CMRR_TARGET = 23.0
 
 # CHOSEN SECTION
 # The result of --search, kept here so that a plain run writes the same netlists.
-CHOSEN = {"width": xfmr.XFMR_WIDTH, "turns": xfmr.XFMR_TURNS, "spacing": 65e-6, "inductance": 6.5e-9}
+CHOSEN = {"width": 16e-6, "turns": 1.5, "spacing": 20e-6, "inductance": 5.5e-9, "layout": "bifilar"}
 
-SPACINGS = np.arange(40e-6, 85e-6, 5e-6)
-INDUCTANCES = np.arange(5e-9, 8.01e-9, 0.25e-9)
+WIDTHS = (12e-6, 16e-6, 20e-6)
+TURNS = (1.5, 2.0, 2.5)
+SPACINGS = np.arange(10e-6, 85e-6, 5e-6)
+INDUCTANCES = np.arange(3e-9, 9.01e-9, 0.5e-9)
 
 
 def realise(design):
@@ -60,8 +63,8 @@ def choose_equaliser(section):
     return float(result.x)
 
 
-def build(width, turns, spacing, inductance, requal=None):
-    section = xfmr.solve_pair(inductance, spacing, width=width, turns=turns)
+def build(width, turns, spacing, inductance, layout="bifilar", swap=False, requal=None):
+    section = xfmr.solve_pair(inductance, spacing, width=width, turns=turns, layout=layout, swap=swap)
     if requal is None:
         requal = choose_equaliser(section)
     ideal = balun.tune_mims(section, requal=requal)
@@ -69,46 +72,57 @@ def build(width, turns, spacing, inductance, requal=None):
     return design, sizes
 
 
-def search(width=CHOSEN["width"], turns=CHOSEN["turns"], out=sys.stdout):
-    """Weakest coupling that covers the band with the loss and CMRR targets."""
-    rows = []
-    for spacing in SPACINGS:
-        best = None
-        for inductance in INDUCTANCES:
-            try:
-                section = xfmr.solve_pair(inductance, spacing, width=width, turns=turns)
-            except ValueError:
-                continue
-            try:
-                rl = balun.figures(balun.tune_mims(section))["rl_db"]
-            except RuntimeError:
-                continue
-            if best is None or rl > best[1]:
-                best = (inductance, rl)
-        if best is None:
+def search_row(point):
+    """Design-point figures of one section, or None where it cannot be built."""
+    width, turns, spacing, inductance = point
+    try:
+        design, _ = build(width, turns, spacing, inductance)
+    except (RuntimeError, ValueError):
+        return None
+    corners = balun.corner_sweep(design).values()
+    row = {"width_um": width * 1e6, "turns": turns, "spacing_um": spacing * 1e6,
+           "inductance_nh": inductance * 1e9, "outer_um": design.xfmr.outer * 1e6, "k": design.xfmr.k,
+           "requal": design.requal, **balun.figures(design), **band_figures(design),
+           "cmrr_min_db": min(c[0] for c in corners), "il_worst_db": max(c[1] for c in corners),
+           "rl_worst_db": min(c[2] for c in corners)}
+    row["covers"] = (row["il_db"] <= IL_LIMIT + 1e-3 and row["rl_worst_db"] >= RL_LIMIT
+                     and row["cmrr_min_db"] >= CMRR_TARGET)
+    return row
+
+
+def search(jobs=1, out=sys.stdout):
+    """Smallest bifilar section that holds the design point."""
+    points = [(w, t, s, l) for w in WIDTHS for t in TURNS for s in SPACINGS for l in INDUCTANCES]
+    if jobs > 1:
+        with concurrent.futures.ProcessPoolExecutor(jobs) as pool:
+            rows = list(pool.map(search_row, points, chunksize=8))
+    else:
+        rows = [search_row(point) for point in points]
+    rows = [row for row in rows if row is not None]
+    for row in sorted(rows, key=lambda r: r["outer_um"]):
+        if not row["covers"]:
             continue
-        try:
-            design, _ = build(width, turns, spacing, best[0])
-        except (RuntimeError, ValueError) as error:
-            print("s %5.1f um  L %.2f nH  not realisable: %s" % (spacing * 1e6, best[0] * 1e9, error), file=out)
-            continue
-        corners = balun.corner_sweep(design).values()
-        row = {"spacing_um": spacing * 1e6, "inductance_nh": best[0] * 1e9, "k": design.xfmr.k,
-               "requal": design.requal, **balun.figures(design), **band_figures(design),
-               "cmrr_min_db": min(c[0] for c in corners), "il_worst_db": max(c[1] for c in corners),
-               "rl_worst_db": min(c[2] for c in corners)}
-        row["covers"] = (row["il_db"] <= IL_LIMIT + 1e-3 and row["rl_worst_db"] >= RL_LIMIT
-                         and row["cmrr_min_db"] >= CMRR_TARGET)
-        rows.append(row)
-        print("s %5.1f um  L %.2f nH  k %.3f  Req %5.1f  IL %.2f (worst %.2f)  RL %.1f (band %.1f, "
-              "worst %.1f)  CMRR min %.1f  %s"
-              % (row["spacing_um"], row["inductance_nh"], row["k"], row["requal"], row["il_db"],
-                 row["il_worst_db"], row["rl_db"], row["rl_band_db"], row["rl_worst_db"], row["cmrr_min_db"],
-                 "covers" if row["covers"] else "-"), file=out)
+        print("w %2.0f um  %.1f turns  s %4.1f um  L %.2f nH  outer %4.0f um  k %.3f  Req %5.1f  IL %.2f "
+              "(worst %.2f)  RL worst %.1f  CMRR min %.1f"
+              % (row["width_um"], row["turns"], row["spacing_um"], row["inductance_nh"], row["outer_um"],
+                 row["k"], row["requal"], row["il_db"], row["il_worst_db"], row["rl_worst_db"],
+                 row["cmrr_min_db"]), file=out)
+    print("%d of %d sections built, %d hold the design point"
+          % (len(rows), len(points), sum(r["covers"] for r in rows)), file=out)
     covering = [r for r in rows if r["covers"]]
     if not covering:
         raise RuntimeError("no section covers the band")
-    return min(covering, key=lambda r: r["k"]), rows
+    return min(covering, key=lambda r: r["outer_um"]), rows
+
+
+def areas(design, sizes):
+    """Drawn areas in um2: the two sections' squares, the twelve MIMs and the equalisers."""
+    shunt = sizes["shunt_side"] ** 2
+    mutual = sizes["mutual_side"] ** 2
+    result = {"coil_area_um2": 2 * design.xfmr.area * 1e12, "mim_area_um2": 8 * shunt + 4 * mutual,
+              "equaliser_area_um2": 4 * sizes["equal_w"] * sizes["equal_l"] if design.requal > 0 else 0.0}
+    result["balun_area_um2"] = sum(result.values())
+    return result
 
 
 def summary(design, sizes):
@@ -118,27 +132,33 @@ def summary(design, sizes):
     worst = min(sweep, key=sweep.get)
     zin = balun.input_impedance(design, stack.F0)
     fault = balun.balun_sparameters(design, np.linspace(BAND[0], BAND[1], 51), wrong_end=True)
-    return {
-        "width_um": section.width * 1e6, "spacing_um": section.spacing * 1e6, "turns": section.turns,
-        "outer_um": section.outer * 1e6, "length_um": section.coil.length * 1e6,
-        "ls_nh": section.inductance * 1e9, "m_nh": section.mutual * 1e9, "k": section.k,
-        "rdc_ohm": section.coil.rdc, "coil_q": xfmr.line_q(section.coil),
-        "loss_scale": section.coil.scale, "geometric_q": section.coil.geometric["q"],
-        "cpo_ff": section.coil.cpo * 1e15, "cps_ff": section.cps * 1e15, "cs_ff": section.coil.cs * 1e15,
-        "rsub_ohm": section.coil.rsub, "csub_ff": section.coil.csub * 1e15,
+    result = {"width_um": section.width * 1e6, "spacing_um": section.spacing * 1e6, "turns": section.turns,
+              "outer_um": section.outer * 1e6, "m_nh": section.mutual * 1e9, "k": section.k,
+              "cps_ff": section.cps * 1e15}
+    for name, winding in (("pri", section.primary), ("sec", section.secondary)):
+        result.update({
+            name + "_l_nh": winding.inductance * 1e9, name + "_length_um": winding.length * 1e6,
+            name + "_rdc_ohm": winding.rdc, name + "_q": xfmr.line_q(winding),
+            name + "_loss_scale": winding.scale, name + "_geometric_q": winding.geometric["q"],
+            name + "_cpo_ff": winding.cpo * 1e15, name + "_cs_ff": winding.cs * 1e15,
+            name + "_crossings": winding.geometric["crossings"],
+            name + "_rsub_ohm": winding.rsub, name + "_csub_ff": winding.csub * 1e15})
+    result.update({
         "cshunt_ff": design.cshunt * 1e15, "cmutual_ff": design.cmutual * 1e15,
-        "requal_ohm": design.requal, **{k: v for k, v in sizes.items()},
+        "requal_ohm": design.requal, **{k: v for k, v in sizes.items()}, **areas(design, sizes),
         "zoe": f0["ze"], "zoo": f0["zo"], "qoe": f0["qe"], "qoo": f0["qo"],
         "il_db": f0["il_db"], "rl_db": f0["rl_db"], "cmrr_db": f0["cmrr_db"],
         "amplitude_db": f0["amplitude_db"], "phase_deg": f0["phase_deg"],
         **band_figures(design),
         "cmrr_min_db": sweep[worst], "cmrr_worst_mim": worst[0], "cmrr_worst_termination": worst[1],
         "zin_real": zin.real, "zin_imag": zin.imag,
-        "fault_cmrr_min_db": float(np.min(modes.cmrr_db(fault))),
-    }
+        "fault_cmrr_min_db": float(np.min(modes.cmrr_db(fault)))})
+    return result
 
 
 GENERATED = ("venmix_coil.spice", "venmix_xfmr.spice", "venmix_balun.spice")
+
+
 def stale_netlists(design, sizes, folder, root=ROOT):
     """Names of committed netlists that the script no longer writes."""
     write_netlists(design, sizes, folder)
@@ -170,7 +190,8 @@ def coil_values(inductance):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m balun.design",
                                      description="Size the VENMIX Marchand balun and write its netlists.")
-    parser.add_argument("--search", action="store_true", help="rerun the coupling search first")
+    parser.add_argument("--search", action="store_true", help="rerun the section search first")
+    parser.add_argument("--jobs", type=int, default=1, help="processes for the search")
     parser.add_argument("--coil", type=float, action="append", default=[], metavar="NH",
                         help="print venmix_coil values for this inductance in nH")
     parser.add_argument("--root", default=str(ROOT), help="project root to write netlist/ under")
@@ -187,10 +208,11 @@ def main(argv=None):
 
     chosen = dict(CHOSEN)
     if args.search:
-        best, _ = search(chosen["width"], chosen["turns"])
-        chosen["spacing"] = best["spacing_um"] * 1e-6
-        chosen["inductance"] = best["inductance_nh"] * 1e-9
-        print("chosen: spacing %.1f um, inductance %.2f nH" % (best["spacing_um"], best["inductance_nh"]))
+        best, _ = search(args.jobs)
+        chosen.update(width=best["width_um"] * 1e-6, turns=best["turns"], spacing=best["spacing_um"] * 1e-6,
+                      inductance=best["inductance_nh"] * 1e-9)
+        print("chosen: %.0f um wide, %.1f turns, spacing %.1f um, inductance %.2f nH"
+              % (best["width_um"], best["turns"], best["spacing_um"], best["inductance_nh"]))
 
     design, sizes = build(**chosen)
     figures = summary(design, sizes)

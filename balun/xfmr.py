@@ -4,34 +4,55 @@ from dataclasses import dataclass
 from scipy.optimize import brentq
 
 from . import coil, geometry, stack
+from .geometry import Segment
 
 # COUPLED SECTION RULE
-# Two interwound met5 over met4 spirals of equal turns, the second one pitch inside the first
-XFMR_WIDTH = 12e-6  # narrow enough to keep plate loss low, wide enough for Q 8 above DC
-XFMR_TURNS = 1.5  # fewest turns that keep the pair near 1 mm at k about 0.5
+# Two interwound met5 over met4 spirals. In the bifilar layout the second winding is the
+# first turned 180 degrees about the centre, so each side of the square holds the two
+# windings on alternate tracks and both windings have exactly the same length and
+# neighbours. The offset layout, the second winding one track inside the first all the
+# way round, is kept for comparison: its windings differ by about 20 percent.
+XFMR_WIDTH = 16e-6
+XFMR_TURNS = 1.5
+LAYOUTS = ("bifilar", "offset")
 
 
 @dataclass
 class TransformerModel:
     width: float
     spacing: float
-    turns: int
+    turns: float
     outer: float
-    inductance: float
+    layout: str
+    primary: coil.CoilModel
+    secondary: coil.CoilModel
     mutual: float
-    coil: coil.CoilModel
     cps: float
+    swapped: bool = False  # the second winding of the layout is the primary
+
+    @property
+    def inductance(self):
+        """Mean winding inductance, for first guesses and reports only."""
+        return (self.primary.inductance + self.secondary.inductance) / 2
 
     @property
     def k(self):
-        return self.mutual / self.inductance
+        return self.mutual / math.sqrt(self.primary.inductance * self.secondary.inductance)
+
+    @property
+    def area(self):
+        return self.outer ** 2
 
     def add(self, circuit, p1, p2, s1, s2, sub, prefix):
-        self.coil.add(circuit, p1, p2, sub, prefix + "p")
-        self.coil.add(circuit, s1, s2, sub, prefix + "s")
-        circuit.coupling(prefix + "pl", prefix + "sl", self.mutual / self.coil.lmain)
+        self.primary.add(circuit, p1, p2, sub, prefix + "p")
+        self.secondary.add(circuit, s1, s2, sub, prefix + "s")
+        circuit.coupling(prefix + "pl", prefix + "sl", self.main_coupling())
         circuit.capacitor(p1, s1, self.cps)
         circuit.capacitor(p2, s2, self.cps)
+
+    def main_coupling(self):
+        """k on the two main inductors that gives exactly the geometric M."""
+        return self.mutual / math.sqrt(self.primary.lmain * self.secondary.lmain)
 
 
 def line_q(model, frequency=stack.F0):
@@ -61,48 +82,127 @@ def scale_line_losses(model, q_target=stack.Q_TARGET, frequency=stack.F0):
     return model
 
 
-def pair_segments(outer, width, spacing, turns):
+# WINDING GEOMETRY
+
+def bifilar_segments(outer, width, spacing, turns):
+    """Two square spiral arms, the second the first turned 180 degrees about the centre.
+
+    The first arm starts at the lower-left outer corner. After its first side each
+    side steps in by one track, so the other arm's outer side fits outside it.
+    """
+    track = width + spacing
+    side = outer - width
+    x = y = width / 2
+    points = [(x, y)]
+    directions = [(1, 0), (0, 1), (-1, 0), (0, -1)]
+    for i in range(int(round(4 * turns))):
+        length = side if i == 0 else side - track * (2 * ((i + 1) // 2) - 1)
+        if length <= 0:
+            raise ValueError("bifilar pair does not fit: %g turns at this size" % turns)
+        dx, dy = directions[i % 4]
+        x, y = x + dx * length, y + dy * length
+        points.append((x, y))
+    first = [Segment(points[i], points[i + 1], width) for i in range(len(points) - 1)]
+
+    def turned(point):
+        return (outer - point[0], outer - point[1])
+
+    second = [Segment(turned(s.start), turned(s.end), width) for s in first]
+    return first, second
+
+
+def offset_segments(outer, width, spacing, turns):
     pitch = 2 * (width + spacing)
     first = geometry.spiral_segments(outer, width, pitch, turns)
     second = geometry.spiral_segments(outer, width, pitch, turns, offset=width + spacing)
     return first, second
 
 
-def design_pair(outer, spacing, width=XFMR_WIDTH, turns=XFMR_TURNS):
-    first, second = pair_segments(outer, width, spacing, turns)
-    thickness = stack.WINDING_SIDEWALL
-    l1 = geometry.coil_inductance(first, thickness)
-    l2 = geometry.coil_inductance(second, thickness)
-    mutual = geometry.mutual_inductance(first, second)
+def pair_segments(outer, width, spacing, turns, layout="bifilar"):
+    if layout == "bifilar":
+        return bifilar_segments(outer, width, spacing, turns)
+    if layout == "offset":
+        return offset_segments(outer, width, spacing, turns)
+    raise ValueError("unknown section layout %r" % layout)
 
-    # The lumped model is symmetric, so both windings take the mean of the two.
-    inductance = (l1 + l2) / 2
-    length = (geometry.total_length(first) + geometry.total_length(second)) / 2
-    perimeter = geometry.mean_perimeter(outer, width, 2 * (width + spacing), turns)
+
+def underpass_crossings(winding, segments):
+    """Tracks that the underpass from the winding's inner end crosses on its way out.
+
+    The underpass leaves straight in whichever of the three open directions crosses
+    the fewest tracks.
+    """
+    end = winding[-1].end
+    last = winding[-1]
+    back = (last.start[0] - last.end[0], last.start[1] - last.end[1])
+    best = None
+    for direction in ((1, 0), (-1, 0), (0, 1), (0, -1)):
+        if direction[0] * back[0] + direction[1] * back[1] > 0:
+            continue
+        axis = 0 if direction[0] else 1
+        count = 0
+        for segment in segments:
+            if segment is last or segment.axis == axis:
+                continue
+            across = segment.start[axis]
+            ahead = (across - end[axis]) * (direction[0] + direction[1])
+            low, high = sorted((segment.start[1 - axis], segment.end[1 - axis]))
+            if ahead > 1e-12 and low - 1e-12 <= end[1 - axis] <= high + 1e-12:
+                count += 1
+        best = count if best is None else min(best, count)
+    return best
+
+
+def winding_model(segments, width, turns, crossings):
+    """Lumped model of one winding from its own strips, scaled to line Q 8."""
+    inductance = geometry.coil_inductance(segments, stack.WINDING_SIDEWALL)
+    length = geometry.total_length(segments)
     rdc = geometry.series_resistance(length, width, 0)
     r_f0 = geometry.series_resistance(length, width, stack.F0)
-    rsub = geometry.substrate_resistance(perimeter, width)
+    rsub = geometry.substrate_resistance(length / turns, width)
     model = coil.CoilModel(
-        inductance=inductance, outer=outer, length=length, width=width, rdc=rdc,
+        inductance=inductance, outer=0.0, length=length, width=width, rdc=rdc,
         rexcess=r_f0 - rdc, lmain=inductance, cpo=geometry.plate_capacitance(length, width),
         csub=geometry.substrate_capacitance(length, width), rsub=rsub,
-        # each underpass crosses the turns of both windings
-        cs=geometry.crossover_capacitance(2 * turns, width),
-        geometric={"r_f0": r_f0, "rsub": rsub, "l_first": l1, "l_second": l2})
+        cs=geometry.crossover_capacitance(crossings, width),
+        geometric={"r_f0": r_f0, "rsub": rsub, "crossings": crossings})
     model.geometric["q"] = line_q(model)
     model.geometric["q_series"] = 2 * math.pi * stack.F0 * inductance / r_f0
-    scale_line_losses(model)
-    cps = geometry.interwinding_capacitance(length, spacing)
-    return TransformerModel(width, spacing, turns, outer, inductance, mutual, model, cps)
+    return scale_line_losses(model)
 
 
-def solve_pair(inductance, spacing, width=XFMR_WIDTH, turns=XFMR_TURNS):
-    """Outer size that gives the asked-for winding inductance at this spacing."""
-    pitch = 2 * (width + spacing)
-    smallest = 2 * turns * pitch + width + 2 * (width + spacing) + 2e-6
+def design_pair(outer, spacing, width=XFMR_WIDTH, turns=XFMR_TURNS, layout="bifilar", swap=False):
+    """Coupled section with each winding's own values. swap makes the second winding the primary."""
+    first, second = pair_segments(outer, width, spacing, turns, layout)
+    everything = first + second
+    models = [winding_model(w, width, turns, underpass_crossings(w, everything)) for w in (first, second)]
+    for model in models:
+        model.outer = outer
+    mutual = geometry.mutual_inductance(first, second)
+    facing = min(models[0].length, models[1].length)
+    cps = geometry.interwinding_capacitance(facing, spacing)
+    primary, secondary = reversed(models) if swap else models
+    return TransformerModel(width, spacing, turns, outer, layout, primary, secondary, mutual, cps, swap)
+
+
+def smallest_outer(width, spacing, turns, layout="bifilar"):
+    """Outer size at which the innermost side of the pair comes to zero length."""
+    track = width + spacing
+    count = int(round(4 * turns))
+    if layout == "bifilar":
+        return width + track * (2 * (count // 2) - 1)
+    return width + 2 * track + 2 * track * max(0, (count - 2) // 2)
+
+
+def solve_pair(inductance, spacing, width=XFMR_WIDTH, turns=XFMR_TURNS, layout="bifilar", swap=False):
+    """Outer size that gives the asked-for mean winding inductance at this spacing."""
+    smallest = smallest_outer(width, spacing, turns, layout) + width + spacing
 
     def error(outer):
-        first, second = pair_segments(outer, width, spacing, turns)
+        try:
+            first, second = pair_segments(outer, width, spacing, turns, layout)
+        except ValueError:
+            return -inductance
         l1 = geometry.coil_inductance(first, stack.WINDING_SIDEWALL)
         l2 = geometry.coil_inductance(second, stack.WINDING_SIDEWALL)
         return (l1 + l2) / 2 - inductance
@@ -110,18 +210,22 @@ def solve_pair(inductance, spacing, width=XFMR_WIDTH, turns=XFMR_TURNS):
     if error(smallest) > 0:
         raise ValueError("%.3g H is below the smallest pair at this spacing" % inductance)
     outer = brentq(error, smallest, 5e-3, xtol=1e-9)
-    return design_pair(outer, spacing, width, turns)
+    return design_pair(outer, spacing, width, turns, layout, swap)
 
 
 class IdealPair:
     """Lossless coupled pair with no winding capacitance, for checks of the method."""
 
     def __init__(self, inductance, k):
-        self.inductance = inductance
         self.mutual = k * inductance
         self.cps = 0.0
-        self.coil = coil.CoilModel(inductance=inductance, outer=0.0, length=0.0, width=0.0, rdc=0.0,
-                                   rexcess=0.0, lmain=inductance, cpo=0.0, csub=0.0, rsub=0.0, cs=0.0)
+        self.primary, self.secondary = (
+            coil.CoilModel(inductance=inductance, outer=0.0, length=0.0, width=0.0, rdc=0.0, rexcess=0.0,
+                           lmain=inductance, cpo=0.0, csub=0.0, rsub=0.0, cs=0.0) for _ in range(2))
+
+    @property
+    def inductance(self):
+        return self.primary.inductance
 
     @property
     def k(self):
