@@ -25,7 +25,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # MAIN JOB
-chain: setup
+chain: setup layout
 	signoff sim signoff/venmix.toml chain_cg --corner tt
 
 # GENERATED NETLISTS

@@ -20,7 +20,7 @@ set num_threads=1
 
 * OPERATING POINT
 op
-show m : vgs vds vbs
+show m : vgs vds vbs vdsat id
 
 * BLOCK CURRENTS
 * The core is extracted, so its current is read from the balun secondaries,

@@ -149,3 +149,71 @@ schematic at three corners. No limit was eased.
      - Minor, blocks lvs
      - Each end dummy of the quad sits on its own diffusion with every terminal on VSS.
      - lvs on venmix_core in CI.
+
+Landed chain
+------------
+
+After the three parts of the specification landed, a review read every netlist, bench, measurement,
+the layout script and the model, ran its own simulations and tried the project on a clean clone as a
+new user would. No limit was eased. Findings 16 and 19 are repaired. Findings 15, 17, 18 and 20 of
+that review, and 21 to 25 of the review of the plan for the quadrature path, are entered with the
+quadrature work that repairs them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - The LO buffer's tail left saturation at the low-headroom corner. At ss_hot_low its Vds was
+       0.23 V against a Vdsat of 0.37 V, and at ss_hot it kept 0.05 V, so the LO swing at the quad
+       fell and followed the supply.
+     - Risks conversion gain and supply rejection
+     - The mirror units are 10 um wide instead of 2 um, the tail with them, and the CML pair is twice
+       as wide for a lower VGS. The tail keeps 0.082 V at ss_hot_low (the note on the LO buffer tail).
+     - The own row saturation_margin, the least Vds - Vdsat of every conducting MOSFET at the
+       operating point (the start-up sense pair excepted), at least 50 mV at every corner in CI.
+   * - 19
+     - The README's main job failed on a fresh clone. After ``make setup``, ``make chain`` stopped with
+       no GDS of the core, because the chain holds the drawn core and make chain did not draw it.
+     - Blocks a new user
+     - make chain depends on make layout.
+     - .ci/run clones the tree it tests into a fresh folder and runs ``make setup`` and ``make chain``
+       there.
+
+Balun section model
+-------------------
+
+A numerical check of the chosen section (a filament sum of every strip, parallel segments only,
+uniform current) against the balun script, then the script's own corner sweep with each winding's own
+inductance, found the fault below. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 26
+     - The interwound pair's windings are not alike, because the second was wound one track inside the
+       first. The script computed 7.18 and 5.82 nH for them, and a filament sum agreed, but it gave both
+       windings their mean with equal resistance and capacitance. With each winding's own values the
+       script's least CMRR over the MIM and termination sweep fell from 30.2 dB to 17.2 dB with the
+       outer winding as primary and to 20.8 dB with the inner one.
+     - Risks the CMRR row and its stretch
+     - Each winding keeps its own inductance, resistance and capacitances in the script and in
+       venmix_xfmr, whose header names the primary. The section is now a bifilar pair, the secondary
+       the primary turned 180 degrees, so the windings are alike by geometry. The smallest such section
+       that holds the design point is 889 um square against 1126 um, with 30.6 dB of least CMRR in the
+       sweep.
+     - The filament-sum tests (within 0.1 percent for the chosen section and the offset pair, against
+       1 percent allowed), the test that the netlist carries each winding's own inductance, the test of
+       the offset pair's shortfall, and the script's corner sweep as a test. cmrr at every corner and
+       over ten mismatch samples in CI (see the README for the run).

@@ -6,7 +6,7 @@ import numpy as np
 
 from measure.waveform import MeasurementError, read_columns
 
-QUANTITIES = ("vgs", "vds", "vbs")
+QUANTITIES = ("vgs", "vds", "vbs", "vdsat", "id")
 GROUND = "0"
 
 # SWUNG DEVICES
@@ -21,6 +21,12 @@ SWUNG = {
     "xlna.xm2": ("xdut.lna_out", "xdut.xlna.vddl", "xdut.xlna.x", GROUND),
     "xlna.xm1": ("xdut.xlna.x", "xdut.xlna.g", "xdut.xlna.s1", GROUND),
 }
+# TRIODE BY DESIGN
+# The start-up sense pair sinks the pull-up string's few microamps with its drain held
+# near VSS once the core runs, so it is left out of the saturation margin.
+TRIODE = ("m.xdut.xbias.xns1.", "m.xdut.xbias.xns2.")
+CONDUCTING_A = 1e-6  # below this a device is off, and its saturation means nothing
+
 TERMINALS = "dgsb"
 PAIRS = ("gs", "ds", "bs", "gd", "gb", "db")
 RECORD_S = (0.0, 150e-9)
@@ -80,6 +86,23 @@ def worst_device(devices):
     return worst
 
 
+def saturation_margins(devices, triode=TRIODE, conducting=CONDUCTING_A):
+    """|Vds| - |Vdsat| of every conducting MOSFET at the operating point."""
+    margins = {}
+    for name, values in devices.items():
+        if name.startswith(triode) or abs(values["id"]) < conducting:
+            continue
+        margins[name] = abs(values["vds"]) - abs(values["vdsat"])
+    if not margins:
+        raise MeasurementError("no conducting device to judge")
+    return margins
+
+
+def least_margin(margins):
+    name = min(margins, key=lambda key: (margins[key], key))
+    return name, margins[name]
+
+
 def node_voltage(columns, node):
     if node == GROUND:
         return np.zeros_like(columns["time"])
@@ -132,10 +155,18 @@ def main(argv=None):
         return 1
     operating = worst_device(devices)
     swing = worst_swing(swings)
+    try:
+        margins = saturation_margins(devices)
+    except MeasurementError as error:
+        print(f"stress: {error}", file=sys.stderr)
+        return 1
+    saturation = least_margin(margins)
     print(f"device_vmax_op_v = {operating[2]:.4f}")
     print(f"device_vmax_swing_v = {swing[2]:.4f}")
     print(f"device_vmax_v = {max(operating[2], swing[2]):.4f}")
+    print(f"sat_margin_min_v = {saturation[1]:.4f}")
     print(f"stress: operating point, {len(devices)} devices, worst {operating[0]} across {operating[1]}")
+    print(f"stress: saturation, {len(margins)} conducting devices, least margin {saturation[0]}")
     print(f"stress: swing, {len(swings)} devices, worst {swing[0]} across {swing[1]}")
     for name, (pair, value) in swings.items():
         print(f"stress: swing of {name}, {value:.4f} V across {pair}")

@@ -1,8 +1,8 @@
 .subckt venmix_lobuf LOINP LOINN LOP LON IB VDD VSS
 
 * BIAS
-xref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, 50 uA
-xgb vgb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror unit, 50 uA
+xref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror unit, 50 uA, 10 um for a low tail Vdsat at 1.62 V
+xgb vgb IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror unit, 50 uA, 10 um for a low tail Vdsat at 1.62 V
 xrgb VDD vgb VSS sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm, gate common mode tracks the output common mode
 
 * INPUT COUPLING
@@ -16,9 +16,9 @@ xrbn vgb gn VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 16 MHz
 xcgg gp gn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF against the 0.5 pF couplings halves the gate swing
 
 * CML PAIR
-xinp LON gp tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.19 $ low Vov for sharp LO edges
-xinn LOP gn tail VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=2.9 as=3.19 pd=22.9 ps=25.19 $ low Vov for sharp LO edges
-xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=30 ad=8.7 as=9.28 pd=68.7 ps=73.28 $ 30 units, 1.5 mA
+xinp LON gp tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19 $ low Vov for sharp LO edges, low VGS for tail headroom at 1.62 V
+xinn LOP gn tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19 $ low Vov for sharp LO edges, low VGS for tail headroom at 1.62 V
+xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 30 units, 1.5 mA
 xrlp vddlo LOP VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.38 V
 xrln vddlo LON VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.38 V
 

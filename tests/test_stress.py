@@ -11,11 +11,15 @@ TABLE = """
         vgs                  1.68                   0.3
         vds           8.91967e-07                  1.98
         vbs          -6.38505e-08          -4.04768e-08
+      vdsat                 -0.12                  0.05
+         id          -2.5e-11              3.2e-09
      device m.x2.xn.msky130_fd_pr
       model x2.xn:nshort_model.40
         vgs                  0.7
         vds                  0.9
         vbs                 -1.2
+      vdsat                  0.15
+         id               1.5e-03
 """
 
 
@@ -59,6 +63,57 @@ def test_no_table_fails(tmp_path, monkeypatch):
     assert stress.main([]) == 1
     (tmp_path / "run.log").write_text("garbled\n")
     assert stress.main([]) == 1
+
+
+# SATURATION MARGIN
+
+MARGINS = """
+     device m.xdut.xa.msky130 m.xdut.xb.msky130 m.xdut.xbias.xns1.m
+        vgs                 -0.9                  0.8                  0.9
+        vds                 -0.6                 0.45                 0.01
+        vbs                    0                    0                    0
+      vdsat                -0.25                 0.30                 0.29
+         id             -1.0e-04              2.0e-04              6.0e-06
+     device m.xdut.xoff.msky130 m.xdut.xc.msky130
+        vgs                    0                  0.8
+        vds                  0.9                  0.7
+        vbs                    0                    0
+      vdsat                 0.05                  0.2
+         id              1.0e-10              1.0e-03
+"""
+
+
+def test_least_saturation_margin_known_answer():
+    devices = stress.read_show_tables(MARGINS.splitlines())
+    margins = stress.saturation_margins(devices)
+    assert set(margins) == {"m.xdut.xa.msky130", "m.xdut.xb.msky130", "m.xdut.xc.msky130"}
+    assert margins["m.xdut.xa.msky130"] == pytest.approx(0.35)
+    assert stress.least_margin(margins) == ("m.xdut.xb.msky130", pytest.approx(0.15))
+
+
+def test_least_margin_does_not_depend_on_order():
+    devices = stress.read_show_tables(MARGINS.splitlines())
+    margins = stress.saturation_margins(devices)
+    assert stress.least_margin(dict(reversed(list(margins.items())))) == stress.least_margin(margins)
+
+
+def test_triode_exception_goes_by_name():
+    # The same sense-pair figures under another name are judged, and set the least.
+    renamed = MARGINS.replace("m.xdut.xbias.xns1.m", "m.xdut.xlobuf.xt.m")
+    margins = stress.saturation_margins(stress.read_show_tables(renamed.splitlines()))
+    assert stress.least_margin(margins) == ("m.xdut.xlobuf.xt.m", pytest.approx(-0.28))
+
+
+def test_no_conducting_device_fails():
+    idle = MARGINS.replace("1.0e-03", "1.0e-10").replace("2.0e-04", "2.0e-10").replace("-1.0e-04", "-1.0e-10")
+    with pytest.raises(MeasurementError):
+        stress.saturation_margins(stress.read_show_tables(idle.splitlines()))
+
+
+def test_missing_vdsat_fails():
+    broken = MARGINS.replace("      vdsat                 0.05                  0.2\n", "")
+    with pytest.raises(MeasurementError):
+        stress.read_show_tables(broken.splitlines())
 
 
 def swing_record(peak_drain=1.90, peak_gate=1.70, order=None):
