@@ -84,10 +84,12 @@ Against the analytic cascade of its own parameters (measure/cascade.py), on the 
 tests/cases/model_typical.txt, ``python -m measure.model_run`` gave gain and IIP3 within 0.003 dB at
 both 1 ps and 5 ps steps on 2026-12-25, so the model runs at 5 ps. The model tests hold the gain to
 0.05 dB and the IIP3 to 0.3 dB of the cascade. Against the transistors, in ``signoff run
-signoff/venmix.toml`` of 2026-12-25 (the tree of commit 3b14a4b), the model's gain is 0.05 to
-0.17 dB high, because the balun's AC gains with the LO at DC balance sit above its in-situ gains
-while the quad switches. Its IIP3 lies within 0.13 dB of the transistor two-tone at every corner.
+signoff/venmix.toml`` within ``.ci/run`` on a clean clone of commit b237d80 (2026-12-25), the model's
+gain is 0.17 to 0.28 dB high, because the balun's AC gains with the LO at DC balance sit 0.18 to
+0.29 dB above its in-situ gains while the quad switches. Its IIP3 lies within 0.16 dB of the
+transistor two-tone at every corner.
 
 The model is a cubic. With two equal tones each fundamental goes as a1 A + (9/4) a3 A^3, which
-falls to zero 4.8 dB below the IIP3, near -16 dBm a tone at tt. The two-tone sweep stops at -20 dBm
+falls to zero 4.8 dB below the IIP3, near -15 dBm a tone at tt (the two-tone record of commit
+b237d80). The two-tone sweep stops at -20 dBm
 a tone for that reason (the note "Model two-tone sweep past the cubic's fold").

@@ -26,21 +26,27 @@ commutates, so that node is used. The pair and bleed together then give 0.59 of 
 within the 0.45 to 0.65 that the noise budget expects of the mixer input.
 
 Figures at tt, 2.4 to 2.5 GHz, from ``make plots`` (``signoff sim signoff/venmix.toml chain_noise``)
-on 2026-12-25, with the 360 ohm shunt across the LNA's load tank:
+on 2026-12-25 on the tree of commit b237d80, with the 360 ohm shunt across the LNA's load tank and
+the bifilar balun sections:
 
 +------------------------------------------------+--------------+--------------+
 | Figure                                         | Worst (dB)   | 2.45 GHz (dB)|
 +================================================+==============+==============+
-| nf_max_db, LNA and balun (nf bench)            | 2.51         |              |
+| nf_max_db, LNA and balun (nf bench)            | 2.54         |              |
 +------------------------------------------------+--------------+--------------+
-| nf_front_estimate_db, to the quad's input      | 4.20         |              |
+| nf_front_estimate_db, to the quad's input      | 4.57         |              |
 +------------------------------------------------+--------------+--------------+
-| nf_chain_estimate_db, whole chain              | 5.69         | 5.51         |
+| nf_chain_estimate_db, whole chain              | 5.92         | 5.73         |
 +------------------------------------------------+--------------+--------------+
 
-The bench's chain gain is 22.30 dB, as chain_cg reads at tt, and the front gain to RFP and
-RFN is 11.48 dB, so the mixer and IF buffer give 10.81 dB. Over the six corners the whole-chain
-estimate runs from 4.33 dB (ff_cold) to 7.68 dB (ss_hot).
+The bench's chain gain is 22.42 dB, as chain_cg reads at tt, and the front gain to RFP and
+RFN is 11.15 dB, so the mixer and IF buffer give 11.27 dB. Over the six corners the whole-chain
+estimate runs from 4.30 dB (ff_cold) to 8.00 dB (ss_hot).
+
+With the earlier balun sections the same bench gave 4.20 dB to the quad's input and 5.69 dB for
+the whole chain at tt (5.51 dB at 2.45 GHz), and 4.33 to 7.68 dB over the corners. The bifilar
+sections lose 0.2 dB less, but their lower input resistance takes 2.5 dB off the LNA's gain to
+OUT, so the stages after the balun count for more.
 
 Before the shunt, the same bench at tt gave 2.24 dB for the LNA and balun, 3.59 dB to the quad's
 input and 4.74 dB for the whole chain (4.58 dB at 2.45 GHz), and the front end taken across RFP and

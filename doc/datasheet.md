@@ -29,7 +29,7 @@ models with a Q of 8 outside the drawn core, and the mixer core is drawn and ext
 |---|---|---|---|
 | RFIN | input | RF input, to the off-chip gate coil. AC-coupled on chip by 6 pF of MIM | no DC path |
 | LOINP, LOINN | input | Differential LO, 50 ohm each side. AC-coupled on chip by 0.5 pF | no DC path |
-| IFOUTP, IFOUTN | output | Differential IF, source followers, DC-coupled | 0.66 V |
+| IFOUTP, IFOUTN | output | Differential IF, source followers, DC-coupled | 0.63 V |
 | VDD | supply | 1.8 V nominal | |
 | VSS | ground | Ground and substrate | 0 V |
 
@@ -61,39 +61,40 @@ table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain | RF 2.45 GHz at -40 dBm, LO 2.43 GHz | 19.70 | 22.30 | 23.13 | dB | transistors, extracted core | A |
-| Conversion gain, ten mismatch samples at tt | as above | 21.42 | | 22.66 | dB | transistors, extracted core | A |
-| Conversion gain, model | as above | 19.86 | 22.43 | 23.28 | dB | model | A |
-| Model gain against transistors, magnitude | as above | | 0.14 | 0.17 | dB | model and transistors | A |
-| Supply power while converting | as above | 9.19 | 17.38 | 22.63 | mW | transistors, extracted core | A |
-| IIP3, model | tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz, worse side | -11.49 | -11.11 | -10.22 | dBm | model | A |
-| IIP3, transistor two-tone | as above | -11.43 | -11.04 | -10.14 | dBm | transistors, extracted core | A |
-| Model IIP3 against transistors, magnitude | as above | | 0.07 | 0.13 | dB | model and transistors | A |
-| IM3 slope, -36 to -30 dBm a tone | as above | 2.77 | 2.83 | 2.89 | dB/dB | transistors, extracted core | A |
-| Input S11, 2.4 to 2.5 GHz, greatest | pad estimate | | -16.2 | -11.7 | dB | transistors, extracted core loading | A |
-| Noise figure of LNA and balun, 2.4 to 2.5 GHz, greatest | LO at DC balance | 1.62 | 2.51 | 3.69 | dB | .noise, extracted core loading | A |
-| Whole-chain noise figure, estimate | 2.4 to 2.5 GHz, greatest | 4.33 | 5.69 | 7.68 | dB | .noise, quad at LO balance, extracted core, estimate | B |
-| Balun-output CMRR, 2.2 to 2.7 GHz, least | LO at DC balance | 29.28 | 36.36 | | dB | transistors AC, extracted core loading | A |
-| Balun-output CMRR, ten mismatch samples at tt | as above | 27.97 | | | dB | transistors AC, extracted core loading | A |
-| IF differential offset, ten mismatch samples at tt | RF -40 dBm | -5.4 | | 7.2 | mV | transistors, extracted core | A |
-| IF output common mode | RF -40 dBm | 0.37 | 0.66 | 0.87 | V | transistors, extracted core | A |
-| IF pole | single pole fitted at 100 MHz | 247 | 328 | 460 | MHz | transistors AC, extracted core | A |
-| Gain fall from 1 to 100 MHz IF | RF -40 dBm at LO + IF, LO 2.43 GHz | 0.20 | 0.40 | 0.68 | dB | model | D |
+| Conversion gain | RF 2.45 GHz at -40 dBm, LO 2.43 GHz | 19.50 | 22.42 | 23.72 | dB | transistors, extracted core | A |
+| Conversion gain, ten mismatch samples at tt | as above | 21.45 | | 22.80 | dB | transistors, extracted core | A |
+| Conversion gain, model | as above | 19.67 | 22.60 | 23.91 | dB | model | A |
+| Model gain against transistors, magnitude | as above | | 0.18 | 0.28 | dB | model and transistors | A |
+| Supply power while converting | as above | 9.24 | 17.57 | 23.53 | mW | transistors, extracted core | A |
+| IIP3, model | tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz, worse side | -10.53 | -10.01 | -9.11 | dBm | model | A |
+| IIP3, transistor two-tone | as above | -10.41 | -9.88 | -8.96 | dBm | transistors, extracted core | A |
+| Model IIP3 against transistors, magnitude | as above | | 0.13 | 0.16 | dB | model and transistors | A |
+| IM3 slope, -36 to -30 dBm a tone | as above | 2.85 | 2.86 | 2.89 | dB/dB | transistors, extracted core | A |
+| Input S11, 2.4 to 2.5 GHz, greatest | pad estimate | | -16.1 | -11.7 | dB | transistors, extracted core loading | A |
+| Noise figure of LNA and balun, 2.4 to 2.5 GHz, greatest | LO at DC balance | 1.63 | 2.54 | 3.73 | dB | .noise, extracted core loading | A |
+| Whole-chain noise figure, estimate | 2.4 to 2.5 GHz, greatest | 4.30 | 5.92 | 8.00 | dB | .noise, quad at LO balance, extracted core, estimate | B |
+| Balun-output CMRR, 2.2 to 2.7 GHz, least | LO at DC balance | 30.14 | 37.51 | | dB | transistors AC, extracted core loading | A |
+| Balun-output CMRR, ten mismatch samples at tt | as above | 28.52 | | | dB | transistors AC, extracted core loading | A |
+| IF differential offset, ten mismatch samples at tt | RF -40 dBm | -5.7 | | 7.0 | mV | transistors, extracted core | A |
+| IF output common mode | RF -40 dBm | 0.37 | 0.63 | 0.85 | V | transistors, extracted core | A |
+| IF pole | single pole fitted at 100 MHz | 248 | 331 | 465 | MHz | transistors AC, extracted core | A |
+| Gain fall from 1 to 100 MHz IF | RF -40 dBm at LO + IF, LO 2.43 GHz | 0.20 | 0.39 | 0.68 | dB | model | D |
 | LNA mu, 0.1 to 10 GHz, least | | 1.062 | 1.079 | 1.102 | | transistors, LNA alone | A |
 | Bias reference after a 100 us supply ramp | RF and LO off | 25.0 | 40.4 | 65.9 | uA | transistors, extracted core | A |
 | Largest MOSFET terminal voltage | operating point and LO swing | | 1.72 | 1.92 | V | transistors, extracted core | A |
+| Least Vds - Vdsat of a conducting MOSFET | operating point, start-up sense pair excepted | 0.08 | 0.46 | | V | transistors, extracted core | A |
 
 Runs:
 
-- A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` (`make signoff`),
-  2026-12-25, on the tree of commit 3b14a4b. Both ended SIGNOFF PASS. The CI run on a clean clone of
-  commit f71f754 gave the same figures.
+- A: `.ci/run` on a clean clone of commit b237d80, 2026-12-25, which runs `signoff run
+  signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` (`make signoff`). Both ended
+  SIGNOFF PASS.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
-  the same circuits as run A.
+  the tree of commit b237d80.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
-  same circuits.
+  tree of commit b237d80.
 - D: `make if-sweep` (`signoff sim records/venmix.toml if_sweep` at every corner), 2026-12-25, on
-  the same circuits.
+  the tree of commit b237d80.
 
 The model is the real-number SystemVerilog model in model/, run in Icarus at a 5 ps step with the
 parameters that the model bench fits at the same corner. The mu row holds no core, because the
@@ -109,25 +110,26 @@ reference, which the extracted netlist does not name.
 | Block | tt (mA) | Least (mA) | Greatest (mA) |
 |---|---|---|---|
 | LNA | 3.50 | 2.03 (ss_cold) | 5.14 (ss_hot_low) |
-| Mixer core, common-gate pair and bleed | 1.79 | 0.98 (ss_cold) | 2.63 (ss_hot_low) |
-| LO buffer | 1.49 | 0.93 (ss_cold) | 1.78 (ss_hot_low) |
-| IF buffer | 2.41 | 1.45 (ss_cold) | 3.74 (ss_hot_low) |
+| Mixer core, common-gate pair and bleed | 1.83 | 1.01 (ss_cold) | 2.59 (ss_hot_low) |
+| LO buffer | 1.54 | 0.93 (ss_cold) | 2.31 (ss_hot_low) |
+| IF buffer | 2.41 | 1.45 (ss_cold) | 3.76 (ss_hot_low) |
 | Bias and replicas | 0.28 | 0.17 (ss_cold) | 0.46 (ss_hot_low) |
 | Bleed reference in the core | 0.10 | 0.05 (ss_cold) | 0.15 (ss_hot_low) |
-| Total | 9.58 | 5.63 (ss_cold) | 13.89 (ss_hot_low) |
+| Total | 9.66 | 5.65 (ss_cold) | 14.41 (ss_hot_low) |
 
 A constant-gm bias runs the most current at ss with low resistors and the least at ss_cold, so the
 gm of every stage, and with it the gain, moves far less than the current does. The chain draws
-9.65 mA at tt while converting.
+9.76 mA at tt while converting.
 
 ## Linearity
 
-The model's IIP3 stays within 0.13 dB of the transistor two-tone at every corner, at -30 dBm a tone.
-That level lies in the cubic region at every corner, as the IM3 slope of 2.77 to 2.89 dB/dB between
+The model's IIP3 stays within 0.16 dB of the transistor two-tone at every corner, at -30 dBm a tone.
+That level lies in the cubic region at every corner, as the IM3 slope of 2.85 to 2.89 dB/dB between
 -36 and -30 dBm a tone shows. The model bench fits each block's cubic term from short single-tone
 runs, with the LNA's taken on linear terminations equal to the common-gate input resistance, so that
-the pair's distortion current that returns through the balun is counted once. At tt the mixer
-carries 87% of the chain's cubic term referred to the input, the LNA 8% and the IF buffer 5%.
+the pair's distortion current that returns through the balun is counted once. Referred to the input
+through the gains of the stages before it, the mixer carries 84% of the chain's cubic term at tt, the
+LNA 10% and the IF buffer 6%.
 
 The IF followers leave saturation first at large inputs. Scaled linearly from the -40 dBm operating
 point of chain_cg in run A (the follower output less its sink's Vdsat, against half the differential IF swing), a single
@@ -137,12 +139,12 @@ these are estimates.
 
 | Corner | Sink margin (V) | Single tone (dBm) | Two tones, a tone (dBm) |
 |---|---|---|---|
-| tt | 0.53 | -11.7 | -17.8 |
-| ss_hot | 0.35 | -13.8 | -19.8 |
-| ss_cold | 0.43 | -11.0 | -17.0 |
-| ff_cold | 0.73 | -9.9 | -15.9 |
-| ss_hot_low | 0.19 | -19.6 | -25.6 |
-| ff_cold_high | 0.79 | -8.9 | -14.9 |
+| tt | 0.51 | -12.3 | -18.3 |
+| ss_hot | 0.32 | -14.3 | -20.3 |
+| ss_cold | 0.42 | -11.1 | -17.1 |
+| ff_cold | 0.70 | -10.9 | -16.9 |
+| ss_hot_low | 0.19 | -20.3 | -26.3 |
+| ff_cold_high | 0.77 | -9.1 | -15.1 |
 
 The transistor two-tone at tt from -40 to -20 dBm a tone, with the model's curve beside it, is in
 the record "Two-tone input sweep at tt" (run C).
@@ -177,6 +179,12 @@ replica at the centre, and the bleed pair with its diode in one n-well. It measu
 netlist in LVS (run A). The coils and the other blocks are not drawn.
 
 ![mixer core layout](mixer_core_layout.png)
+
+The balun is not drawn, and its area comes from the geometry that the balun script sizes. Each of
+its two sections is a bifilar pair of met5 over met4 square spirals, 889 um on a side, so the two
+take 1.58 mm2. The twelve MIMs add 1780 um2 and the four equaliser resistors 224 um2, so the balun
+is 1.58 mm2, about 1.8 by 0.9 mm with the sections side by side (the design note "Marchand
+balun"). The LNA's two on-chip coils are lumped models and have no area here.
 
 ## Using the model
 

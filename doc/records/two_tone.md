@@ -8,9 +8,9 @@ The records give the fundamental and IM3 as peak amplitudes of the differential 
 
 ## Comparison at the model bench's level
 
-At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -11.04 dBm and the model -11.11 dBm, 0.07 dB apart.
+At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -9.88 dBm and the model -10.01 dBm, 0.13 dB apart.
 
-The characterised chain has a3/a1 = -163.9 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -15.7 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
+The characterised chain has a3/a1 = -127.5 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -14.6 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
 
 ## IIP3 against input level
 
@@ -18,19 +18,19 @@ The IM3 slope is taken from the level below in the same column, in dB per dB, on
 
 | Level (dBm) | Transistors, lower | Transistors, upper | Transistor IM3 slope | Model | Model IM3 slope |
 |---|---|---|---|---|---|
-| -40 | -10.94 | -11.71 |  | -11.05 |  |
-| -38 |  |  |  | -11.05 | 2.99 |
-| -36 |  |  |  | -11.06 | 2.99 |
-| -35 | -11.08 | -11.38 | 2.86 |  |  |
-| -34 |  |  |  | -11.07 | 2.99 |
-| -32 |  |  |  | -11.08 | 2.98 |
-| -30 | -10.92 | -11.04 | 2.82 | -11.11 | 2.96 |
-| -28 |  |  |  | -11.15 | 2.94 |
-| -26 |  |  |  | -11.22 | 2.91 |
-| -25 | -10.41 | -10.42 | 2.63 |  |  |
-| -24 |  |  |  | -11.33 | 2.87 |
-| -22 |  |  |  | -11.54 | 2.80 |
-| -20 | -8.57 | -8.52 | 2.02 | -11.91 | 2.69 |
+| -40 | -9.86 | -10.45 |  | -9.98 |  |
+| -38 |  |  |  | -9.98 | 2.99 |
+| -36 |  |  |  | -9.99 | 2.99 |
+| -35 | -9.97 | -10.14 | 2.86 |  |  |
+| -34 |  |  |  | -9.99 | 2.99 |
+| -32 |  |  |  | -10.00 | 2.98 |
+| -30 | -9.83 | -9.88 | 2.86 | -10.01 | 2.96 |
+| -28 |  |  |  | -10.03 | 2.94 |
+| -26 |  |  |  | -10.06 | 2.91 |
+| -25 | -9.53 | -9.54 | 2.76 |  |  |
+| -24 |  |  |  | -10.12 | 2.87 |
+| -22 |  |  |  | -10.22 | 2.79 |
+| -20 | -8.23 | -8.19 | 2.25 | -10.39 | 2.69 |
 
 ## Run
 
