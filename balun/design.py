@@ -107,6 +107,12 @@ def search(jobs=1, out=sys.stdout):
               % (row["width_um"], row["turns"], row["spacing_um"], row["inductance_nh"], row["outer_um"],
                  row["k"], row["requal"], row["il_db"], row["il_worst_db"], row["rl_worst_db"],
                  row["cmrr_min_db"]), file=out)
+    for turns in TURNS:
+        built = [r for r in rows if r["turns"] == turns]
+        if built:
+            print("%.1f turns: %d sections built, %d hold the design point, best worst-case RL %.1f dB"
+                  % (turns, len(built), sum(r["covers"] for r in built), max(r["rl_worst_db"] for r in built)),
+                  file=out)
     print("%d of %d sections built, %d hold the design point"
           % (len(rows), len(points), sum(r["covers"] for r in rows)), file=out)
     covering = [r for r in rows if r["covers"]]

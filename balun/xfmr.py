@@ -12,7 +12,7 @@ from .geometry import Segment
 # windings on alternate tracks and both windings have exactly the same length and
 # neighbours. The offset layout, the second winding one track inside the first all the
 # way round, is kept for comparison: its windings differ by about 20 percent.
-XFMR_WIDTH = 16e-6
+XFMR_WIDTH = 16e-6  # the chosen section's, from the search
 XFMR_TURNS = 1.5
 LAYOUTS = ("bifilar", "offset")
 

@@ -65,10 +65,11 @@ Sizing
 - The search runs widths of 12, 16 and 20 um, 1.5 to 2.5 turns, spacings of 10 to 80 um
   and inductances of 3 to 9 nH. It keeps the smallest section that holds RL of 10 dB over
   2.2 to 2.7 GHz at every MIM factor (0.88, 1.00, 1.12) and termination (85, 100, 116 ohm),
-  CMRR of 23 dB over the same sweep, and IL of 3.5 dB at 2.45 GHz. 38 of the 1755 sections
-  hold that point, every one of them at 1.5 turns. More turns need less metal for the same
-  inductance but couple more tightly, and none of them keeps the 10 dB return loss at the
-  high MIM corner.
+  CMRR of 23 dB over the same sweep, and IL of 3.5 dB at 2.45 GHz. In
+  ``python -m balun.design --search --jobs 8`` on 2026-12-25, 627 of the 1755 sections could
+  be built and 38 hold that point, every one of them at 1.5 turns. More turns need less metal
+  for the same inductance but couple more tightly, and the best worst-case return loss was
+  9.6 dB at 2 turns and 9.0 dB at 2.5.
 
 The p- substrate is taken as 10 ohm-cm with an effective depth of 300 um, because the kit
 files give neither.

@@ -2,7 +2,7 @@
 
 * COMMON-GATE BIAS
 xrep IB IB srep VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one CG finger, 50 uA to 1 mA is 1:20
-xrrep srep VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.59 $ 168 ohm, the 8.38 ohm balun secondary times 20
+xrrep srep VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.59 $ 168 ohm, 20 times the first balun's 8.38 ohm secondary. Today's 5.35 ohm runs the pair 3 percent above the ratio
 xrgate IB cg VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm keeps the bypass off the replica
 xcgate cg VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, 36 ohm at 2.45 GHz
 
