@@ -1,12 +1,14 @@
 * VENMIX chain conversion gain and supply power
 .include ../netlist/venmix.spice
 .include ../netlist/venmix_bias.spice
+.include ../netlist/venmix_cgbias.spice
 .include ../netlist/venmix_lna.spice
 .include ../netlist/venmix_coil.spice
 .include ../netlist/venmix_xfmr.spice
 .include ../netlist/venmix_balun.spice
 .include ../netlist/venmix_mixer_core.spice
 .include ../netlist/venmix_mixer_load.spice
+.include ../netlist/venmix_lopoly.spice
 .include ../netlist/venmix_lobuf.spice
 .include ../netlist/venmix_ifbuf.spice
 .include fixtures.spice
@@ -20,8 +22,9 @@ xlo loinp loinn 0 venmix_lo_source vpk=0.32 freq=2.43e9
 vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xdut rfin loinp loinn ifoutp ifoutn vdd 0 venmix
-xif ifoutp ifoutn venmix_if_load
+xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn vdd 0 venmix
+xifi ifoutip ifoutin venmix_if_load
+xifq ifoutqp ifoutqn venmix_if_load
 
 .control
 set num_threads=1

@@ -1,31 +1,53 @@
-.subckt venmix RFIN LOINP LOINN IFOUTP IFOUTN VDD VSS
+.subckt venmix RFIN LOINP LOINN IFOUTIP IFOUTIN IFOUTQP IFOUTQN VDD VSS
 
 * BIAS
-xbias ib_lna ib_mix ib_lo ib_if VDD VSS venmix_bias
+xbias ib_lna ib_mix ib_loi ib_loq ib_ifi ib_ifq VDD VSS venmix_bias
+xcgbias ib_mix cg vbp VDD VSS venmix_cgbias
 
 * RF PATH
 xlna RFIN lna_out ib_lna VDD VSS venmix_lna
 xbalun lna_out rfp rfn VSS venmix_balun
-xcore rfp rfn lop lon ifp ifn ib_mix VDD VSS venmix_mixer_core
-xload ifp ifn VDD venmix_mixer_load
-xifbuf ifp ifn IFOUTP IFOUTN ib_if VDD VSS venmix_ifbuf
+
+* I PATH
+xcorei rfp rfn lopi loni ifpi ifni cg vbp VDD VSS venmix_mixer_core
+xloadi ifpi ifni VDD venmix_mixer_load
+xifbufi ifpi ifni IFOUTIP IFOUTIN ib_ifi VDD VSS venmix_ifbuf
+
+* Q PATH
+xcoreq rfp rfn lopq lonq ifpq ifnq cg vbp VDD VSS venmix_mixer_core
+xloadq ifpq ifnq VDD venmix_mixer_load
+xifbufq ifpq ifnq IFOUTQP IFOUTQN ib_ifq VDD VSS venmix_ifbuf
 
 * LO PATH
-xlobuf LOINP LOINN lop lon ib_lo VDD VSS venmix_lobuf
+xpoly LOINP LOINN lpi lpq lni lnq VSS venmix_lopoly
+xlobufi lpi lni lopi loni ib_loi VDD VSS venmix_lobuf
+xlobufq lpq lnq lopq lonq ib_loq VDD VSS venmix_lobuf
 
 * WIRE LOAD ESTIMATES
 * Parasitic estimates, not designed parts, so they are plain capacitors. About
 * 0.1 fF/um for a met3 or met4 run over field, at the planned floorplan's lengths.
-* The mixer core is drawn and extracted, so its port nets keep only the run
-* outside it, to its pins at the edge. That is 18 um, half the core's width,
-* shorter than the planned centre-to-centre length.
+* The cores are drawn and extracted, so their port nets keep only the runs outside
+* them. I and Q are placed mirrored about the balun outputs, so each pair of nets
+* gets the same estimate.
 cw_lna_out lna_out VSS 30f
-cw_rfp rfp VSS 18f
-cw_rfn rfn VSS 18f
-cw_lop lop VSS 13f
-cw_lon lon VSS 13f
-cw_ifp ifp VSS 8f
-cw_ifn ifn VSS 8f
-cw_ifoutp IFOUTP VSS 20f
-cw_ifoutn IFOUTN VSS 20f
+cw_rfp rfp VSS 30f
+cw_rfn rfn VSS 30f
+cw_cg cg VSS 20f
+cw_vbp vbp VSS 20f
+cw_lopi lopi VSS 13f
+cw_loni loni VSS 13f
+cw_lopq lopq VSS 13f
+cw_lonq lonq VSS 13f
+cw_lpi lpi VSS 15f
+cw_lni lni VSS 15f
+cw_lpq lpq VSS 15f
+cw_lnq lnq VSS 15f
+cw_ifpi ifpi VSS 8f
+cw_ifni ifni VSS 8f
+cw_ifpq ifpq VSS 8f
+cw_ifnq ifnq VSS 8f
+cw_ifoutip IFOUTIP VSS 20f
+cw_ifoutin IFOUTIN VSS 20f
+cw_ifoutqp IFOUTQP VSS 20f
+cw_ifoutqn IFOUTQN VSS 20f
 .ends venmix

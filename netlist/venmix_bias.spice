@@ -1,4 +1,4 @@
-.subckt venmix_bias IB_LNA IB_MIX IB_LO IB_IF VDD VSS
+.subckt venmix_bias IB_LNA IB_MIX IB_LOI IB_LOQ IB_IFI IB_IFQ VDD VSS
 
 * NMOS PAIR
 xn1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L for matching, unit of the K=4 ratio
@@ -15,8 +15,10 @@ xp2 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=17.4 pd=81.16
 * OUTPUTS
 xplna IB_LNA pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74 $ five fingers against four give 50 uA
 xpmix IB_MIX pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
-xplo IB_LO pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
-xpif IB_IF pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+xploi IB_LOI pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+xploq IB_LOQ pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+xpifi IB_IFI pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
+xpifq IB_IFQ pg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=1 nf=5 ad=17.4 as=17.4 pd=121.74 ps=121.74
 
 * START-UP
 * The pull-up is a resistor, so no MOSFET holds the rail once the core runs.

@@ -5,11 +5,9 @@ xref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.5
 
 * SUPPLY DROP
 * The follower drains sit below VDD so that no drain holds the whole 1.98 V to its body.
-xrd1 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5 $ five strips of 158 ohm, 75 mV at 2.4 mA
+xrd1 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5 $ three strips of 158 ohm, 53 ohm, about the single-path drop at 1.4 mA
 xrd2 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xrd3 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
-xrd4 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
-xrd5 VDD vdf VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xcdf vdf VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds the drains at AC ground through the IF band
 
 * FOLLOWERS
@@ -17,7 +15,7 @@ xfp vdf INP OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 
 xfn vdf INN OUTN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm of 15 mS against the 2 mS load
 
 * SINKS
-xsp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=36.25 pd=250.32 ps=260.75 $ 24 units, 1.2 mA, Vdsat low enough for ss at 85 C with low R
-xsn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=0.5 nf=24 ad=34.8 as=36.25 pd=250.32 ps=260.75 $ 24 units, 1.2 mA, Vdsat low enough for ss at 85 C with low R
+xsp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=21.75 pd=146.02 ps=156.45 $ 14 units, 0.7 mA
+xsn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=21.75 pd=146.02 ps=156.45 $ 14 units, 0.7 mA
 
 .ends venmix_ifbuf

@@ -11,23 +11,18 @@ xcinn LOINN gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, large against the 
 xrbp vgb gp VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 16 MHz
 xrbn vgb gn VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 16 MHz
 
-* GATE SWING DIVIDER
-* The LO rides on a gate bias near VDD, so its peak would exceed 1.95 V to the body at 1.98 V.
-xcgg gp gn sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF against the 0.5 pF couplings halves the gate swing
-
 * CML PAIR
 xinp LON gp tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19 $ low Vov for sharp LO edges, low VGS for tail headroom at 1.62 V
 xinn LOP gn tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19 $ low Vov for sharp LO edges, low VGS for tail headroom at 1.62 V
-xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 30 units, 1.5 mA
+xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38 $ 20 units, 1 mA
 xrlp vddlo LOP VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.38 V
 xrln vddlo LON VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.38 V
 
 * LOAD SUPPLY
 * The off side of LOP and LON rises to the load supply, so the loads sit one drop below VDD to
 * keep the quad gates and the pair's drains within 1.95 V of the body at 1.98 V.
-xrs1 VDD vddlo VSS sky130_fd_pr__res_high_po w=5.73 l=1.5 $ three strips of 158 ohm, 53 ohm
+xrs1 VDD vddlo VSS sky130_fd_pr__res_high_po w=5.73 l=1.5 $ two strips of 158 ohm, 79 ohm, the single-path drop at 1 mA
 xrs2 VDD vddlo VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
-xrs3 VDD vddlo VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xcs vddlo VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds the load supply at AC ground at the LO
 
 .ends venmix_lobuf
