@@ -32,35 +32,48 @@ tran 5p 150n 50n 5p
 
 * OPERATING POINT WHILE CONVERTING
 * Coil currents carry each stage's DC current, and coils are never drawn, so their
-* names hold after extraction.
+* names hold after extraction. Each balun secondary feeds one side of both cores.
 meas tran i_lna avg i(l.xdut.xlna.xls.lmain) from=50n to=150n
 meas tran i_cg_p avg i(l.xdut.xbalun.xsecta.lsec) from=50n to=150n
 meas tran i_cg_n avg i(l.xdut.xbalun.xsectb.lsec) from=50n to=150n
-let load_drop = v(vdd) - v(xdut.ifp)
-let lo_common = (v(xdut.lop) + v(xdut.lon))/2
-let cg_vds = v(xdut.xcore.xp) - v(xdut.rfp)
-let switch_vds = v(xdut.ifp) - v(xdut.xcore.xp)
-meas tran v_load_drop avg load_drop from=50n to=150n
-meas tran v_if_input avg v(xdut.ifp) from=50n to=150n
-meas tran v_if_output avg v(ifoutp) from=50n to=150n
-meas tran v_lo_common avg lo_common from=50n to=150n
-meas tran v_cg_vds_min min cg_vds from=50n to=150n
-meas tran v_switch_vds_min min switch_vds from=50n to=150n
+let load_drop_i = v(vdd) - v(xdut.ifpi)
+let load_drop_q = v(vdd) - v(xdut.ifpq)
+let lo_common_i = (v(xdut.lopi) + v(xdut.loni))/2
+let lo_common_q = (v(xdut.lopq) + v(xdut.lonq))/2
+let cg_vds_i = v(xdut.xcorei.xp) - v(xdut.rfp)
+let cg_vds_q = v(xdut.xcoreq.xp) - v(xdut.rfp)
+let switch_vds_i = v(xdut.ifpi) - v(xdut.xcorei.xp)
+let switch_vds_q = v(xdut.ifpq) - v(xdut.xcoreq.xp)
+meas tran v_load_drop_i avg load_drop_i from=50n to=150n
+meas tran v_load_drop_q avg load_drop_q from=50n to=150n
+meas tran v_if_output_i avg v(ifoutip) from=50n to=150n
+meas tran v_if_output_q avg v(ifoutqp) from=50n to=150n
+meas tran v_lo_common_i avg lo_common_i from=50n to=150n
+meas tran v_lo_common_q avg lo_common_q from=50n to=150n
+meas tran v_cg_vds_min_i min cg_vds_i from=50n to=150n
+meas tran v_cg_vds_min_q min cg_vds_q from=50n to=150n
+meas tran v_switch_vds_min_i min switch_vds_i from=50n to=150n
+meas tran v_switch_vds_min_q min switch_vds_q from=50n to=150n
 let lna_ma = 1e3*abs(i_lna)
 let cg_p_ma = 1e3*abs(i_cg_p)
 let cg_n_ma = 1e3*abs(i_cg_n)
-let sink_margin = v_if_output - @m.xdut.xifbuf.xsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_i = v_if_output_i - @m.xdut.xifbufi.xsp.msky130_fd_pr__nfet_01v8[vdsat]
+let sink_margin_q = v_if_output_q - @m.xdut.xifbufq.xsp.msky130_fd_pr__nfet_01v8[vdsat]
 echo "lna_current_ma = $&lna_ma"
 echo "cg_p_current_ma = $&cg_p_ma"
 echo "cg_n_current_ma = $&cg_n_ma"
-echo "if_sink_margin_v = $&sink_margin"
-linearize v(ifoutp) v(ifoutn) v(xrf.emf) v(vdd) i(vdd)
-let vif = v(ifoutp) - v(ifoutn)
+echo "if_sink_margin_i_v = $&sink_margin_i"
+echo "if_sink_margin_q_v = $&sink_margin_q"
+
+* RECORD
+linearize v(ifoutip) v(ifoutin) v(ifoutqp) v(ifoutqn) v(xrf.emf) v(vdd) i(vdd)
+let vif_i = v(ifoutip) - v(ifoutin)
+let vif_q = v(ifoutqp) - v(ifoutqn)
 let vemf = v(xrf.emf)
 let vsupply = v(vdd)
 let isupply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata chain_wave.txt vif vemf vsupply isupply
+wrdata chain_wave.txt vif_i vif_q vemf vsupply isupply
 .endc
 .end
