@@ -12,8 +12,9 @@ xlo loinp loinn 0 venmix_lo_source vpk=0.32 freq=2.43e9
 vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xdut rfin loinp loinn ifoutp ifoutn vdd 0 venmix
-xif ifoutp ifoutn venmix_if_load
+xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn vdd 0 venmix
+xifi ifoutip ifoutin venmix_if_load
+xifq ifoutqp ifoutqn venmix_if_load
 
 .control
 set num_threads=1
@@ -22,33 +23,35 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* FRONT END TO THE QUAD
+* FRONT END TO THE I QUAD
 * Taken at the quad's sources rather than at RFP and RFN, so that the common-gate
-* pair and the bleed count as the RF current that the quad commutates.
-noise v(xdut.xcore.xp, xdut.xcore.xn) v.xrf.vsig lin 11 2.4g 2.5g 1
+* pair and the bleed count as the RF current that the quad commutates. The Q path
+* is the same cells, so the I path stands for both.
+noise v(xdut.xcorei.xp, xdut.xcorei.xn) v.xrf.vsig lin 11 2.4g 2.5g 1
 setplot noise1
 write chain_noise_front.raw
 
 * BACK END AT THE IF
-noise v(ifoutp, ifoutn) v.xrf.vsig lin 1 20meg 20meg 1
+noise v(ifoutip, ifoutin) v.xrf.vsig lin 1 20meg 20meg 1
 setplot noise3
 write chain_noise_back.raw
 
 * FRONT-END GAIN
 ac lin 11 2.4g 2.5g
 let mixer_input = mag(v(xdut.rfp) - v(xdut.rfn))/0.5
-let quad_input = mag(v(xdut.xcore.xp) - v(xdut.xcore.xn))/0.5
+let quad_input = mag(v(xdut.xcorei.xp) - v(xdut.xcorei.xn))/0.5
 wrdata chain_noise_gain.txt mixer_input quad_input
 
 * CHAIN GAIN
 * The same stimulus and window as the chain_cg bench.
-save ifoutp ifoutn xrf.emf vdd vdd#branch
+save ifoutip ifoutin ifoutqp ifoutqn xrf.emf vdd vdd#branch
 tran 5p 150n 50n 5p
-linearize v(ifoutp) v(ifoutn) v(xrf.emf) v(vdd) i(vdd)
-let vif = v(ifoutp) - v(ifoutn)
+linearize v(ifoutip) v(ifoutin) v(ifoutqp) v(ifoutqn) v(xrf.emf) v(vdd) i(vdd)
+let vif_i = v(ifoutip) - v(ifoutin)
+let vif_q = v(ifoutqp) - v(ifoutqn)
 let vemf = v(xrf.emf)
 let vsupply = v(vdd)
 let isupply = -i(vdd)
-wrdata chain_wave.txt vif vemf vsupply isupply
+wrdata chain_wave.txt vif_i vif_q vemf vsupply isupply
 .endc
 .end

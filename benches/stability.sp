@@ -20,13 +20,15 @@ xpad rfin 0 venmix_pad
 
 * LNA AND BIAS
 xlna rfin out iblna vddlna 0 venmix_lna
-xbias iblna ibmix iblo ibif vddbias 0 venmix_bias
+xbias iblna ibmix ibloi ibloq ibifi ibifq vddbias 0 venmix_bias
 
 * OTHER BIAS LOADS
-* Diode-connected stand-ins for the mixer, LO buffer and IF buffer replicas.
+* Diode-connected stand-ins for the common-gate, LO buffer and IF buffer replicas.
 xlmix ibmix ibmix 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xllo iblo iblo 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xlif ibif ibif 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlloi ibloi ibloi 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlloq ibloq ibloq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlifi ibifi ibifi 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlifq ibifq ibifq 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1

@@ -12,8 +12,9 @@ xpad rfin 0 venmix_pad
 xlo loinp loinn 0 venmix_lo_source vpk=0
 
 * DEVICE UNDER TEST
-xdut rfin loinp loinn ifoutp ifoutn vdd 0 venmix
-xif ifoutp ifoutn venmix_if_load
+xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn vdd 0 venmix
+xifi ifoutip ifoutin venmix_if_load
+xifq ifoutqp ifoutqn venmix_if_load
 
 * REFERENCE RESISTOR PROBE
 * A copy of the bias core's resistor carries a known bench current, so the reference

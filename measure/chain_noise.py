@@ -11,10 +11,10 @@ from measure.post import report
 from measure.rawfile import read_ascii_raw
 from measure.waveform import MeasurementError, read_columns, write_columns
 
-CORE = "xdut.xcore"
+CORES = ("xdut.xcorei", "xdut.xcoreq")
 CORE_CELL = "venmix_mixer_core"
 LO_NETS = {"lop", "lon"}
-BACK_END = ("xdut.xload", "xdut.xifbuf")
+BACK_END = ("xdut.xloadi", "xdut.xifbufi")
 SOURCE = "xrf.rsrc"
 BAND_HZ = (2.4e9, 2.5e9)
 RF_HZ = 2.45e9
@@ -48,25 +48,27 @@ def core_gates(lines, cell=CORE_CELL):
 
 
 def quad_generators(totals, gates):
-    """Paths of the generators that belong to devices gated by the LO."""
+    """Paths of the generators that belong to devices gated by the LO, in both cores."""
     switches = {name for name, gate in gates.items() if gate in LO_NETS}
     if len(switches) < 4:
         raise MeasurementError(f"{len(switches)} LO-gated devices in the core, expected at least 4")
-    paths = [path for path in totals
-             if path.startswith(CORE + ".") and path.split(".")[2] in switches]
-    found = {path.split(".")[2] for path in paths}
-    if found != switches:
-        raise MeasurementError(f"no noise generator for switches {sorted(switches - found)}")
+    paths = []
+    for core in CORES:
+        own = [path for path in totals if path.startswith(core + ".") and path.split(".")[2] in switches]
+        found = {path.split(".")[2] for path in own}
+        if found != switches:
+            raise MeasurementError(f"no noise generator for switches {sorted(switches - found)} of {core}")
+        paths += own
     return paths
 
 
 def chain_noise_figures(front, back, gates, mixer_gain, temperature_c):
-    """Front-end and whole-chain noise figure estimates over the front run's frequencies.
+    """Front-end and whole-chain noise figure estimates of the I path over the front run's frequencies.
 
-    The front run's output is the quad's input. Every generator there counts except
-    the quad's own. The back run's output is the IF, where only the mixer load and
-    IF buffer count, referred to the quad's input by mixer_gain. The source's own
-    noise is scaled to 290 K.
+    The front run's output is the I quad's input. Every generator there counts except
+    those of the two quads, whose noise is switched. The back run's output is the I
+    path's IF, where only its mixer load and IF buffer count, referred to the quad's
+    input by mixer_gain. The source's own noise is scaled to 290 K.
     """
     kelvin = temperature_c + 273.15
     if kelvin <= 0:
@@ -138,7 +140,7 @@ def figures(folder, temperature_c):
     gains = read_columns(os.path.join(folder, "chain_noise_gain.txt"))
     mixer_input = gain_at(gains, "mixer_input", RF_HZ)
     quad_input = gain_at(gains, "quad_input", RF_HZ)
-    chain_gain_db = chain_figures(read_columns(os.path.join(folder, "chain_wave.txt")), RF_HZ, IF_HZ)["cg_db"]
+    chain_gain_db = chain_figures(read_columns(os.path.join(folder, "chain_wave.txt")), RF_HZ, IF_HZ)["cg_i_db"]
     chain_gain = 10 ** (chain_gain_db / 20)
 
     try:

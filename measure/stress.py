@@ -11,16 +11,22 @@ GROUND = "0"
 
 # SWUNG DEVICES
 # Drain, gate, source and body nets of the MOSFETs that the LO and RF drive.
-SWUNG = {
-    "xcore.xswa": ("xdut.ifp", "xdut.lop", "xdut.xcore.xp", GROUND),
-    "xcore.xswb": ("xdut.ifn", "xdut.lon", "xdut.xcore.xp", GROUND),
-    "xcore.xswc": ("xdut.ifn", "xdut.lop", "xdut.xcore.xn", GROUND),
-    "xcore.xswd": ("xdut.ifp", "xdut.lon", "xdut.xcore.xn", GROUND),
-    "xlobuf.xinp": ("xdut.lon", "xdut.xlobuf.gp", "xdut.xlobuf.tail", GROUND),
-    "xlobuf.xinn": ("xdut.lop", "xdut.xlobuf.gn", "xdut.xlobuf.tail", GROUND),
+SWUNG = {}
+for path in ("i", "q"):
+    core, lobuf = f"xdut.xcore{path}", f"xdut.xlobuf{path}"
+    SWUNG.update({
+        f"xcore{path}.xswa": (f"xdut.ifp{path}", f"xdut.lop{path}", f"{core}.xp", GROUND),
+        f"xcore{path}.xswb": (f"xdut.ifn{path}", f"xdut.lon{path}", f"{core}.xp", GROUND),
+        f"xcore{path}.xswc": (f"xdut.ifn{path}", f"xdut.lop{path}", f"{core}.xn", GROUND),
+        f"xcore{path}.xswd": (f"xdut.ifp{path}", f"xdut.lon{path}", f"{core}.xn", GROUND),
+        f"xlobuf{path}.xinp": (f"xdut.lon{path}", f"{lobuf}.gp", f"{lobuf}.tail", GROUND),
+        f"xlobuf{path}.xinn": (f"xdut.lop{path}", f"{lobuf}.gn", f"{lobuf}.tail", GROUND),
+    })
+SWUNG.update({
     "xlna.xm2": ("xdut.lna_out", "xdut.xlna.vddl", "xdut.xlna.x", GROUND),
     "xlna.xm1": ("xdut.xlna.x", "xdut.xlna.g", "xdut.xlna.s1", GROUND),
-}
+})
+
 # TRIODE BY DESIGN
 # The start-up sense pair sinks the pull-up string's few microamps with its drain held
 # near VSS once the core runs, so it is left out of the saturation margin.

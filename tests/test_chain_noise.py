@@ -7,15 +7,14 @@ from measure import chain_noise
 from measure.waveform import MeasurementError, write_columns
 
 CORE_NETLIST = """\
-.subckt venmix_mixer_core RFP RFN LOP LON IFP IFN IB VDD VSS
-X0 VDD vbp xp VDD sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.15
-X1 xp cg RFP VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.58 ps=4.58 w=2 l=0.15
+.subckt venmix_mixer_core RFP RFN LOP LON IFP IFN CG VBP VDD VSS
+X0 VDD VBP xp VDD sky130_fd_pr__pfet_01v8 ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.15
+X1 xp CG RFP VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.58 ps=4.58 w=2 l=0.15
 X2 IFP LOP xp VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.15
 X3 IFN LON xp VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.15
 X4 IFN LOP xn VSS
 + sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.15
 X5 IFP LON xn VSS sky130_fd_pr__nfet_01v8 ad=0.3 pd=2.3 as=0.3 ps=2.3 w=2 l=0.15
-X6 cg VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30
 .ends venmix_mixer_core
 .subckt venmix_lobuf LOINP LOINN LOP LON IB VDD VSS
 xinp LON LOP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
@@ -30,11 +29,15 @@ def front_run(frequency=(2.4e9, 2.45e9, 2.5e9), source=1.0, lna=0.5, pair=0.25, 
     powers = {
         "onoise_r.xrf.rsrc": source,
         f"onoise.m.xdut.xlna.xm1.{FET}": lna,
-        f"onoise.m.xdut.xcore.x1.{FET}": pair,
-        f"onoise.m.xdut.xcore.x2.{FET}": quad / 4,
-        f"onoise.m.xdut.xcore.x3.{FET}": quad / 4,
-        f"onoise.m.xdut.xcore.x4.{FET}": quad / 4,
-        f"onoise.m.xdut.xcore.x5.{FET}": quad / 4,
+        f"onoise.m.xdut.xcorei.x1.{FET}": pair,
+        f"onoise.m.xdut.xcorei.x2.{FET}": quad / 4,
+        f"onoise.m.xdut.xcorei.x3.{FET}": quad / 4,
+        f"onoise.m.xdut.xcorei.x4.{FET}": quad / 4,
+        f"onoise.m.xdut.xcorei.x5.{FET}": quad / 4,
+        f"onoise.m.xdut.xcoreq.x2.{FET}": quad / 8,
+        f"onoise.m.xdut.xcoreq.x3.{FET}": quad / 8,
+        f"onoise.m.xdut.xcoreq.x4.{FET}": quad / 8,
+        f"onoise.m.xdut.xcoreq.x5.{FET}": quad / 8,
     }
     vectors = {name: np.sqrt(np.broadcast_to(np.asarray(value, dtype=float), (count,))) for name, value in powers.items()}
     vectors["frequency"] = np.asarray(frequency, dtype=float)
@@ -48,9 +51,11 @@ def with_total(vectors):
 
 def back_run(load=3.0, buffer=1.0, quad=100.0, external=50.0):
     powers = {
-        "onoise_r.xdut.xload.xrlp.rbody": load,
-        f"onoise.m.xdut.xifbuf.xfp.{FET}": buffer,
-        f"onoise.m.xdut.xcore.x2.{FET}": quad,
+        "onoise_r.xdut.xloadi.xrlp.rbody": load,
+        f"onoise.m.xdut.xifbufi.xfp.{FET}": buffer,
+        f"onoise.m.xdut.xcorei.x2.{FET}": quad,
+        "onoise_r.xdut.xloadq.xrlp.rbody": 7 * load,
+        f"onoise.m.xdut.xifbufq.xfp.{FET}": 7 * buffer,
         "onoise_r.xif.rload": external,
     }
     vectors = {name: np.array([math.sqrt(value)]) for name, value in powers.items()}
@@ -99,9 +104,10 @@ def test_worst_frequency_in_either_order(tmp_path, order):
     assert figures["nf_chain_estimate_db"] == pytest.approx(10 * math.log10(1.25 + lna[worst] + 4 / 2 ** 2), abs=1e-6)
 
 
-def test_missing_switch_generator_fails():
+@pytest.mark.parametrize("core", ["xcorei", "xcoreq"])
+def test_missing_switch_generator_fails(core):
     front = front_run()
-    del front[f"onoise.m.xdut.xcore.x5.{FET}"]
+    del front[f"onoise.m.xdut.{core}.x5.{FET}"]
     front = with_total(front)
     with pytest.raises(MeasurementError):
         chain_noise.chain_noise_figures(front, back_run(), gates(), 2.0, 16.85)
@@ -117,7 +123,7 @@ def test_core_without_lo_gated_devices_fails():
 
 def test_back_end_without_the_if_buffer_fails():
     back = back_run()
-    del back[f"onoise.m.xdut.xifbuf.xfp.{FET}"]
+    del back[f"onoise.m.xdut.xifbufi.xfp.{FET}"]
     back = with_total(back)
     with pytest.raises(MeasurementError):
         chain_noise.chain_noise_figures(front_run(), back, gates(), 2.0, 16.85)
@@ -147,7 +153,8 @@ def write_bench_folder(folder, front=None, back=None, gain_hz=2.45e9, chain_gain
     emf = 6.32e-3
     write_columns(str(folder / "chain_wave.txt"), {
         "time": time,
-        "vif": chain_gain * emf / 2 * np.cos(2 * np.pi * 20e6 * time),
+        "vif_i": chain_gain * emf / 2 * np.cos(2 * np.pi * 20e6 * time),
+        "vif_q": 0.5 * chain_gain * emf / 2 * np.sin(2 * np.pi * 20e6 * time),
         "vemf": emf * np.sin(2 * np.pi * 2.45e9 * time),
         "vsupply": np.full_like(time, 1.8),
         "isupply": np.full_like(time, 10e-3),
