@@ -169,13 +169,13 @@ def test_swing_short_record_fails():
 
 
 def write_wave(path, lo_peak):
-    """Every swung net at 1 V except LOP, which swings from 1 V up to lo_peak."""
+    """Every swung net at 1 V except the Q path's LOP, which swings from 1 V up to lo_peak."""
     nodes = sorted({node for nets in stress.SWUNG.values() for node in nets if node != stress.GROUND})
     time = np.linspace(0.0, 150e-9, 1501)
     lines = [" ".join(["time"] + [f"v({node})" for node in nodes])]
     for instant in time:
         lop = 1.0 + (lo_peak - 1.0) * abs(np.sin(2 * np.pi * 2.43e9 * instant))
-        values = [lop if node == "xdut.lop" else 1.0 for node in nodes]
+        values = [lop if node == "xdut.lopq" else 1.0 for node in nodes]
         lines.append(" ".join(f"{value:.10e}" for value in [instant] + values))
     path.write_text("\n".join(lines) + "\n")
 
