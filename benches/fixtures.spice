@@ -47,3 +47,13 @@ vtone1 emf1 VSS dc 0 sin(0 {vopen} {freq1})
 vtone2 emf emf1 dc 0 sin(0 {vopen} {freq2})
 rsrc emf OUT 50
 .ends venmix_two_tone_source
+
+* IMBALANCED LO SOURCE
+* The LO source with gain_db between the two sides and phase_deg off 180 degrees,
+* each split evenly between P and N so that the mean drive stays at vpk.
+.subckt venmix_lo_source_imbalanced P N VSS vpk=0.32 freq=2.43e9 gain_db=0 phase_deg=0
+vlop ep VSS dc 0 sin(0 {vpk*pwr(10, gain_db/40)} {freq} 0 0 {phase_deg/2})
+vlon en VSS dc 0 sin(0 {vpk*pwr(10, -gain_db/40)} {freq} 0 0 {180 - phase_deg/2})
+rlop ep P 50
+rlon en N 50
+.ends venmix_lo_source_imbalanced

@@ -6,17 +6,17 @@ xgb vgb IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.5
 xrgb VDD vgb VSS sky130_fd_pr__res_high_po w=1.41 l=25 $ 6 kohm, gate common mode tracks the output common mode
 
 * INPUT COUPLING
-xcinp LOINP gp sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, large against the gate
-xcinn LOINN gn sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, large against the gate
-xrbp vgb gp VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 16 MHz
-xrbn vgb gn VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 16 MHz
+xcinp LOINP gp sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, 14 times the gate with its Miller part
+xcinn LOINN gn sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, 14 times the gate with its Miller part
+xrbp vgb gp VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 8 MHz
+xrbn vgb gn VSS sky130_fd_pr__res_high_po w=0.69 l=40 $ 20 kohm, corner 8 MHz
 
 * CML PAIR
 xinp LON gp tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19 $ low Vov for sharp LO edges, low VGS for tail headroom at 1.62 V
 xinn LOP gn tail VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=5.8 as=6.38 pd=42.9 ps=47.19 $ low Vov for sharp LO edges, low VGS for tail headroom at 1.62 V
 xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20 ad=29.0 as=31.9 pd=205.8 ps=226.38 $ 20 units, 1 mA
-xrlp vddlo LOP VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.38 V
-xrln vddlo LON VSS sky130_fd_pr__res_high_po w=2.85 l=2.25 $ 400 ohm, common mode VDD - 0.38 V
+xrlp vddlo LOP VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ 450 ohm, common mode VDD - 0.30 V with the supply drop
+xrln vddlo LON VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ 450 ohm, common mode VDD - 0.30 V with the supply drop
 
 * LOAD SUPPLY
 * The off side of LOP and LON rises to the load supply, so the loads sit one drop below VDD to

@@ -1,0 +1,132 @@
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure.post import report
+from measure.waveform import MeasurementError, read_columns, tone_phasor
+
+GROUND = "0"
+TERMINALS = "dgsb"
+PAIRS = ("gs", "ds", "bs", "gd", "gb", "db")
+LEAST_PERIODS = 4
+
+# QUAD GATES
+# Differential LO of each path, positive and negative net
+PATHS = {
+    "i": ("xdut.lopi", "xdut.loni"),
+    "q": ("xdut.lopq", "xdut.lonq"),
+}
+
+# BUFFER GATES
+BUFFERS = {
+    "i": ("xdut.xlobufi.gp", "xdut.xlobufi.gn"),
+    "q": ("xdut.xlobufq.gp", "xdut.xlobufq.gn"),
+}
+
+# SWUNG DEVICES
+# Drain, gate, source and body nets of the quad switches and the LO pairs
+DEVICES = {
+    "xcorei.xswa": ("xdut.ifpi", "xdut.lopi", "xdut.xcorei.xp", GROUND),
+    "xcorei.xswb": ("xdut.ifni", "xdut.loni", "xdut.xcorei.xp", GROUND),
+    "xcorei.xswc": ("xdut.ifni", "xdut.lopi", "xdut.xcorei.xn", GROUND),
+    "xcorei.xswd": ("xdut.ifpi", "xdut.loni", "xdut.xcorei.xn", GROUND),
+    "xcoreq.xswa": ("xdut.ifpq", "xdut.lopq", "xdut.xcoreq.xp", GROUND),
+    "xcoreq.xswb": ("xdut.ifnq", "xdut.lonq", "xdut.xcoreq.xp", GROUND),
+    "xcoreq.xswc": ("xdut.ifnq", "xdut.lopq", "xdut.xcoreq.xn", GROUND),
+    "xcoreq.xswd": ("xdut.ifpq", "xdut.lonq", "xdut.xcoreq.xn", GROUND),
+    "xlobufi.xinp": ("xdut.loni", "xdut.xlobufi.gp", "xdut.xlobufi.tail", GROUND),
+    "xlobufi.xinn": ("xdut.lopi", "xdut.xlobufi.gn", "xdut.xlobufi.tail", GROUND),
+    "xlobufq.xinp": ("xdut.lonq", "xdut.xlobufq.gp", "xdut.xlobufq.tail", GROUND),
+    "xlobufq.xinn": ("xdut.lopq", "xdut.xlobufq.gn", "xdut.xlobufq.tail", GROUND),
+}
+
+
+def node_voltage(columns, node):
+    if node == GROUND:
+        return np.zeros_like(columns["time"])
+    name = f"v({node})"
+    if name not in columns:
+        raise MeasurementError(f"column {name} is missing")
+    return columns[name]
+
+
+def whole_periods(time, frequency):
+    """Number of LO periods in the record, which must be a whole number of them."""
+    periods = (time[-1] - time[0]) * frequency
+    count = round(periods)
+    if count < LEAST_PERIODS or abs(periods - count) > 1e-3:
+        raise MeasurementError(f"record holds {periods:.4f} LO periods, not a whole number of at least {LEAST_PERIODS}")
+    return count
+
+
+def path_phasors(columns, frequency, paths=PATHS):
+    """LO phasor and common mode of each path at the given differential nets."""
+    if "time" not in columns:
+        raise MeasurementError("column time is missing")
+    time = columns["time"]
+    whole_periods(time, frequency)
+    phasors, commons = {}, {}
+    for path, (positive, negative) in paths.items():
+        high, low = node_voltage(columns, positive), node_voltage(columns, negative)
+        phasors[path] = tone_phasor(time, high - low, frequency)
+        commons[path] = float(np.mean((high[:-1] + low[:-1]) / 2.0))
+    if min(abs(value) for value in phasors.values()) <= 0:
+        raise MeasurementError("no LO found at the quad gates")
+    return phasors, commons
+
+
+def phase_error(phasors):
+    """Phase of Q over I less 90 degrees, so that Q leading I by 90 degrees reads 0."""
+    error = math.degrees(np.angle(phasors["q"] / phasors["i"])) - 90.0
+    return (error + 180.0) % 360.0 - 180.0
+
+
+def device_peaks(columns, devices=DEVICES):
+    """Each device's largest voltage across two terminals over the record, with its pair."""
+    peaks = {}
+    for name, nodes in devices.items():
+        voltages = dict(zip(TERMINALS, (node_voltage(columns, node) for node in nodes)))
+        pairs = {pair: float(np.max(np.abs(voltages[pair[0]] - voltages[pair[1]]))) for pair in PAIRS}
+        pair = max(pairs, key=lambda key: (pairs[key], key))
+        peaks[name] = (pair, pairs[pair])
+    return peaks
+
+
+def worst_peak(peaks):
+    name = max(peaks, key=lambda key: (peaks[key][1], key))
+    return name, peaks[name][0], peaks[name][1]
+
+
+def lo_figures(columns, frequency):
+    phasors, commons = path_phasors(columns, frequency)
+    swing_i, swing_q = abs(phasors["i"]), abs(phasors["q"])
+    gates, _ = path_phasors(columns, frequency, BUFFERS)
+    name, pair, peak = worst_peak(device_peaks(columns))
+    print(f"lo: largest device voltage {peak:.4f} V on {name} across {pair}")
+    return {
+        "lo_phase_deg": phase_error(phasors),
+        "lo_swing_v": min(swing_i, swing_q),
+        "lo_swing_i_v": swing_i,
+        "lo_swing_q_v": swing_q,
+        "lo_ratio_db": 20.0 * math.log10(swing_q / swing_i),
+        "lo_common_i_v": commons["i"],
+        "lo_common_q_v": commons["q"],
+        "lo_gate_swing_v": min(abs(gates["i"]), abs(gates["q"])),
+        "lo_device_vmax_v": peak,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wave", default="lo_wave.txt")
+    parser.add_argument("--frequency", type=float, default=2.43e9)
+    args = parser.parse_args(argv)
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.wave)
+    return report("lo", lambda: lo_figures(read_columns(path), args.frequency))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
