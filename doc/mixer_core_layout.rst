@@ -3,7 +3,9 @@ Mixer core layout
 
 The mixer core is drawn by layout/venmix_mixer_core.py, which reads the device sizes from
 netlist/venmix_mixer_core.spice and places every shape and wire itself with klayout.db. The
-GDS is built, never committed::
+same cell serves the I and the Q path. The common-gate bias, the bleed reference and the gate
+bypass live in venmix_cgbias outside the core, so the core holds transistors only. The GDS is
+built, never committed::
 
     make layout
     $PYTHON_EXE layout/render.py build/gds/venmix_mixer_core.gds doc/mixer_core_layout.png
@@ -15,45 +17,41 @@ Floorplan
 
 The rows are stacked on one vertical axis, bottom to top:
 
-- the MIM bypass xcgate (30 x 30 um), with its top plate on met4 as cg;
-- the replica and reference resistors xrbra, xrrep and xrbrb (5.73 x 1.59 um), each under the
-  unit it serves, and the gate resistor xrgate (0.69 x 20 um) upright at the right;
-- the common-gate row, with the RF buses on met2 below it and the cg, XN and XP buses above it;
-- the switching quad, with the LON, XP and XN buses below it and the LOP and IF buses above it;
-- the bleed PMOS row in its n-well, with its XP and XN buses below it and the VDD tap strip above it.
+- the common-gate row, with the RF buses on met2 below it and the CG, XN and XP buses above it;
+- the switching quad, with the XP and XN buses, a VSS shield and LON below it, and LOP, a VSS
+  shield and the two IF buses above it;
+- the bleed PMOS row in its n-well, with its XP and XN buses below it, the VBP bar above it and
+  the VDD tap strip on top.
 
 Every bus is met2, 0.30 um wide on a 0.60 um pitch, and strips reach it on met1. Met3 straps at
-x = +-13.0 um (XP) and +-13.8 um (XN) join the drain buses of the three rows. vbp climbs the
-centre line on met4 from the reference drains to the diode xbd, and two met4 straps at
-x = +-17.5 um carry cg from the MIM to the gate bus. Every finger is 2 um wide and 0.15 um long.
+x = +-5.4 um (XP) and +-4.5 um (XN) join the drain buses of the three rows, placed clear of the
+exit vias on every bus. Every finger is 2 um wide and 0.15 um long.
 
 Matching
 --------
 
-- Quad. One diffusion of 48 fingers in six groups of a d c b b c d a (xswa to xswd), so each
-  group is common-centroid for the LO pairs and the IF pairs alike. Each end has a dummy finger on
-  its own diffusion, with gate, source and drain on VSS.
-- Common-gate pair. Two-finger units of xcgp (A) and xcgn (B) on their own diffusions, in the
-  order ABABABABAB, then xbra, xrep and xbrb at the centre, then the mirror image.
-- Bleed. xblp, xbln and xbd share one diffusion with every source on VDD. The drains alternate
-  XN and XP out from xbd in the middle, mirrored, and end on XP at the left and XN at the right.
+- Quad. Four islands of six fingers, in the order bcdabc, dabcda, adcbad, cbadcb (a to d for
+  xswa to xswd), mirrored about the row centre. Every switch has its centroid at the centre,
+  and each has two fingers at an island end, two next to an end and two in the middle, so the
+  length-of-diffusion stress is alike for all four. Each end of the row has a dummy finger on
+  its own diffusion with gate, source and drain on VSS.
+- Common-gate pair. Ten two-finger units of xcgp (A) and xcgn (B), each on its own diffusion,
+  in the order A B A B B, gap, A A B B A. Five units a side cannot be mirrored, and this order
+  puts both centroids at the row centre (A at -4.5, -2.5, 0.5, 1.5 and 4.5 unit pitches, B at
+  the negatives).
+- Bleed. xblp and xbln share one diffusion with every source on VDD and the drains XP and XN by
+  turns. With thirteen fingers a side each device keeps one end drain, which leaves the two
+  centroids 0.035 um apart.
 - RF and IF entries. Each pair of buses trades places at the row centre through a met3 jumper,
   so RFP and RFN (and IFP and IFN) each run near their row over one half and far over the other.
-  LOP and LON sit at the same distance above and below the quad.
+  A 0.60 um gap at the centre of the common-gate row keeps the inner RF strips clear of the
+  jumper's met2 riser.
+- LO. LOP lands on the inner source strips of each island, one XP and one XN by turns, and LON
+  on every drain strip, six IFP and six IFN. A VSS shield on met2 separates LON from the XP and
+  XN buses, and another separates LOP from the IF buses. Both shields drop onto the side tap
+  strips.
 - Substrate. Tap and li1 rings on VSS surround the common-gate row and the quad and share the
   strip between them. The n-well tie is on VDD.
-
-The wire capacitance of each pair, from the extracted netlist (every coupling counted on both of
-its nets):
-
-======  =======  =======
-Pair    P (fF)   N (fF)
-======  =======  =======
-XP/XN   47.2     46.6
-IF      16.3     15.9
-LO      12.5     12.5
-RF      21.1     20.7
-======  =======  =======
 
 Ports
 -----
@@ -67,49 +65,78 @@ LOP    met2   bus above the quad, left end
 LON    met2   bus below the quad, left end
 IFP    met2   near IF bus, left end
 IFN    met2   near IF bus, right end
-IB     met2   jog from the replica drain to xrgate, right
+CG     met2   gate bus above the common-gate row, left end
+VBP    met2   bar over the bleed gates, centre
 VDD    met1   n-well tap strip
-VSS    met1   resistor return bar, left
+VSS    met1   bottom tap strip
 =====  =====  ===================================================
 
 Results
 -------
 
-From ``signoff run signoff/venmix_core.toml`` on 2026-12-25, which ended SIGNOFF PASS:
+From ``signoff run signoff/venmix_core.toml --only drc,lvs,pex --out build/signoff/layout-core -j 1``
+on the tree of the commit that adds this page:
 
-- DRC, 0 errors in the kit's KLayout deck and 0 in Magic's full rules;
-- LVS, 17 devices and 9 ports match, the quad dummies dropped as shorted;
-- area_um2 2072.5 (36.9 x 56.1 um, of which the MIM takes about half);
-- wiring_fF 237.2, of which 105 fF is on cg (93 fF of it to VSS around the MIM, in parallel with
-  the bypass);
-- faults, quad_swap caught by lvs.
+- DRC, no violation in the kit's KLayout deck or in Magic's full rules;
+- LVS, 8 devices and 10 ports match (72 fingers drawn, the two quad dummies dropped as shorted);
+- area_um2 305.4 (16.40 x 18.62 um);
+- wiring_fF 88.1.
 
-===============  ====================  ===================
-Corner           Extracted core (dB)   Schematic core (dB)
-===============  ====================  ===================
-tt               24.20                 24.91
-ss_hot           22.04                 23.08
-ss_cold          21.24                 22.34
-ff_cold          25.32                 25.69
-ss_hot_low       23.31                 23.97
-ff_cold_high     24.47                 24.83
-===============  ====================  ===================
+The wire capacitance of each pair, from that run's extracted netlist (every coupling counted on
+both of its nets):
 
-The extracted column is conversion_gain_extracted (at least 14 dB), from chain_cg in that run. The
-schematic column is from ``signoff sim signoff/venmix.toml chain_cg --corner X --schematic`` on the
-same day and tree, so it carries the top level's estimates for the core's port nets but none of the
-core's inner wiring. The wiring costs 0.4 to 1.1 dB, most at the ss corners, where the common-gate
-pair runs the least current and the capacitance at the quad sources takes the largest share of it.
+======  =======  =======
+Pair    P (fF)   N (fF)
+======  =======  =======
+XP/XN   28.3     28.8
+IF      10.0     9.9
+LO      7.4      8.0
+RF      9.7      9.1
+======  =======  =======
 
-With no mismatch the extracted core gives an IF offset of -1.0 to -1.9 mV at the six corners, where
-the schematic gives under 0.002 mV. Capacitance moves no DC level by itself, so this is the small
-wiring imbalance of the quad's nets, rectified by the LO drive. It is a tenth of the offset limit.
+The LO couplings into the quad's source and drain nets, from the same netlist:
+
+==========  ==========  ==========  ==========  ==========
+Coupling    XP (fF)     XN (fF)     IFP (fF)    IFN (fF)
+==========  ==========  ==========  ==========  ==========
+LON         1.37        1.44        0.46        0.46
+LOP         0.62        0.70        0.99        0.91
+==========  ==========  ==========  ==========  ==========
+
+What self-mixes at a source node is the difference of its LON and LOP couplings, 0.747 fF at XP
+and 0.747 fF at XN. In the full-size core of commit 00f0edb, re-extracted with
+``signoff extract signoff/venmix_core.toml venmix_mixer_core`` in a scratch copy of that commit,
+LON ran beside the XP bus alone (LON to XP 4.10 fF, to XN 1.84 fF, LOP to XP 0.81 fF, to XN
+0.93 fF), a difference of 3.29 fF at XP against 0.91 fF at XN, which gave the -1.6 mV IF offset
+of that design.
+
+The chain at tt, from ``signoff sim signoff/venmix.toml chain_cg --corner tt --out
+build/signoff/layout-chain -j 1`` (extracted core in both paths) and the same command with
+``--schematic`` (build/signoff/layout-chain-sch). The figures were read from each run's
+chain_wave.txt with the definitions of the quadrature path:
+
+=================  ==============  ==============
+Figure             Extracted core  Schematic core
+=================  ==============  ==============
+cg, I path (dB)    20.35           21.16
+cg, Q path (dB)    20.37           21.18
+IF offset, I (mV)  0.005           0.001
+IF offset, Q (mV)  0.003           0.001
+I/Q gain (dB)      0.025           0.022
+I/Q phase (deg)    0.116           0.104
+irr (dB)           55.2            56.2
+power (mW)         19.55           19.55
+=================  ==============  ==============
+
+The schematic column carries the top level's estimates for the core's port nets but none of the
+core's inner wiring, which costs 0.8 dB of gain at tt. Most of it is the capacitance at the quad
+sources, about 28 fF on each of XP and XN, of which 8.2 fF lies between them.
 
 Open points
 -----------
 
 - Wire resistance is not extracted (parasitics "c").
-- The XP and XN buses lie side by side, and their coupling (15.5 fF) is the largest term after cg.
-- The two end fingers of the bleed row are XP at the left and XN at the right, so that row is not
-  quite mirror-symmetric.
+- The XP and XN buses lie side by side in each of the three rows, and their coupling (8.2 fF) is
+  the largest single term.
+- The extracted chain was run at tt only. The other corners have not been run on this drawing.
 - Antenna and density rules were not run.

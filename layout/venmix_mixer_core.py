@@ -1,4 +1,3 @@
-import math
 import re
 import sys
 from pathlib import Path
@@ -28,7 +27,6 @@ PAD_NEAR, PAD_FAR = 0.16, 0.49    # gate pad, from the diffusion edge
 PAD_MID = (PAD_NEAR + PAD_FAR) / 2
 STEP = 0.60           # bus pitch
 HALF = 0.15           # bus half width
-HEAD = 2.10           # poly beyond the res_high_po marker, at least 2.08 (licon.1c + li.5)
 TAP = 0.41
 
 
@@ -44,7 +42,7 @@ def read_sizes(path):
 
 SIZES = read_sizes(NETLIST)
 W = SIZES["xswa"]["w"] / SIZES["xswa"]["nf"]
-for name in ("xcgp", "xcgn", "xswa", "xswb", "xswc", "xswd", "xblp", "xbln", "xbd", "xrep", "xbra", "xbrb"):
+for name in ("xcgp", "xcgn", "xswa", "xswb", "xswc", "xswd", "xblp", "xbln"):
     assert abs(SIZES[name]["w"] / SIZES[name]["nf"] - W) < 1e-9 and SIZES[name]["l"] == GATE, name
 
 # SWITCHING QUAD
@@ -55,7 +53,13 @@ SWITCHES = {
     "c": ("IFN", "LOP", "XN"),
     "d": ("IFP", "LON", "XN"),
 }
-QUAD_GROUP = "adcbbcda"   # common centroid for the LO pairs and the IF pairs alike
+
+# Four six-finger islands, mirrored about the row centre. Each switch has two end fingers,
+# two next to an end and two in the middle of an island, so the length-of-diffusion stress
+# is the same for all four, and every centroid is at the row centre.
+QUAD_ISLANDS = ["bcdabc", "dabcda", "adcbad", "cbadcb"]
+for letter in SWITCHES:
+    assert "".join(QUAD_ISLANDS).count(letter) == SIZES["xsw" + letter]["nf"], letter
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -198,33 +202,13 @@ def tap_strip(x1, y1, x2, y2, implant="psdm"):
         rect("li", x1 + 0.04, y1 - 0.05, x2 - 0.04, y2 + 0.05)
 
 
-# PRECISION RESISTORS
-def resistor(x, y_top, name):
-    """A straight res_high_po running down from y_top; returns its top and bottom contact rows."""
-    width, body = SIZES[name]["w"], SIZES[name]["l"]
-    y_bottom = y_top - body - 2 * HEAD
-    rect("poly", x - width / 2, y_bottom, x + width / 2, y_top)
-    rect("polyres", x - width / 2, y_top - HEAD, x + width / 2, y_top - HEAD - body)
-    for layer, grow in (("rpm", max(0.2, (1.27 - width) / 2 + 0.005)), ("psdm", 0.2), ("npc", 0.1)):
-        rect(layer, x - width / 2 - grow, y_bottom - grow, x + width / 2 + grow, y_top + grow)
-    span = width - 0.16
-    count = math.ceil((span + 0.35) / 2.35)
-    piece = (span - (count - 1) * 0.35) / count
-    rows = (y_top - 0.175, y_bottom + 0.175)
-    for y in rows:
-        for k in range(count):
-            left = x - span / 2 + k * (piece + 0.35)
-            rect("licon", left, y - 0.095, left + piece, y + 0.095)
-        rect("li", x - width / 2, y - 0.175, x + width / 2, y + 0.175)
-    return rows
-
-
-def head_bar(x, y, name):
-    """mcons along a resistor head under a met1 bar."""
-    half = SIZES[name]["w"] / 2 - 0.25
-    for xc in spread(x - half, x + half, CUT, 0.34):
-        square("mcon", xc, y, CUT)
-    rect("m1", x - half - 0.1, y - 0.145, x + half + 0.1, y + 0.145)
+def shield(y, x_end):
+    """A VSS line on met2, dropped onto the side tap strips at both ends."""
+    bus(y, -x_end, x_end)
+    for x in (-x_end, x_end):
+        square("mcon", x, y, CUT)
+        rect("m1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+        via1(x, y)
 
 
 # FLOORPLAN
@@ -233,12 +217,14 @@ BUS_CG = CG_Y + W + PAD_MID
 BUS_XN_CG = BUS_CG + STEP
 BUS_XP_CG = BUS_XN_CG + STEP
 MIDDLE = BUS_XP_CG + STEP / 2
-BUS_XN_Q = MIDDLE + STEP / 2
-BUS_XP_Q = BUS_XN_Q + STEP
-BUS_LON = BUS_XP_Q + STEP
+BUS_XP_Q = MIDDLE + STEP / 2
+BUS_XN_Q = BUS_XP_Q + STEP
+SHIELD_LON = BUS_XN_Q + STEP
+BUS_LON = SHIELD_LON + STEP
 Q_Y = BUS_LON + PAD_MID
 BUS_LOP = Q_Y + W + PAD_MID
-BUS_IF_NEAR = BUS_LOP + STEP
+SHIELD_LOP = BUS_LOP + STEP
+BUS_IF_NEAR = SHIELD_LOP + STEP
 BUS_IF_FAR = BUS_IF_NEAR + STEP
 RING_TOP = BUS_IF_FAR + 0.375
 P_Y = RING_TOP + TAP + 1.84
@@ -247,90 +233,96 @@ BUS_XP_P = BUS_XN_P - STEP
 BUS_RF_NEAR = CG_Y - 0.45
 BUS_RF_FAR = BUS_RF_NEAR - STEP
 RING_BOTTOM = BUS_RF_FAR - 0.85
-JOG_IB = RING_BOTTOM + 0.25
-JOG_BLEED = JOG_IB - STEP
-RES_TOP = JOG_BLEED - 0.65
-STRAP_XP, STRAP_XN, STRAP_CG = 13.0, 13.8, 17.5
+STRAP_XP, STRAP_XN = 5.4, 4.5   # clear of the exit vias on every drain bus
+CROSS = PITCH          # half span of the RF and IF jumpers
+CENTRE_GAP = 0.60      # keeps the inner RF strips clear of the crossover's met2 riser
 
 # COMMON-GATE ROW
-# Two-finger units share a drain, A for xcgp and B for xcgn. The replica and both
-# bleed reference units sit in the middle.
-UNITS = "ABABABABAB"
+# Two-finger units share a drain, A for xcgp and B for xcgn. Five units a side cannot be
+# mirrored, so the order is chosen for coincident centroids: A sits at -4.5, -2.5, 0.5,
+# 1.5 and 4.5 unit pitches and B at the negatives.
+UNITS = "ABABB" + "AABBA"
 UNIT_NETS = {"A": ["RFP", "XP", "RFP"], "B": ["RFN", "XN", "RFN"]}
-CENTRE_NETS = (["sbra", "vbp"], ["srep", "IB"], ["vbp", "sbrb"])
+assert 2 * UNITS.count("A") == SIZES["xcgp"]["nf"] and 2 * UNITS.count("B") == SIZES["xcgn"]["nf"]
 unit_width = 2 * END + 2 * GATE + INNER
-single_width = 2 * END + GATE
-half_width = (3 * single_width + 2 * GAP) / 2 + len(UNITS) * (unit_width + GAP)
+half_width = CENTRE_GAP / 2 + len(UNITS) // 2 * (unit_width + GAP) - GAP
 islands = []
 x = -half_width
-for letter in UNITS + "|" + UNITS[::-1]:
-    for nets in CENTRE_NETS if letter == "|" else [UNIT_NETS[letter]]:
-        islands.append((nets, row(x, CG_Y, nets, implant=None)))
-        x += (single_width if letter == "|" else unit_width) + GAP
+for index, letter in enumerate(UNITS):
+    islands.append((UNIT_NETS[letter], row(x, CG_Y, UNIT_NETS[letter], implant=None)))
+    x += unit_width + (CENTRE_GAP if index == len(UNITS) // 2 - 1 else GAP)
 rect("nsdm", -half_width - 0.125, CG_Y - 0.125, half_width + 0.125, CG_Y + W + 0.125)
 
-cg_gates = [g for nets, (_, gate_x, _) in islands if "RFP" in nets or "RFN" in nets for g in gate_x]
-gate_pads([g for g in cg_gates if g < 0], CG_Y + W, 1)
-gate_pads([g for g in cg_gates if g > 0], CG_Y + W, 1)
-gate_pads([g for nets, (_, gate_x, _) in islands if "IB" in nets or "vbp" in nets for g in gate_x], CG_Y + W, 1)
-bus(BUS_CG, -STRAP_CG - 0.3, STRAP_CG + 0.3)
+gate_pads([g for _, (_, gate_x, _) in islands for g in gate_x], CG_Y + W, 1)
+cg_span = half_width + 0.6
+bus(BUS_CG, -cg_span, cg_span)
+label("m2", "CG", -cg_span + 0.2, BUS_CG)
 
 rf_bus = {("RFP", -1): BUS_RF_NEAR, ("RFN", -1): BUS_RF_FAR, ("RFP", 1): BUS_RF_FAR, ("RFN", 1): BUS_RF_NEAR}
 drain_bus = {"XP": BUS_XP_CG, "XN": BUS_XN_CG}
-strip_of = {}
 for nets, (strips, _, _) in islands:
     for x, net in zip(strips, nets):
-        strip_of.setdefault(net, []).append(x)
         if net in ("RFP", "RFN"):
             exit_strip(x, CG_Y, rf_bus[net, 1 if x > 0 else -1])
             landing(x, BUS_CG)
-        elif net in drain_bus:
+        else:
             exit_strip(x, CG_Y, drain_bus[net])
+for y in (BUS_XN_CG, BUS_XP_CG):
+    bus(y, -half_width, half_width)
 
 # RF CROSSOVER
 # RFP runs near the row on the left and far on the right, RFN the other way round,
 # so that both nets see the same strips and the same bus.
-span = half_width + 0.6
-crossover(BUS_RF_NEAR, BUS_RF_FAR, 1.5, span)
-label("m2", "RFP", -span + 0.2, BUS_RF_NEAR)
-label("m2", "RFN", span - 0.2, BUS_RF_NEAR)
-
-# BIAS CENTRE
-# vbp leaves the reference drains on met3 and climbs to the bleed row on met4.
-for x in strip_of["vbp"]:
-    via1(x, CG_Y + W / 2)
-    via2(x, CG_Y + W / 2)
-rect("m3", strip_of["vbp"][0] - 0.245, CG_Y + W / 2 - 0.245, strip_of["vbp"][1] + 0.245, CG_Y + W / 2 + 0.245)
-via3(0.0, CG_Y + W / 2)
-ib_x = strip_of["IB"][0]
-rect("li", ib_x - CUT / 2, CG_Y + W, ib_x + CUT / 2, BUS_CG)
+crossover(BUS_RF_NEAR, BUS_RF_FAR, CROSS, cg_span)
+label("m2", "RFP", -cg_span + 0.2, BUS_RF_NEAR)
+label("m2", "RFN", cg_span - 0.2, BUS_RF_NEAR)
 
 # SWITCHING QUAD ROW
-fingers = QUAD_GROUP * int(SIZES["xswa"]["nf"] // 2)
-quad_nets = [SWITCHES[fingers[0]][2]]
-for letter in fingers:
-    drain, _, source = SWITCHES[letter]
-    quad_nets.append(drain if quad_nets[-1] == source else source)
-quad_length = 2 * END + len(fingers) * GATE + (len(fingers) - 1) * INNER
-strips, gate_x, (q_left, q_right) = row(-quad_length / 2, Q_Y, quad_nets, implant=None)
+island_length = 2 * END + len(QUAD_ISLANDS[0]) * GATE + (len(QUAD_ISLANDS[0]) - 1) * INNER
+q_right = (len(QUAD_ISLANDS) * island_length + (len(QUAD_ISLANDS) - 1) * GAP) / 2
+q_left = -q_right
+quad = []
+x = q_left
+for fingers in QUAD_ISLANDS:
+    nets = [SWITCHES[fingers[0]][0] if SWITCHES[fingers[0]][2] in SWITCHES[fingers[1]] else SWITCHES[fingers[0]][2]]
+    for letter in fingers:
+        drain, _, source = SWITCHES[letter]
+        nets.append(drain if nets[-1] == source else source)
+    strips, gate_x, _ = row(x, Q_Y, nets, implant=None)
+    quad.append((fingers, nets, strips, gate_x))
+    x += island_length + GAP
 for net, side in (("LOP", 1), ("LON", -1)):
-    gate_pads([g for g, letter in zip(gate_x, fingers) if SWITCHES[letter][1] == net], Q_Y + (W if side > 0 else 0), side)
-# IFP is near the row on the left and IFN on the right, as at the RF entry.
+    gates = [g for fingers, _, _, gate_x in quad for g, letter in zip(gate_x, fingers) if SWITCHES[letter][1] == net]
+    gate_pads(gates, Q_Y + (W if side > 0 else 0), side)
+
+# IFP is near the row on the left and IFN on the right, as at the RF entry. LOP lands
+# on the inner source strips and LON on the drain strips, one of each net by turns.
 quad_bus = {"XP": BUS_XP_Q, "XN": BUS_XN_Q,
             ("IFP", -1): BUS_IF_NEAR, ("IFN", -1): BUS_IF_FAR, ("IFP", 1): BUS_IF_FAR, ("IFN", 1): BUS_IF_NEAR}
-for x, net in zip(strips, quad_nets):
-    exit_strip(x, Q_Y, quad_bus.get(net) or quad_bus[net, 1 if x > 0 else -1])
-    if net == "XN":
-        landing(x, BUS_LOP)
-    if net == "IFP":
-        landing(x, BUS_LON)
+for _, nets, strips, _ in quad:
+    for index, (x, net) in enumerate(zip(strips, nets)):
+        exit_strip(x, Q_Y, quad_bus.get(net) or quad_bus[net, 1 if x > 0 else -1])
+        if net in ("XP", "XN") and 0 < index < len(strips) - 1:
+            landing(x, BUS_LOP)
+        if net in ("IFP", "IFN"):
+            landing(x, BUS_LON)
+single_width = 2 * END + GATE
 ring_b = q_right + GAP + single_width + GAP + 0.03
 for name, y in (("LOP", BUS_LOP), ("LON", BUS_LON)):
     bus(y, -ring_b - 0.2, ring_b + 0.2)
     label("m2", name, -ring_b, y)
-crossover(BUS_IF_NEAR, BUS_IF_FAR, PITCH, ring_b + 0.2)
+crossover(BUS_IF_NEAR, BUS_IF_FAR, CROSS, ring_b + 0.2)
 label("m2", "IFP", -ring_b, BUS_IF_NEAR)
 label("m2", "IFN", ring_b, BUS_IF_NEAR)
+q_span = q_right
+for y in (BUS_XP_Q, BUS_XN_Q):
+    bus(y, -q_span, q_span)
+
+# LO SHIELDS
+# LON would otherwise run beside the XP bus alone, and LOP beside the IF bus, so the LO
+# self-mixes at one source node and the IF shows an offset that follows the LO level.
+for y in (SHIELD_LON, SHIELD_LOP):
+    shield(y, ring_b + TAP / 2)
 
 # Each quad dummy has its own diffusion, with every terminal on VSS.
 for side in (-1, 1):
@@ -342,26 +334,27 @@ for side in (-1, 1):
         rect("li", x - CUT / 2, pad, x + CUT / 2, Q_Y + W / 2)
 rect("nsdm", q_left - GAP - single_width - 0.125, Q_Y - 0.125, q_right + GAP + single_width + 0.125, Q_Y + W + 0.125)
 
-for y in (BUS_XN_CG, BUS_XP_CG):
-    bus(y, -half_width, half_width)
-for y in (BUS_XP_Q, BUS_XN_Q):
-    bus(y, -STRAP_XN - 0.3, STRAP_XN + 0.3)
-
 # SUBSTRATE RINGS
 # Tap and li1 only, so that every route crosses them on metal.
 ring_a = half_width + GAP + 0.03
 tap_strip(-ring_a - TAP, RING_BOTTOM - TAP / 2, ring_a + TAP, RING_BOTTOM + TAP / 2)
-tap_strip(-ring_a - TAP, MIDDLE - TAP / 2, ring_a + TAP, MIDDLE + TAP / 2)
+tap_strip(-max(ring_a, ring_b) - TAP, MIDDLE - TAP / 2, max(ring_a, ring_b) + TAP, MIDDLE + TAP / 2)
 tap_strip(-ring_b - TAP, RING_TOP, ring_b + TAP, RING_TOP + TAP)
 for side in (-1, 1):
     tap_strip(side * ring_a, RING_BOTTOM + TAP / 2, side * (ring_a + TAP), MIDDLE - TAP / 2)
     tap_strip(side * ring_b, MIDDLE + TAP / 2, side * (ring_b + TAP), RING_TOP)
+for x in spread(-ring_a - TAP + 0.12, ring_a + TAP - 0.12, CUT, 0.34):
+    square("mcon", x, RING_BOTTOM, CUT)
+rect("m1", -ring_a - TAP, RING_BOTTOM - 0.145, ring_a + TAP, RING_BOTTOM + 0.145)
+label("m1", "VSS", 0.0, RING_BOTTOM)
 
 # BLEED PMOS ROW
-# One diffusion with every source on VDD. Out from the diode xbd in the middle the drains
-# take XP and XN by turns, mirrored, and the end fingers are XP at the left and XN at the right.
-drains = ["XP"] + ["XN", "XP"] * 3 + ["vbp"] + ["XP", "XN"] * 3 + ["XN"]
+# One diffusion with every source on VDD and the drains XP and XN by turns. Thirteen
+# fingers a side leave one end drain to each device, which puts the two centroids
+# 0.035 um apart.
+drains = ["XP", "XN"] * 7
 p_nets = [net for drain in drains for net in (drain, "VDD")][:-1]
+assert sum(1 for net in p_nets if net == "XP") * 2 - 1 == SIZES["xblp"]["nf"]
 p_length = 2 * END + (len(p_nets) - 1) * GATE + (len(p_nets) - 2) * INNER
 p_strips, p_gates, (p_left, p_right) = row(-p_length / 2, P_Y, p_nets, implant="psdm")
 vbp_bar = gate_pads(p_gates, P_Y + W, 1)
@@ -376,17 +369,17 @@ bleed_bus = {"XP": BUS_XP_P, "XN": BUS_XN_P}
 for x, net in zip(p_strips, p_nets):
     if net == "VDD":
         rect("m1", x - 0.115, P_Y + W - 0.135, x + 0.115, tap_y)
-    elif net == "vbp":
-        rect("m1", x - 0.115, P_Y + W - 0.135, x + 0.115, vbp_bar)
-        landing(x, vbp_bar)
-        via1(x, P_Y + W / 2)
-        via2(x, P_Y + W / 2)
-        via3(x, P_Y + W / 2)
     else:
         exit_strip(x, P_Y, bleed_bus[net])
+centre = len(p_strips) // 2
+vbp_taps = (p_strips[centre - 1], p_strips[centre + 1])
+for x in vbp_taps:
+    landing(x, vbp_bar)
+bus(vbp_bar, vbp_taps[0] - 0.14, vbp_taps[1] + 0.14)
+label("m2", "VBP", 0.0, vbp_bar)
+p_span = max(STRAP_XN + 0.3, -p_left)
 for y in (BUS_XP_P, BUS_XN_P):
-    bus(y, -STRAP_XN - 0.3, STRAP_XN + 0.3)
-rect("m4", -0.2, CG_Y + W / 2, 0.2, P_Y + W / 2)
+    bus(y, -p_span, p_span)
 
 # DRAIN STRAPS
 for side in (-1, 1):
@@ -394,61 +387,6 @@ for side in (-1, 1):
         rect("m3", side * x - 0.245, min(ys) - 0.245, side * x + 0.245, max(ys) + 0.245)
         for y in ys:
             via2(side * x, y)
-
-# BIAS RESISTORS
-bottoms = []
-for name, net, x in (("xrbra", "sbra", -7.2), ("xrrep", "srep", 0.0), ("xrbrb", "sbrb", 7.2)):
-    top_row, bottom_row = resistor(x, RES_TOP, name)
-    bottoms.append(bottom_row)
-    head_bar(x, bottom_row, name)
-    source = strip_of[net][0]
-    if name == "xrrep":
-        exit_strip(source, CG_Y, top_row)
-        landing(source, top_row)
-    else:
-        exit_strip(source, CG_Y, JOG_BLEED)
-        bus(JOG_BLEED, min(source, x) - 0.14, max(source, x) + 0.14)
-        via1(x, JOG_BLEED)
-        rect("m1", x - 0.115, JOG_BLEED, x + 0.115, top_row)
-        head_bar(x, top_row, name)
-vss_y = bottoms[0]
-rect("m1", -11.15, vss_y - 0.145, 11.15, vss_y + 0.145)
-label("m1", "VSS", -10.9, vss_y)
-
-# GATE RESISTOR AND BYPASS
-res_gate_x = STRAP_CG + 1.0
-ib_row, cg_row = resistor(res_gate_x, JOG_IB + 0.175, "xrgate")
-exit_strip(ib_x, CG_Y, JOG_IB)
-bus(JOG_IB, ib_x - 0.14, res_gate_x + 0.14)
-landing(res_gate_x, ib_row)
-label("m2", "IB", res_gate_x - 0.6, JOG_IB)
-landing(res_gate_x, cg_row)
-via2(res_gate_x, cg_row)
-via3(res_gate_x, cg_row)
-
-mim_w, mim_l = SIZES["xcgate"]["w"], SIZES["xcgate"]["l"]
-mim_top = vss_y - 1.9
-rect("capm", -mim_w / 2, mim_top - mim_l, mim_w / 2, mim_top)
-rect("m3", -mim_w / 2 - 0.5, mim_top - mim_l - 0.5, mim_w / 2 + 0.5, mim_top + 0.5)
-rect("m4", -mim_w / 2, mim_top - mim_l, mim_w / 2, mim_top)
-for x in spread(-mim_w / 2 + 0.5, mim_w / 2 - 0.5, 0.2, 1.3):
-    for y in spread(mim_top - mim_l + 0.5, mim_top - 0.5, 0.2, 1.3):
-        square("via3", x, y, 0.2)
-rect("m4", mim_w / 2 - 1, cg_row - 0.245, res_gate_x + 0.245, cg_row + 0.245)
-for side in (-1, 1):
-    x = side * STRAP_CG
-    rect("m4", side * (mim_w / 2 - 1), mim_top - 1.4, x + side * 0.3, mim_top - 0.8)
-    rect("m4", x - 0.3, mim_top - 1.4, x + 0.3, BUS_CG + 0.245)
-    via3(x, BUS_CG)
-    via2(x, BUS_CG)
-
-# SUBSTRATE TO VSS
-for side in (-1, 1):
-    x = side * 11.0
-    rect("m1", x - 0.15, mim_top + 0.25, x + 0.15, RING_BOTTOM + 0.145)
-    square("mcon", x, RING_BOTTOM, CUT)
-    via1(x, mim_top + 0.25)
-    via2(x, mim_top + 0.25)
 
 target = Path(sys.argv[1] if len(sys.argv) > 1 else f"build/gds/{CELL}.gds")
 target.parent.mkdir(parents=True, exist_ok=True)
