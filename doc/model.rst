@@ -39,55 +39,72 @@ Characterisation
 ----------------
 
 The model bench (``python3 -m measure.model_bench``, the command bench model of
-signoff/venmix.toml) runs these transistor decks at its corner, with the mixer core extracted:
+signoff/venmix.toml) takes every parameter from a run of its own block at the bench's corner,
+driven from the impedance of the stage before it and loaded by the stage after it. The model
+stays the I path. The mixer core is extracted where the configuration draws it.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
      - Gives
-   * - The chain_cg deck itself, RF -40 dBm
-     - cg_transistor_db, and every block's a1 from the phasors at OUT, RFP, RFN, the core's IF nodes
-       and the IF output. The LO amplitude at the quad gates
-   * - The same deck at -23 dBm
-     - The chain's cubic term and the IF buffer's, from the change of the complex gain
-   * - AC, LNA driving, core loading, LO at DC balance
-     - The balun's two output gains, and the common-gate input admittance through zero-volt probes
+   * - AC, LNA driving, both cores loading, LO at DC balance
+     - The balun's two output gains, and the common-gate input admittance of both cores through
+       zero-volt probes
    * - The LNA with the balun outputs on that admittance as linear R and C, at -40 and -23 dBm
-     - The LNA's cubic term
-   * - AC, a differential current into the mixer load, LO at DC balance
-     - The IF pole, fitted to the response at 100 MHz, the top of the IF band
-   * - Two tones at -30 and -36 dBm each, LO 2.44 GHz
-     - iip3_transistor_dbm at -30 dBm and the IM3 slope
+     - lna_a1 and the LNA's cubic term
+   * - AC, cores removed, a differential test current into RFP and RFN
+     - The balun's output impedance at 2.45 GHz and its DC resistance, each side as the cores'
+       differential current sees it
+   * - Both cores with their loads, IF buffers and LO path, driven from an ideal differential source
+       behind that impedance, at the inputs that -40 and -23 dBm give through lna_a1 and the balun
+     - mixer_a1, the mixer's cubic term, the LO amplitude at the I quad, and the IF buffer's cubic
+       term from its input and output in the same runs
+   * - AC, a differential current into the I mixer load, LO at DC balance
+     - ifbuf_a1 at 1 MHz, and the IF pole, fitted to the response at 100 MHz, the top of the IF band
 
-The mixer's cubic term is the chain's, referred to the mixer input, less the LNA's and the IF
-buffer's. The LNA's is fitted on linear terminations, so the common-gate pair's distortion current,
-which flows back through the balun to OUT, is booked once, in the mixer. Each cubic term is the
-signed magnitude of the complex fit, so the AM-PM part counts in IM3.
+The source's DC path is the balun's own DC resistance, so the common-gate pair keeps its bias
+current. The wire estimates at RFP and RFN are part of the measured impedance and leave the
+driven copy with the balun. The mixer's cubic term is referred to the source EMF through the
+small-signal divider, so the distortion current that the common-gate input returns into the
+source impedance is booked once, in the mixer. The LNA's is fitted on linear terminations for the
+same reason. Each cubic term is the signed magnitude of the complex fit, so the AM-PM part counts
+in IM3. The bench stops when the mixer's input at -40 dBm misses its target by more than 1 dB.
 
 The fit level sits 10 log10(5) dB above the two-tone level. For an odd polynomial the single-tone
 cubic fit then carries the same fifth-order share as the two-tone's IM3, so the fit and the two-tone
 see the same curvature.
 
 The limiter's knee, lo_switch_v, is fixed at 0.15 V. It shapes only the LO harmonics, whose products
-fall outside the IF band, because the mixer's gain is normalised to its in-situ a1.
+fall outside the IF band, because the mixer's gain is normalised to its measured a1.
 
-The bench then runs the model for cg_model_db (RF -40 dBm at 2.45 GHz, LO 2.43 GHz) and iip3_dbm
-(two tones at 2.46 and 2.47 GHz, -30 dBm each, LO 2.44 GHz). It fails when any simulation fails,
-when a record is missing or garbled, and when the block record and the chain_cg record of the same
-run disagree on the gain by more than 0.05 dB. It takes about 2.3 CPU minutes a corner.
+The reference is three runs of the chain_cg deck itself, which give no parameter: RF -40 dBm for
+cg_transistor_db, and two tones at -30 and -36 dBm each (LO 2.44 GHz) for iip3_transistor_dbm and
+the IM3 slope of the worse side. The bench runs the model for cg_model_db (RF -40 dBm at 2.45 GHz,
+LO 2.43 GHz) and iip3_dbm (two tones at 2.46 and 2.47 GHz, -30 dBm each, LO 2.44 GHz), and prints
+cg_error_db and iip3_error_db against the reference. It fails when any simulation fails and when a
+record is missing or garbled. It took 86 s of CPU at tt and 78 s at ss_hot_low.
 
 Accuracy
 --------
 
 Against the analytic cascade of its own parameters (measure/cascade.py), on the parameter set in
 tests/cases/model_typical.txt, ``python -m measure.model_run`` gave gain and IIP3 within 0.003 dB at
-both 1 ps and 5 ps steps on 2026-12-25, so the model runs at 5 ps. The model tests hold the gain to
-0.05 dB and the IIP3 to 0.3 dB of the cascade. Against the transistors, in ``signoff run
-signoff/venmix.toml`` within ``.ci/run`` on a clean clone of commit b237d80 (2026-12-25), the model's
-gain is 0.17 to 0.28 dB high, because the balun's AC gains with the LO at DC balance sit 0.18 to
-0.29 dB above its in-situ gains while the quad switches. Its IIP3 lies within 0.16 dB of the
-transistor two-tone at every corner.
+both 1 ps and 5 ps steps, so the model runs at 5 ps. The model tests hold the gain to 0.05 dB and
+the IIP3 to 0.3 dB of the cascade.
+
+Against the transistors, from ``signoff sim signoff/venmix.toml model --corner CORNER --schematic
+-j 1`` (run folders build/signoff/layout-model and build/signoff/layout-model-shl):
+
+===========  ==================  ============  ===========  ===================  ========  =============
+Corner       cg_transistor_db    cg_model_db   cg_error_db  iip3_transistor_dbm  iip3_dbm  iip3_error_db
+===========  ==================  ============  ===========  ===================  ========  =============
+tt           21.16               21.21         0.05         -11.72               -11.87    0.15
+ss_hot_low   20.83               20.89         0.07         -10.60               -10.76    0.17
+===========  ==================  ============  ===========  ===================  ========  =============
+
+These are schematic runs. The other corners and the extracted core have not been run with the
+block parameters yet.
 
 The model is a cubic. With two equal tones each fundamental goes as a1 A + (9/4) a3 A^3, which
 falls to zero 4.8 dB below the IIP3, near -15 dBm a tone at tt (the two-tone record of commit

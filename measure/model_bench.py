@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import chain
-from measure import model_run
+from measure import cascade, model_run
 from measure.cubic_fit import cubic_ratio
 from measure.iip3 import iip3_figures
 from measure.waveform import MeasurementError, read_columns, tone_phasor
@@ -18,6 +17,9 @@ CHAIN_DECK = ROOT / "benches" / "chain_cg.sp"
 TOP_NETLIST = ROOT / "netlist" / "venmix.spice"
 FIXTURES = ROOT / "benches" / "fixtures.spice"
 MODEL_DECKS = ROOT / "benches" / "model"
+TOP_PORTS = "RFIN LOINP LOINN IFOUTIP IFOUTIN IFOUTQP IFOUTQN VDD VSS"
+CORES = ("xcorei", "xcoreq")
+SIDES = ("p", "n")
 
 # STIMULUS
 RF_HZ = 2.45e9
@@ -35,10 +37,14 @@ SLOPE_DBM = TWO_TONE_DBM - 6.0
 FIT_DBM = TWO_TONE_DBM + 10.0 * math.log10(5.0)
 
 # The smooth limiter's knee only shapes the LO harmonics, whose products fall
-# outside the IF band, because the mixer's gain is normalised to its in-situ a1.
+# outside the IF band, because the mixer's gain is normalised to its measured a1.
 QUAD_SWITCH_V = 0.15
 
-AGREEMENT_DB = 0.05
+# Where the balun's output impedance is capacitive, the source's DC path is a choke
+# across its parallel R and C, and the C is raised to cancel the choke at the carrier.
+CHOKE_H = 100e-9
+DRIVE_TOLERANCE_DB = 1.0
+
 MODEL_STEP_S = 5e-12
 IF_BAND_TOP_HZ = 100e6
 SIMULATION_LIMIT_S = 600
@@ -89,12 +95,12 @@ def header_lines(header, netlist):
 # DECKS
 def replace_once(text, old, new):
     if text.count(old) != 1:
-        raise MeasurementError(f"expected exactly one '{old.strip()}' in the chain deck")
+        raise MeasurementError(f"expected exactly one '{old.strip()}' in the deck")
     return text.replace(old, new)
 
 
 def chain_deck(header, netlist, pdbm=LINEAR_DBM, two_tone=False):
-    """The chain_cg deck itself, with its cells from signoff and block probes added."""
+    """The chain_cg deck itself, with its cells from signoff and only the stimulus changed."""
     lines = CHAIN_DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.startswith(".include ../netlist/")]
     text = "\n".join([lines[0]] + header_lines(header, netlist) + [f".include {TOP_NETLIST}"] + body) + "\n"
@@ -104,20 +110,7 @@ def chain_deck(header, netlist, pdbm=LINEAR_DBM, two_tone=False):
         text = replace_once(text, "venmix_rf_source pdbm={pdbm} freq=2.45e9",
                             f"venmix_two_tone_source pdbm={{pdbm}} freq1={TONES_HZ[0]:.6g} freq2={TONES_HZ[1]:.6g}")
         text = replace_once(text, "vpk=0.32 freq=2.43e9", f"vpk=0.32 freq={TWO_TONE_LO_HZ:.6g}")
-    probes = [
-        "setplot tran1",
-        "linearize v(xdut.lna_out) v(xdut.rfp) v(xdut.rfn) v(xdut.ifp) v(xdut.ifn) v(xdut.lop) v(xdut.lon)"
-        " v(ifoutp) v(ifoutn) v(xrf.emf)",
-        "let vout = v(xdut.lna_out)",
-        "let vrfp = v(xdut.rfp)",
-        "let vrfn = v(xdut.rfn)",
-        "let vcore = v(xdut.ifp) - v(xdut.ifn)",
-        "let vlo = v(xdut.lop) - v(xdut.lon)",
-        "let vif = v(ifoutp) - v(ifoutn)",
-        "let vemf = v(xrf.emf)",
-        "wrdata block_wave.txt vout vrfp vrfn vcore vlo vif vemf",
-    ]
-    return replace_once(text, ".endc\n", "\n".join(probes) + "\n.endc\n")
+    return text
 
 
 def venmix_subckt():
@@ -128,64 +121,139 @@ def venmix_subckt():
     return match.group(0)
 
 
-def probed_subckt():
-    """The top level with zero-volt probes into the core's RF inputs and an IF injection."""
+def edited_top(name, remove=(), rename=(), add=(), parameters=""):
+    """A copy of the top level under a new name, with instances removed or rewired and lines added."""
     text = venmix_subckt()
-    text = replace_once(text, ".subckt venmix RFIN LOINP LOINN IFOUTP IFOUTN VDD VSS",
-                        ".subckt venmix_probed RFIN LOINP LOINN IFOUTP IFOUTN VDD VSS if_ac=0")
-    text = replace_once(text, "xcore rfp rfn ", "xcore rfp_core rfn_core ")
-    text = replace_once(text, ".ends venmix", "\n".join([
-        "vprobe_p rfp rfp_core 0",
-        "vprobe_n rfn rfn_core 0",
-        "iinject_p VSS ifp dc 0 ac {if_ac}",
-        "iinject_n VSS ifn dc 0 ac {if_ac} 180",
-        ".ends venmix_probed"]))
+    text = replace_once(text, f".subckt venmix {TOP_PORTS}\n", f".subckt {name} {TOP_PORTS}{parameters}\n")
+    for instance in remove:
+        lines = re.findall(rf"^{instance} .*\n", text, re.MULTILINE)
+        if len(lines) != 1:
+            raise MeasurementError(f"expected exactly one instance {instance} in the top level")
+        text = text.replace(lines[0], "")
+    for old, new in rename:
+        text = replace_once(text, old, new)
+    text = replace_once(text, ".ends venmix", "\n".join(list(add) + [f".ends {name}"]))
     return text + "\n"
 
 
+def probed_subckt():
+    """Both cores behind one pair of zero-volt probes, and a current injection into the I load."""
+    return edited_top("venmix_probed", parameters=" if_ac=0",
+                      rename=[(f"{core} rfp rfn ", f"{core} rfp_core rfn_core ") for core in CORES],
+                      add=["vprobe_p rfp rfp_core 0",
+                           "vprobe_n rfn rfn_core 0",
+                           "iinject_p VSS ifpi dc 0 ac {if_ac}",
+                           "iinject_n VSS ifni dc 0 ac {if_ac} 180"])
+
+
 def terminated_subckt(terminations):
-    """The top level with the core replaced by the common-gate input's linear admittance."""
-    text = venmix_subckt()
-    text = replace_once(text, ".subckt venmix RFIN", ".subckt venmix_terminated RFIN")
-    core = re.search(r"^xcore .*$", text, re.MULTILINE)
-    if not core:
-        raise MeasurementError("no core instance in the top level")
+    """The top level with both cores replaced by their common-gate input as linear R and C."""
     lines = []
     for side, (resistance, capacitance) in terminations.items():
         lines.append(f"rterm_{side} rf{side} VSS {resistance:.6g}")
         if capacitance > 0:
             lines.append(f"cterm_{side} rf{side} VSS {capacitance:.6g}")
-    text = text.replace(core.group(0), "\n".join(lines))
-    text = replace_once(text, ".ends venmix", ".ends venmix_terminated")
-    return text + "\n"
+    return edited_top("venmix_terminated", remove=CORES, add=lines)
 
 
-def model_deck(name, header, netlist, extra, pdbm=None):
+def unloaded_subckt():
+    """The top level with both cores removed and a differential test current at the balun outputs."""
+    return edited_top("venmix_unloaded", remove=CORES,
+                      add=["itest_p VSS rfp dc 0 ac 1", "itest_n VSS rfn dc 0 ac 1 180"])
+
+
+def source_elements(impedance, resistance_dc, omega):
+    """R, L and C of one side of the source: resistance_dc in series with a parallel R and L
+    (or R, C and a choke) that together give impedance at omega."""
+    rest = complex(impedance) - resistance_dc
+    if not rest.real > 0:
+        raise MeasurementError(f"source impedance {impedance:.4g} ohm has no resistance above its DC "
+                               f"{resistance_dc:.4g} ohm")
+    admittance = 1.0 / rest
+    elements = {"r_dc": resistance_dc, "r_parallel": 1.0 / admittance.real}
+    if admittance.imag < 0:
+        elements["l_parallel"] = -1.0 / (omega * admittance.imag)
+    else:
+        elements["l_parallel"] = CHOKE_H
+        elements["c_parallel"] = (admittance.imag + 1.0 / (omega * CHOKE_H)) / omega
+    return elements
+
+
+def source_impedance(elements, omega):
+    branch = 1.0 / elements["r_parallel"] + 1.0 / (1j * omega * elements["l_parallel"])
+    branch += 1j * omega * elements.get("c_parallel", 0.0)
+    return elements["r_dc"] + 1.0 / branch
+
+
+def driven_subckt(sources):
+    """The top level with the balun replaced by an ideal differential source behind its output impedance.
+
+    The output impedance was taken with the wire estimates at RFP and RFN in place,
+    so they leave with the balun.
+    """
+    lines = ["vdrive_p ep VSS dc 0 sin(0 {emf/2} %.6g 0 0 0)" % RF_HZ,
+             "vdrive_n en VSS dc 0 sin(0 {emf/2} %.6g 0 0 180)" % RF_HZ]
+    for side, elements in sources.items():
+        lines += [f"rdc_{side} rf{side} s{side} {elements['r_dc']:.6g}",
+                  f"rpar_{side} s{side} e{side} {elements['r_parallel']:.6g}",
+                  f"lpar_{side} s{side} e{side} {elements['l_parallel']:.6g}"]
+        if "c_parallel" in elements:
+            lines.append(f"cpar_{side} s{side} e{side} {elements['c_parallel']:.6g}")
+    return edited_top("venmix_driven", remove=["xbalun", "cw_rfp", "cw_rfn"], add=lines, parameters=" emf=0")
+
+
+def model_deck(name, header, netlist, extra, parameter=None):
     lines = (MODEL_DECKS / name).read_text().splitlines()
     body = [line for line in lines[1:] if not line.startswith(".include ")]
     includes = header_lines(header, netlist) + [f".include {TOP_NETLIST}", f".include {FIXTURES}"]
     text = "\n".join([lines[0]] + includes + extra.splitlines() + body) + "\n"
-    if pdbm is not None:
-        text = replace_once(text, ".param pdbm=-40\n", f".param pdbm={pdbm:.4f}\n")
+    if parameter is not None:
+        key, value = parameter
+        text, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value:.6g}", text, flags=re.MULTILINE)
+        if count != 1:
+            raise MeasurementError(f"expected exactly one .param {key} in {name}")
     return text
 
 
 # RECORDS
-def block_phasors(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
-    columns = read_columns(folder / "block_wave.txt")
-    for name in ("time", "vout", "vrfp", "vrfn", "vcore", "vlo", "vif", "vemf"):
-        if name not in columns:
-            raise MeasurementError(f"{folder.name}: column {name} is missing")
-    time_s = columns["time"]
+def wave(folder, name, columns):
+    record = read_columns(folder / name)
+    for column in ("time",) + tuple(columns):
+        if column not in record:
+            raise MeasurementError(f"{folder.name}: column {column} is missing")
+    return record
+
+
+def chain_record(folder):
+    """The I path of a chain_cg record, as time, vif and vemf."""
+    record = wave(folder, "chain_wave.txt", ("vif_i", "vemf"))
+    return {"time": record["time"], "vif": record["vif_i"], "vemf": record["vemf"]}
+
+
+def chain_gain_db(record, rf_hz=RF_HZ, if_hz=IF_HZ):
+    available = abs(tone_phasor(record["time"], record["vemf"], rf_hz)) / 2.0
+    output = abs(tone_phasor(record["time"], record["vif"], if_hz))
+    if not (available > 0 and output > 0):
+        raise MeasurementError("the chain record holds no tone")
+    return 20.0 * math.log10(output / available)
+
+
+def mixer_phasors(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
+    record = wave(folder, "mixer_wave.txt", ("vemf", "vrf", "vcore", "vlo", "vif"))
+    time_s = record["time"]
     return {
-        "available": tone_phasor(time_s, columns["vemf"], rf_hz) / 2.0,
-        "out": tone_phasor(time_s, columns["vout"], rf_hz),
-        "rfp": tone_phasor(time_s, columns["vrfp"], rf_hz),
-        "rfn": tone_phasor(time_s, columns["vrfn"], rf_hz),
-        "core": tone_phasor(time_s, columns["vcore"], if_hz),
-        "if": tone_phasor(time_s, columns["vif"], if_hz),
-        "lo": tone_phasor(time_s, columns["vlo"], lo_hz),
+        "emf": tone_phasor(time_s, record["vemf"], rf_hz),
+        "rf": tone_phasor(time_s, record["vrf"], rf_hz),
+        "core": tone_phasor(time_s, record["vcore"], if_hz),
+        "if": tone_phasor(time_s, record["vif"], if_hz),
+        "lo": tone_phasor(time_s, record["vlo"], lo_hz),
     }
+
+
+def lna_phasors(folder, rf_hz=RF_HZ):
+    record = wave(folder, "lna_wave.txt", ("vout", "vemf"))
+    return (tone_phasor(record["time"], record["vemf"], rf_hz) / 2.0,
+            tone_phasor(record["time"], record["vout"], rf_hz))
 
 
 def if_response(folder):
@@ -196,9 +264,7 @@ def if_response(folder):
     frequency = columns["frequency"]
     if frequency[0] > 1.01e6 or frequency[-1] < 0.99e9:
         raise MeasurementError("the IF response does not span 1 MHz to 1 GHz")
-    load = columns["load"] / columns["load"][0]
-    output = columns["output"] / columns["output"][0]
-    return frequency, load, output
+    return frequency, columns["load"], columns["output"]
 
 
 def at_frequency(frequency, values, target):
@@ -236,84 +302,65 @@ def im3_dbv(columns, side):
     return 20.0 * math.log10(amplitude)
 
 
-# CHARACTERISATION
-def characterise(work, header, netlist):
-    """Transistor runs at this corner, and the model parameters that they give."""
-    # IN-SITU CHAIN, LINEAR AND AT THE FIT LEVEL
-    linear_dir = work / "chain_linear"
-    run_ngspice(linear_dir, chain_deck(header, netlist))
-    reference = chain.chain_figures(read_columns(linear_dir / "chain_wave.txt"), RF_HZ, IF_HZ)
-    linear = block_phasors(linear_dir)
-    cg_transistor = 20.0 * math.log10(abs(linear["if"]) / abs(linear["available"]))
-    if abs(cg_transistor - reference["cg_db"]) > AGREEMENT_DB:
-        raise MeasurementError(f"block record gives {cg_transistor:.3f} dB, the chain_cg record "
-                               f"{reference['cg_db']:.3f} dB")
-    fit_dir = work / "chain_fit"
-    run_ngspice(fit_dir, chain_deck(header, netlist, pdbm=FIT_DBM))
-    strong = block_phasors(fit_dir)
-
-    # BALUN GAINS AND COMMON-GATE INPUT, LO AT DC BALANCE
-    balun_dir = work / "balun_ac"
+# PARAMETERS
+def balun_figures(log):
     names = ["frequency_hz"] + [f"{kind}_{side}_{part}" for kind in ("gain", "admittance")
                                 for side in ("p", "n") for part in ("re", "im")]
-    ac = printed_figures(run_ngspice(balun_dir, model_deck("balun_ac.sp", header, netlist, probed_subckt())), names)
+    ac = printed_figures(log, names)
     if abs(ac["frequency_hz"] - RF_HZ) > 1.0:
         raise MeasurementError(f"balun AC point at {ac['frequency_hz']:.6g} Hz, not {RF_HZ:.6g}")
-    gain = {side: complex(ac[f"gain_{side}_re"], ac[f"gain_{side}_im"]) for side in ("p", "n")}
-    admittance = {side: complex(ac[f"admittance_{side}_re"], ac[f"admittance_{side}_im"]) for side in ("p", "n")}
+    gain = {side: complex(ac[f"gain_{side}_re"], ac[f"gain_{side}_im"]) for side in SIDES}
+    admittance = {side: complex(ac[f"admittance_{side}_re"], ac[f"admittance_{side}_im"]) for side in SIDES}
     for side, value in admittance.items():
         if value.real <= 0:
             raise MeasurementError(f"common-gate input {side} has no positive conductance: {value:.4g} S")
+    return gain, admittance
 
-    # LNA ON LINEAR TERMINATIONS
-    omega = 2.0 * math.pi * RF_HZ
-    terminations = {side: (1.0 / value.real, max(value.imag / omega, 0.0)) for side, value in admittance.items()}
-    terminated = terminated_subckt(terminations)
-    lna = {}
-    for label, level in (("linear", LINEAR_DBM), ("fit", FIT_DBM)):
-        folder = work / f"lna_{label}"
-        run_ngspice(folder, model_deck("lna_terminated.sp", header, netlist, terminated, pdbm=level))
-        columns = read_columns(folder / "lna_wave.txt")
-        for name in ("time", "vout", "vemf"):
-            if name not in columns:
-                raise MeasurementError(f"{folder.name}: column {name} is missing")
-        lna[label] = (tone_phasor(columns["time"], columns["vemf"], RF_HZ) / 2.0,
-                      tone_phasor(columns["time"], columns["vout"], RF_HZ))
 
-    # IF RESPONSE
-    if_dir = work / "if_ac"
-    run_ngspice(if_dir, model_deck("if_ac.sp", header, netlist, probed_subckt()))
-    frequency, load_response, output_response = if_response(if_dir)
-    pole_hz = single_pole_hz(frequency, output_response, IF_BAND_TOP_HZ)
-    buffer_droop = at_frequency(frequency, output_response / load_response, IF_HZ)
+def output_impedance(log):
+    names = ["frequency_hz"] + [f"dc_{side}_re" for side in SIDES] + [f"z_{side}_{part}" for side in SIDES
+                                                                     for part in ("re", "im")]
+    ac = printed_figures(log, names)
+    if abs(ac["frequency_hz"] - RF_HZ) > 1.0:
+        raise MeasurementError(f"output impedance point at {ac['frequency_hz']:.6g} Hz, not {RF_HZ:.6g}")
+    impedance = {side: complex(ac[f"z_{side}_re"], ac[f"z_{side}_im"]) for side in SIDES}
+    resistance = {side: ac[f"dc_{side}_re"] for side in SIDES}
+    for side in SIDES:
+        if not resistance[side] > 0:
+            raise MeasurementError(f"balun output {side} has no DC path: {resistance[side]:.4g} ohm")
+    return impedance, resistance
 
-    # GAINS
-    mixer_input = linear["rfp"] - linear["rfn"]
-    lna_a1 = abs(linear["out"]) / abs(linear["available"])
-    ifbuf_a1 = abs(linear["if"]) / abs(linear["core"]) / buffer_droop
-    mixer_a1 = abs(linear["core"]) / abs(mixer_input) * buffer_droop / pole_response(pole_hz, IF_HZ)
 
-    # CUBIC TERMS
-    # The LNA's comes from the terminated runs, so that the common-gate pair's
-    # distortion current, which returns through the balun, is not booked twice.
-    chain_ratio = cubic_ratio(linear["available"], linear["if"], strong["available"], strong["if"])
-    ifbuf_ratio = cubic_ratio(linear["core"], linear["if"], strong["core"], strong["if"])
-    lna_ratio = cubic_ratio(lna["linear"][0], lna["linear"][1], lna["fit"][0], lna["fit"][1])
-    mixer_gain_in = abs(mixer_input) / abs(linear["available"])
-    ifbuf_gain_in = abs(linear["core"]) / abs(linear["available"])
-    mixer_ratio = (chain_ratio - lna_ratio - ifbuf_ratio * ifbuf_gain_in ** 2) / mixer_gain_in ** 2
+def target_linear(lna, balun):
+    return model_run.available_amplitude(LINEAR_DBM) * abs(lna["linear"][1]) / abs(lna["linear"][0]) * balun
 
-    # TRANSISTOR TWO-TONE
-    # A second level below the stated one shows by the IM3 slope that the
-    # stated level still lies in the cubic region.
-    records = {}
-    for label, level in (("two_tone", TWO_TONE_DBM), ("two_tone_slope", SLOPE_DBM)):
-        folder = work / label
-        run_ngspice(folder, chain_deck(header, netlist, pdbm=level, two_tone=True))
-        records[label] = read_columns(folder / "block_wave.txt")
-    transistor = two_tone_iip3(records["two_tone"])
-    side = "lower" if transistor["iip3_lower_dbm"] <= transistor["iip3_upper_dbm"] else "upper"
-    slope = (im3_dbv(records["two_tone"], side) - im3_dbv(records["two_tone_slope"], side)) / (TWO_TONE_DBM - SLOPE_DBM)
+
+def drive_emf(target_v, impedance, admittance):
+    """Differential EMF that puts target_v across the cores' inputs, from the linear divider of each side."""
+    divider = np.mean([abs(1.0 + impedance[side] * admittance[side]) for side in SIDES])
+    return target_v * divider
+
+
+def block_parameters(gain, lna, frequency, load, output, mixer):
+    """Model parameters from the block records alone.
+
+    lna and mixer map "linear" and "fit" to their phasors. The mixer's input is
+    referred to the source EMF through its small-signal divider, so the common-gate
+    input's own distortion, which flows back into the source impedance, is booked
+    in the mixer's cubic term.
+    """
+    lna_a1 = abs(lna["linear"][1]) / abs(lna["linear"][0])
+    lna_ratio = cubic_ratio(*lna["linear"], *lna["fit"])
+
+    pole_hz = single_pole_hz(frequency, output / output[0], IF_BAND_TOP_HZ)
+    ifbuf_a1 = output[0] / load[0]
+    buffer_droop = at_frequency(frequency, output / load, IF_HZ) / ifbuf_a1
+
+    linear, fit = mixer["linear"], mixer["fit"]
+    divider = linear["rf"] / linear["emf"]
+    mixer_a1 = abs(linear["core"]) / abs(linear["rf"]) * buffer_droop / pole_response(pole_hz, IF_HZ)
+    mixer_ratio = cubic_ratio(linear["rf"], linear["core"], fit["emf"] * divider, fit["core"])
+    ifbuf_ratio = cubic_ratio(linear["core"], linear["if"], fit["core"], fit["if"])
 
     parameters = {
         "lna_a1": lna_a1,
@@ -331,22 +378,105 @@ def characterise(work, header, netlist):
         "ifbuf_a3": ifbuf_ratio * ifbuf_a1,
     }
     figures = {
-        "cg_transistor_db": cg_transistor,
-        "cg_chain_record_db": reference["cg_db"],
+        "lna_cubic_per_v2": lna_ratio,
+        "mixer_cubic_per_v2": mixer_ratio,
+        "ifbuf_cubic_per_v2": ifbuf_ratio,
+        "chain_cubic_per_v2": chain_cubic(parameters),
+        "balun_ac_db": 20.0 * math.log10(abs(gain["p"] - gain["n"])),
+        "mixer_input_v": abs(linear["rf"]),
+    }
+    return parameters, figures
+
+
+def chain_cubic(parameters):
+    """a3/a1 of the whole model chain from the available source voltage, at a low IF."""
+    linear, cubic = cascade.front_end(parameters)
+    front = abs(linear * cascade.if_pole(parameters, IF_HZ))
+    return cubic / linear + parameters["ifbuf_a3"] / parameters["ifbuf_a1"] * front ** 2
+
+
+# CHARACTERISATION
+def characterise(work, header, netlist):
+    """Block runs at this corner and the model parameters that they give. No chain run is read."""
+    # BALUN GAINS AND COMMON-GATE INPUT, LO AT DC BALANCE
+    log = run_ngspice(work / "balun_ac", model_deck("balun_ac.sp", header, netlist, probed_subckt()))
+    gain, admittance = balun_figures(log)
+
+    # LNA ON LINEAR TERMINATIONS
+    omega = 2.0 * math.pi * RF_HZ
+    terminations = {side: (1.0 / value.real, max(value.imag / omega, 0.0)) for side, value in admittance.items()}
+    terminated = terminated_subckt(terminations)
+    lna = {}
+    for label, level in (("linear", LINEAR_DBM), ("fit", FIT_DBM)):
+        folder = work / f"lna_{label}"
+        run_ngspice(folder, model_deck("lna_terminated.sp", header, netlist, terminated, ("pdbm", level)))
+        lna[label] = lna_phasors(folder)
+
+    # BALUN OUTPUT IMPEDANCE, CORES REMOVED
+    log = run_ngspice(work / "balun_zout", model_deck("balun_zout.sp", header, netlist, unloaded_subckt()))
+    impedance, resistance = output_impedance(log)
+    sources = {side: source_elements(impedance[side], resistance[side], omega) for side in SIDES}
+
+    # IF RESPONSE
+    if_dir = work / "if_ac"
+    run_ngspice(if_dir, model_deck("if_ac.sp", header, netlist, probed_subckt()))
+    frequency, load, output = if_response(if_dir)
+
+    # MIXER FROM THE IDEAL SOURCE
+    # The drive puts the input that the LNA and balun parameters predict across the cores.
+    balun = abs(gain["p"] - gain["n"])
+    mixer = {}
+    driven = driven_subckt(sources)
+    for label, level in (("linear", LINEAR_DBM), ("fit", FIT_DBM)):
+        target = model_run.available_amplitude(level) * abs(lna[label][1]) / abs(lna[label][0]) * balun
+        folder = work / f"mixer_{label}"
+        emf = drive_emf(target, impedance, admittance)
+        run_ngspice(folder, model_deck("mixer_driven.sp", header, netlist, driven, ("emf", emf)))
+        mixer[label] = mixer_phasors(folder)
+    miss_db = 20.0 * math.log10(abs(mixer["linear"]["rf"]) / target_linear(lna, balun))
+    if abs(miss_db) > DRIVE_TOLERANCE_DB:
+        raise MeasurementError(f"the mixer drive missed its target by {miss_db:.2f} dB")
+
+    parameters, figures = block_parameters(gain, lna, frequency, load, output, mixer)
+    figures |= {f"cg_input_ohm_{side}": terminations[side][0] for side in SIDES}
+    figures |= {f"balun_source_ohm_{side}": impedance[side].real for side in SIDES}
+    figures |= {f"balun_source_dc_ohm_{side}": resistance[side] for side in SIDES}
+    return parameters, figures
+
+
+# REFERENCE
+def reference_gain(work, header, netlist):
+    """cg_transistor_db of the I path from one chain_cg run, the reference that gives no parameter."""
+    folder = work / "chain_linear"
+    run_ngspice(folder, chain_deck(header, netlist))
+    return chain_gain_db(chain_record(folder))
+
+
+def reference_two_tone(work, header, netlist):
+    """Transistor IIP3 at the stated level, and the IM3 slope from a level 6 dB below it."""
+    records = {}
+    for label, level in (("two_tone", TWO_TONE_DBM), ("two_tone_slope", SLOPE_DBM)):
+        folder = work / label
+        run_ngspice(folder, chain_deck(header, netlist, pdbm=level, two_tone=True))
+        records[label] = chain_record(folder)
+    transistor = two_tone_iip3(records["two_tone"])
+    side = "lower" if transistor["iip3_lower_dbm"] <= transistor["iip3_upper_dbm"] else "upper"
+    slope = (im3_dbv(records["two_tone"], side) - im3_dbv(records["two_tone_slope"], side)) / (TWO_TONE_DBM - SLOPE_DBM)
+    return {
         "iip3_transistor_dbm": transistor["iip3_dbm"],
         "iip3_transistor_lower_dbm": transistor["iip3_lower_dbm"],
         "iip3_transistor_upper_dbm": transistor["iip3_upper_dbm"],
         "im3_slope": slope,
-        "chain_cubic_per_v2": chain_ratio,
-        "lna_cubic_per_v2": lna_ratio,
-        "mixer_cubic_per_v2": mixer_ratio,
-        "ifbuf_cubic_per_v2": ifbuf_ratio,
-        "balun_in_situ_db": 20.0 * math.log10(abs(mixer_input) / abs(linear["out"])),
-        "balun_ac_db": 20.0 * math.log10(abs(gain["p"] - gain["n"])),
-        "cg_input_ohm_p": terminations["p"][0],
-        "cg_input_ohm_n": terminations["n"][0],
     }
-    return parameters, figures
+
+
+def agreement(model, reference):
+    return {
+        "cg_model_db": model["cg_model_db"],
+        "cg_error_db": abs(model["cg_model_db"] - reference["cg_transistor_db"]),
+        "iip3_dbm": model["iip3_dbm"],
+        "iip3_error_db": abs(model["iip3_dbm"] - reference["iip3_transistor_dbm"]),
+    }
 
 
 def main(argv=None):
@@ -363,14 +493,12 @@ def main(argv=None):
         model_run.write_parameters(parameter_file, parameters)
         image = model_run.compile_model(work / "model")
         model = model_run.model_figures(image, str(parameter_file), str(work / "model"), MODEL_STEP_S, TWO_TONE_DBM)
+        reference = {"cg_transistor_db": reference_gain(work, header, netlist)}
+        reference |= reference_two_tone(work, header, netlist)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    figures["two_tone_dbm"] = TWO_TONE_DBM
-    figures["cg_model_db"] = model["cg_model_db"]
-    figures["cg_error_db"] = abs(model["cg_model_db"] - figures["cg_transistor_db"])
-    figures["iip3_dbm"] = model["iip3_dbm"]
-    figures["iip3_error_db"] = abs(model["iip3_dbm"] - figures["iip3_transistor_dbm"])
+    figures = {"two_tone_dbm": TWO_TONE_DBM, **reference, **agreement(model, reference), **figures}
     for name, value in {**figures, **parameters}.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from measure import model_bench, model_run
 from measure.iip3 import iip3_figures
-from measure.waveform import MeasurementError, read_columns, tone_amplitude, tone_phasor
+from measure.waveform import MeasurementError, tone_amplitude, tone_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
 RECORDS = ROOT / "doc" / "records"
@@ -180,12 +180,9 @@ def measured(level_dbm, measure):
 
 def transistor_two_tone(folder, header, netlist, level_dbm, simulate=True):
     if simulate:
-        remove([folder / "block_wave.txt"])
+        remove([folder / "chain_wave.txt"])
         model_bench.run_ngspice(folder, model_bench.chain_deck(header, netlist, pdbm=level_dbm, two_tone=True))
-    columns = read_columns(folder / "block_wave.txt")
-    for name in ("time", "vif", "vemf"):
-        if name not in columns:
-            raise MeasurementError(f"{folder.name}: column {name} is missing")
+    columns = model_bench.chain_record(folder)
 
     # Each tone's own available amplitude, so a level that the deck did not take shows up here.
     tones_v = [abs(tone_phasor(columns["time"], columns["vemf"], frequency)) / 2.0 for frequency in TONES_HZ]
@@ -228,10 +225,8 @@ def two_tone_sweep(work, header, netlist):
 
     transistor = []
     for level in TRANSISTOR_LEVELS_DBM:
-        # The characterisation's own two-tone is this deck at this level, so its record is read again.
-        reuse = not setup_failure and level == model_bench.TWO_TONE_DBM
-        folder = work / ("two_tone" if reuse else f"two_tone_{level_name(level)}")
-        transistor.append(measured(level, lambda: transistor_two_tone(folder, header, netlist, level, not reuse)))
+        folder = work / f"two_tone_{level_name(level)}"
+        transistor.append(measured(level, lambda: transistor_two_tone(folder, header, netlist, level)))
 
     model = []
     for level in MODEL_LEVELS_DBM:
@@ -421,12 +416,15 @@ def if_sweep(records):
              "model_step_ps": f"{model_bench.MODEL_STEP_S * 1e12:g}", "cg_transistor_db": "failed"}
 
     try:
-        image, parameters, characterised = model_setup(work, header, netlist)
+        image, parameters, _ = model_setup(work, header, netlist)
     except FAILURES as error:
         rows = [{"if_mhz": if_mhz, "failure": f"characterisation failed: {error}"} for if_mhz in IF_MHZ]
     else:
-        facts["cg_transistor_db"] = f"{characterised['cg_transistor_db']:.4f}"
         rows = [if_point(image, parameters, str(work / "model"), if_mhz) for if_mhz in IF_MHZ]
+    try:
+        facts["cg_transistor_db"] = f"{model_bench.reference_gain(work, header, netlist):.4f}"
+    except FAILURES:
+        pass
 
     run = "run " + " ".join(f"{key}={facts[key]}" for key in RUN_KEYS)
     write_csv(path, [generated_note("if-sweep", "if-sweep"), run], IF_COLUMNS, rows)

@@ -1,4 +1,4 @@
-* VENMIX IF response, differential current into the mixer load, LO at DC balance
+* VENMIX IF response of the I path, differential current into its mixer load, LO at DC balance
 .include probed.spice
 
 * STIMULUS
@@ -9,14 +9,15 @@ xlo loinp loinn 0 venmix_lo_source vpk=0
 vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xdut rfin loinp loinn ifoutp ifoutn vdd 0 venmix_probed if_ac=1e-4
-xif ifoutp ifoutn venmix_if_load
+xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn vdd 0 venmix_probed if_ac=1e-4
+xifi ifoutip ifoutin venmix_if_load
+xifq ifoutqp ifoutqn venmix_if_load
 
 .control
 set num_threads=1
 ac dec 20 1meg 1g
-let load = mag(v(xdut.ifp) - v(xdut.ifn))
-let output = mag(v(ifoutp) - v(ifoutn))
+let load = mag(v(xdut.ifpi) - v(xdut.ifni))
+let output = mag(v(ifoutip) - v(ifoutin))
 set wr_singlescale
 set wr_vecnames
 wrdata if_response.txt load output

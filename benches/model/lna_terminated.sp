@@ -10,8 +10,9 @@ xlo loinp loinn 0 venmix_lo_source vpk=0
 vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xdut rfin loinp loinn ifoutp ifoutn vdd 0 venmix_terminated
-xif ifoutp ifoutn venmix_if_load
+xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn vdd 0 venmix_terminated
+xifi ifoutip ifoutin venmix_if_load
+xifq ifoutqp ifoutqn venmix_if_load
 
 * The record spans 49 RF periods.
 .control

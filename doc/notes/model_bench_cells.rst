@@ -16,5 +16,5 @@ Fix
 ---
 
 The model bench lists only venmix_lna, venmix_balun, venmix_mixer_core, venmix_mixer_load,
-venmix_lobuf, venmix_ifbuf and venmix_bias. The coil and transformer cells come in once, with the
+venmix_lopoly, venmix_lobuf, venmix_ifbuf, venmix_bias and venmix_cgbias. The coil and transformer cells come in once, with the
 LNA and the balun. The records configuration lists the same cells.
