@@ -36,18 +36,22 @@ tran 5p 150n 50n 5p
 meas tran i_lna avg i(l.xdut.xlna.xls.lmain) from=50n to=150n
 meas tran i_cg_p avg i(l.xdut.xbalun.xsecta.lsec) from=50n to=150n
 meas tran i_cg_n avg i(l.xdut.xbalun.xsectb.lsec) from=50n to=150n
-let load_drop_i = v(vdd) - v(xdut.ifpi)
-let load_drop_q = v(vdd) - v(xdut.ifpq)
+let load_drop_i = v(vdd) - (v(xdut.ifpi) + v(xdut.ifni))/2
+let load_drop_q = v(vdd) - (v(xdut.ifpq) + v(xdut.ifnq))/2
 let lo_common_i = (v(xdut.lopi) + v(xdut.loni))/2
 let lo_common_q = (v(xdut.lopq) + v(xdut.lonq))/2
-let cg_vds_i = v(xdut.xcorei.xp) - v(xdut.rfp)
-let cg_vds_q = v(xdut.xcoreq.xp) - v(xdut.rfp)
-let switch_vds_i = v(xdut.ifpi) - v(xdut.xcorei.xp)
-let switch_vds_q = v(xdut.ifpq) - v(xdut.xcoreq.xp)
+let cg_vds_i = min(v(xdut.xcorei.xp) - v(xdut.rfp), v(xdut.xcorei.xn) - v(xdut.rfn))
+let cg_vds_q = min(v(xdut.xcoreq.xp) - v(xdut.rfp), v(xdut.xcoreq.xn) - v(xdut.rfn))
+let switch_vds_i = min(min(v(xdut.ifpi), v(xdut.ifni)) - v(xdut.xcorei.xp), min(v(xdut.ifpi), v(xdut.ifni)) - v(xdut.xcorei.xn))
+let switch_vds_q = min(min(v(xdut.ifpq), v(xdut.ifnq)) - v(xdut.xcoreq.xp), min(v(xdut.ifpq), v(xdut.ifnq)) - v(xdut.xcoreq.xn))
+let if_output_i = min(v(ifoutip), v(ifoutin))
+let if_output_q = min(v(ifoutqp), v(ifoutqn))
 meas tran v_load_drop_i avg load_drop_i from=50n to=150n
 meas tran v_load_drop_q avg load_drop_q from=50n to=150n
-meas tran v_if_output_i avg v(ifoutip) from=50n to=150n
-meas tran v_if_output_q avg v(ifoutqp) from=50n to=150n
+meas tran v_if_output_i min if_output_i from=50n to=150n
+meas tran v_if_output_q min if_output_q from=50n to=150n
+meas tran v_ifbuf_drain_i max v(xdut.xifbufi.vdf) from=50n to=150n
+meas tran v_ifbuf_drain_q max v(xdut.xifbufq.vdf) from=50n to=150n
 meas tran v_lo_common_i avg lo_common_i from=50n to=150n
 meas tran v_lo_common_q avg lo_common_q from=50n to=150n
 meas tran v_cg_vds_min_i min cg_vds_i from=50n to=150n
@@ -57,13 +61,26 @@ meas tran v_switch_vds_min_q min switch_vds_q from=50n to=150n
 let lna_ma = 1e3*abs(i_lna)
 let cg_p_ma = 1e3*abs(i_cg_p)
 let cg_n_ma = 1e3*abs(i_cg_n)
-let sink_margin_i = v_if_output_i - @m.xdut.xifbufi.xsp.msky130_fd_pr__nfet_01v8[vdsat]
-let sink_margin_q = v_if_output_q - @m.xdut.xifbufq.xsp.msky130_fd_pr__nfet_01v8[vdsat]
+
+* SATURATION OF THE IF SINKS AND COMMON-GATE PAIRS
+* Device values are read at the last time point, so the sink margins take the
+* least output over the window and the larger Vdsat of the pair.
+let sink_vdsat_i = max(@m.xdut.xifbufi.xsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xifbufi.xsn.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_vdsat_q = max(@m.xdut.xifbufq.xsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xifbufq.xsn.msky130_fd_pr__nfet_01v8[vdsat])
+let sink_margin_i = v_if_output_i - sink_vdsat_i
+let sink_margin_q = v_if_output_q - sink_vdsat_q
+let cg_vdsat = max(@m.xdut.xcorei.xcgp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcoreq.xcgn.msky130_fd_pr__nfet_01v8[vdsat])
+let cg_margin_i = v_cg_vds_min_i - cg_vdsat
+let cg_margin_q = v_cg_vds_min_q - cg_vdsat
+let bleed_ratio = abs(@m.xdut.xcorei.xblp.msky130_fd_pr__pfet_01v8[id])/@m.xdut.xcorei.xcgp.msky130_fd_pr__nfet_01v8[id]
 echo "lna_current_ma = $&lna_ma"
 echo "cg_p_current_ma = $&cg_p_ma"
 echo "cg_n_current_ma = $&cg_n_ma"
+echo "bleed_ratio = $&bleed_ratio"
 echo "if_sink_margin_i_v = $&sink_margin_i"
 echo "if_sink_margin_q_v = $&sink_margin_q"
+echo "cg_margin_i_v = $&cg_margin_i"
+echo "cg_margin_q_v = $&cg_margin_q"
 
 * RECORD
 linearize v(ifoutip) v(ifoutin) v(ifoutqp) v(ifoutqn) v(xrf.emf) v(vdd) i(vdd)

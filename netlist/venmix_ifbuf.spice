@@ -1,7 +1,7 @@
 .subckt venmix_ifbuf INP INN OUTP OUTN IB VDD VSS
 
 * BIAS
-xref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mirror unit, 50 uA
+xref IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ mirror unit, 50 uA
 
 * SUPPLY DROP
 * The follower drains sit below VDD so that no drain holds the whole 1.98 V to its body.
@@ -15,7 +15,7 @@ xfp vdf INP OUTP VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 
 xfn vdf INN OUTN VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=11.6 as=12.18 pd=91.6 ps=96.18 $ gm of 15 mS against the 2 mS load
 
 * SINKS
-xsp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=21.75 pd=146.02 ps=156.45 $ 14 units, 0.7 mA
-xsn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=140 l=0.5 nf=14 ad=20.3 as=21.75 pd=146.02 ps=156.45 $ 14 units, 0.7 mA
+xsp OUTP IB VSS VSS sky130_fd_pr__nfet_01v8 w=210 l=0.5 nf=14 ad=30.45 as=32.63 pd=216.02 ps=236.45 $ 14 units, 0.7 mA, 15 um units for Vdsat at ss_hot_low
+xsn OUTN IB VSS VSS sky130_fd_pr__nfet_01v8 w=210 l=0.5 nf=14 ad=30.45 as=32.63 pd=216.02 ps=236.45 $ 14 units, 0.7 mA, 15 um units for Vdsat at ss_hot_low
 
 .ends venmix_ifbuf
