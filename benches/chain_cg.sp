@@ -62,25 +62,20 @@ let lna_ma = 1e3*abs(i_lna)
 let cg_p_ma = 1e3*abs(i_cg_p)
 let cg_n_ma = 1e3*abs(i_cg_n)
 
-* SATURATION OF THE IF SINKS AND COMMON-GATE PAIRS
+* SATURATION OF THE IF SINKS
 * Device values are read at the last time point, so the sink margins take the
-* least output over the window and the larger Vdsat of the pair.
+* least output over the window and the larger Vdsat of the pair. The cores are
+* extracted and keep no device names, so the common-gate margin is the stress
+* bench's.
 let sink_vdsat_i = max(@m.xdut.xifbufi.xsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xifbufi.xsn.msky130_fd_pr__nfet_01v8[vdsat])
 let sink_vdsat_q = max(@m.xdut.xifbufq.xsp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xifbufq.xsn.msky130_fd_pr__nfet_01v8[vdsat])
 let sink_margin_i = v_if_output_i - sink_vdsat_i
 let sink_margin_q = v_if_output_q - sink_vdsat_q
-let cg_vdsat = max(@m.xdut.xcorei.xcgp.msky130_fd_pr__nfet_01v8[vdsat], @m.xdut.xcoreq.xcgn.msky130_fd_pr__nfet_01v8[vdsat])
-let cg_margin_i = v_cg_vds_min_i - cg_vdsat
-let cg_margin_q = v_cg_vds_min_q - cg_vdsat
-let bleed_ratio = abs(@m.xdut.xcorei.xblp.msky130_fd_pr__pfet_01v8[id])/@m.xdut.xcorei.xcgp.msky130_fd_pr__nfet_01v8[id]
 echo "lna_current_ma = $&lna_ma"
 echo "cg_p_current_ma = $&cg_p_ma"
 echo "cg_n_current_ma = $&cg_n_ma"
-echo "bleed_ratio = $&bleed_ratio"
 echo "if_sink_margin_i_v = $&sink_margin_i"
 echo "if_sink_margin_q_v = $&sink_margin_q"
-echo "cg_margin_i_v = $&cg_margin_i"
-echo "cg_margin_q_v = $&cg_margin_q"
 
 * RECORD
 linearize v(ifoutip) v(ifoutin) v(ifoutqp) v(ifoutqn) v(xrf.emf) v(vdd) i(vdd)
