@@ -9,13 +9,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := chain_cg cmrr s11 nf stability startup stress
+BENCHES := chain_cg cmrr s11 nf stability startup stress lo
 CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance clean
 
 setup: $(VENV)/.done
 
@@ -81,6 +81,14 @@ if-sweep: setup layout
 	signoff sim records/venmix.toml if_sweep --corner $(RECORD_CORNERS) -j 1 --out build/signoff/records-if-sweep || status=1; \
 	python -m measure.model_records if-merge --corners $(RECORD_CORNERS) || status=1; \
 	exit $$status
+
+# QUADRATURE RECORDS OUTSIDE CI
+# The image tone applied directly, and the LO pins driven 1 dB and 5 degrees apart.
+image-tone: setup layout
+	signoff sim records/venmix.toml image_tone --corner tt -j 1 --out build/signoff/records-image-tone
+
+lo-imbalance: setup layout
+	signoff sim records/venmix.toml lo chain_cg --corner tt --at lo_gain_db=1 --at lo_phase_deg=5 -j 2 --out build/signoff/records-lo-imbalance
 
 clean:
 	rm -rf build $(VENV)

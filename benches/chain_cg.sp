@@ -14,11 +14,13 @@
 .include fixtures.spice
 
 * STIMULUS
+* The LO imbalance is zero unless a run sets lo_gain_db or lo_phase_deg.
 .param pdbm=-40
+.param lo_gain_db=0 lo_phase_deg=0
 xrf rfsrc 0 venmix_rf_source pdbm={pdbm} freq=2.45e9
 xlg rfsrc rfin venmix_gate_coil
 xpad rfin 0 venmix_pad
-xlo loinp loinn 0 venmix_lo_source vpk=0.32 freq=2.43e9
+xlo loinp loinn 0 venmix_lo_source_imbalanced vpk=0.32 freq=2.43e9 gain_db={lo_gain_db} phase_deg={lo_phase_deg}
 vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
