@@ -13,7 +13,7 @@ xswc IFN LOP XN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=
 xswd IFP LON XN VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ equal to xswa
 
 * BLEED
-xblp XP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=13 ad=3.77 as=4.06 pd=29.77 ps=32.06 $ thirteen units at about 20 uA from the shared reference, about 0.55 of the pair
-xbln XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=13 ad=3.77 as=4.06 pd=29.77 ps=32.06 $ thirteen units at about 20 uA from the shared reference, about 0.55 of the pair
+xblp XP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=13 ad=3.77 as=4.06 pd=29.77 ps=32.06 $ thirteen units from the shared reference, long for matching between the I and Q cores
+xbln XN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=13 ad=3.77 as=4.06 pd=29.77 ps=32.06 $ thirteen units from the shared reference, long for matching between the I and Q cores
 
 .ends venmix_mixer_core
