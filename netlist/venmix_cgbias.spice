@@ -13,6 +13,6 @@ xbra VBP IB sbra VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xrbra sbra VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.6 $ same as the replica resistor
 xbrb VBP IB sbrb VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica unit, 50 uA
 xrbrb sbrb VSS VSS sky130_fd_pr__res_high_po w=5.73 l=0.6 $ same as the replica resistor
-xbd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15 nf=6 ad=1.74 as=2.03 pd=13.74 ps=16.03 $ six units on 100 uA give a bleed of about 0.55 of the pair
+xbd VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=5 ad=1.45 as=1.74 pd=11.45 ps=13.74 $ five bleed units on 100 uA, same length as the bleed
 
 .ends venmix_cgbias
