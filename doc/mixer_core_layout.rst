@@ -25,7 +25,9 @@ The rows are stacked on one vertical axis, bottom to top:
 
 Every bus is met2, 0.30 um wide on a 0.60 um pitch, and strips reach it on met1. Met3 straps at
 x = +-5.4 um (XP) and +-4.5 um (XN) join the drain buses of the three rows, placed clear of the
-exit vias on every bus. Every finger is 2 um wide and 0.15 um long.
+exit vias on every bus. Every finger is 2 um wide. The quad and common-gate fingers are 0.15 um
+long and the bleed fingers 0.5 um, the lengths that the netlist names. The bleed row is therefore
+21.1 um long against 16.4 um for the rows below it, and it sets the width of the cell.
 
 Matching
 --------
@@ -41,7 +43,7 @@ Matching
   the negatives).
 - Bleed. xblp and xbln share one diffusion with every source on VDD and the drains XP and XN by
   turns. With thirteen fingers a side each device keeps one end drain, which leaves the two
-  centroids 0.035 um apart.
+  centroids 0.062 um apart at the 0.8 um gate pitch.
 - RF and IF entries. Each pair of buses trades places at the row centre through a met3 jumper,
   so RFP and RFN (and IFP and IFN) each run near their row over one half and far over the other.
   A 0.60 um gap at the centre of the common-gate row keeps the inner RF strips clear of the
@@ -74,13 +76,13 @@ VSS    met1   bottom tap strip
 Results
 -------
 
-From ``signoff run signoff/venmix_core.toml --only drc,lvs,pex --out build/signoff/layout-core -j 1``
-on the tree of the commit that adds this page:
+From ``signoff run signoff/venmix_core.toml --only drc,lvs,pex --out build/signoff/layout2-core -j 1``
+on the tree of the commit that draws the bleed at 0.5 um:
 
 - DRC, no violation in the kit's KLayout deck or in Magic's full rules;
 - LVS, 8 devices and 10 ports match (72 fingers drawn, the two quad dummies dropped as shorted);
-- area_um2 305.4 (16.40 x 18.62 um);
-- wiring_fF 88.1.
+- area_um2 399.2 (21.44 x 18.62 um), up from 305.4 with 0.15 um bleed fingers;
+- wiring_fF 94.4, up from 88.1.
 
 The wire capacitance of each pair, from that run's extracted netlist (every coupling counted on
 both of its nets):
@@ -88,55 +90,61 @@ both of its nets):
 ======  =======  =======
 Pair    P (fF)   N (fF)
 ======  =======  =======
-XP/XN   28.3     28.8
+XP/XN   28.4     28.9
 IF      10.0     9.9
 LO      7.4      8.0
 RF      9.7      9.1
 ======  =======  =======
+
+The longer bleed row adds little at the quad sources. Its wider gate pitch takes about 1.5 fF of
+VDD coupling off each of XP and XN, and its longer XP and XN buses add 0.56 fF between them. Most
+of the rise in the total lies between VDD, VSS and VBP.
 
 The LO couplings into the quad's source and drain nets, from the same netlist:
 
 ==========  ==========  ==========  ==========  ==========
 Coupling    XP (fF)     XN (fF)     IFP (fF)    IFN (fF)
 ==========  ==========  ==========  ==========  ==========
-LON         1.37        1.44        0.46        0.46
-LOP         0.62        0.70        0.99        0.91
+LON         1.36        1.44        0.46        0.46
+LOP         0.61        0.69        0.99        0.91
 ==========  ==========  ==========  ==========  ==========
 
-What self-mixes at a source node is the difference of its LON and LOP couplings, 0.747 fF at XP
-and 0.747 fF at XN. In the full-size core of commit 00f0edb, re-extracted with
+What self-mixes at a source node is the difference of its LON and LOP couplings, 0.751 fF at XP
+and 0.750 fF at XN. In the full-size core of commit 00f0edb, re-extracted with
 ``signoff extract signoff/venmix_core.toml venmix_mixer_core`` in a scratch copy of that commit,
 LON ran beside the XP bus alone (LON to XP 4.10 fF, to XN 1.84 fF, LOP to XP 0.81 fF, to XN
 0.93 fF), a difference of 3.29 fF at XP against 0.91 fF at XN, which gave the -1.6 mV IF offset
 of that design.
 
 The chain at tt, from ``signoff sim signoff/venmix.toml chain_cg --corner tt --out
-build/signoff/layout-chain -j 1`` (extracted core in both paths) and the same command with
-``--schematic`` (build/signoff/layout-chain-sch). The figures were read from each run's
-chain_wave.txt with the definitions of the quadrature path:
+build/signoff/layout2-chain -j 1`` (extracted core in both paths) and the same command with
+``--schematic`` (build/signoff/layout2-chain-sch), both with the 0.5 um bleed:
 
 =================  ==============  ==============
 Figure             Extracted core  Schematic core
 =================  ==============  ==============
-cg, I path (dB)    20.35           21.16
-cg, Q path (dB)    20.37           21.18
-IF offset, I (mV)  0.005           0.001
-IF offset, Q (mV)  0.003           0.001
-I/Q gain (dB)      0.025           0.022
-I/Q phase (deg)    0.116           0.104
-irr (dB)           55.2            56.2
-power (mW)         19.55           19.55
+cg, I path (dB)    20.50           21.02
+cg, Q path (dB)    20.54           21.06
+IF offset, I (mV)  0.001           0.000
+IF offset, Q (mV)  0.002           0.000
+I/Q gain (dB)      0.041           0.042
+I/Q phase (deg)    0.113           0.082
+irr (dB)           51.9            52.1
+power (mW)         18.85           18.85
 =================  ==============  ==============
 
 The schematic column carries the top level's estimates for the core's port nets but none of the
-core's inner wiring, which costs 0.8 dB of gain at tt. Most of it is the capacitance at the quad
-sources, about 28 fF on each of XP and XN, of which 8.2 fF lies between them.
+core's inner wiring, which costs 0.5 dB of gain at tt. Most of it is the capacitance at the quad
+sources, about 28 fF on each of XP and XN, of which 8.7 fF lies between them.
 
 Open points
 -----------
 
 - Wire resistance is not extracted (parasitics "c").
-- The XP and XN buses lie side by side in each of the three rows, and their coupling (8.2 fF) is
+- The XP and XN buses lie side by side in each of the three rows, and their coupling (8.7 fF) is
   the largest single term.
+- The bleed row is 4.7 um longer than the rows below it. Folding it into two rows would bring the
+  cell back to about 16.4 um wide, but it needs a two-dimensional common centroid for the bleed
+  pair and longer drain straps.
 - The extracted chain was run at tt only. The other corners have not been run on this drawing.
 - Antenna and density rules were not run.

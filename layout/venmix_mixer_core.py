@@ -20,7 +20,6 @@ TEXT, PIN = 5, 16
 GATE = 0.15
 END = 0.29            # diffusion beyond an outer gate
 INNER = 0.30          # diffusion between two gates
-PITCH = GATE + INNER
 GAP = 0.27            # between diffusion islands
 CUT = 0.17
 PAD_NEAR, PAD_FAR = 0.16, 0.49    # gate pad, from the diffusion edge
@@ -42,8 +41,12 @@ def read_sizes(path):
 
 SIZES = read_sizes(NETLIST)
 W = SIZES["xswa"]["w"] / SIZES["xswa"]["nf"]
+BLEED = SIZES["xblp"]["l"]
 for name in ("xcgp", "xcgn", "xswa", "xswb", "xswc", "xswd", "xblp", "xbln"):
-    assert abs(SIZES[name]["w"] / SIZES[name]["nf"] - W) < 1e-9 and SIZES[name]["l"] == GATE, name
+    assert abs(SIZES[name]["w"] / SIZES[name]["nf"] - W) < 1e-9, name
+for name in ("xcgp", "xcgn", "xswa", "xswb", "xswc", "xswd"):
+    assert SIZES[name]["l"] == GATE, name
+assert SIZES["xbln"]["l"] == BLEED
 
 # SWITCHING QUAD
 # drain, gate and source of each switch
@@ -139,17 +142,22 @@ def crossover(y_near, y_far, x, span):
 
 
 # TRANSISTOR ROWS
-def row(x0, y0, nets, implant="nsdm"):
+def row_length(gates, gate=GATE):
+    return 2 * END + gates * gate + (gates - 1) * INNER
+
+
+def row(x0, y0, nets, implant="nsdm", gate=GATE):
     """One diffusion with len(nets) - 1 gates; returns strip centres, gate centres and the x extent."""
     gates = len(nets) - 1
-    length = 2 * END + gates * GATE + (gates - 1) * INNER
-    gate_x = [x0 + END + GATE / 2 + k * PITCH for k in range(gates)]
-    strips = [x0 + 0.06 + CUT / 2] + [x + PITCH / 2 for x in gate_x[:-1]] + [x0 + length - 0.06 - CUT / 2]
+    pitch = gate + INNER
+    length = row_length(gates, gate)
+    gate_x = [x0 + END + gate / 2 + k * pitch for k in range(gates)]
+    strips = [x0 + 0.06 + CUT / 2] + [x + pitch / 2 for x in gate_x[:-1]] + [x0 + length - 0.06 - CUT / 2]
     rect("diff", x0, y0, x0 + length, y0 + W)
     if implant:
         rect(implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + W + 0.125)
     for x in gate_x:
-        rect("poly", x - GATE / 2, y0 - 0.13, x + GATE / 2, y0 + W + 0.13)
+        rect("poly", x - gate / 2, y0 - 0.13, x + gate / 2, y0 + W + 0.13)
     for x in strips:
         for y in spread(y0 + 0.06, y0 + W - 0.06, CUT, CUT):
             square("licon", x, y, CUT)
@@ -167,20 +175,21 @@ def exit_strip(x, y0, y_bus):
     via1(x, y_bus)
 
 
-def gate_pads(xs, y_edge, side):
+def gate_pads(xs, y_edge, side, gate=GATE):
     """Contacted poly pads on one side of a row, joined by li1; pads closer than poly spacing share a bar."""
     xs = sorted(xs)
     centre = y_edge + side * PAD_MID
+    pad = max(0.135, gate / 2)
     runs = [[xs[0]]]
     for x in xs[1:]:
-        if x - runs[-1][-1] < 0.27 + 0.21:
+        if x - runs[-1][-1] < 2 * pad + 0.21:
             runs[-1].append(x)
         else:
             runs.append([x])
     for run in runs:
-        rect("poly", run[0] - 0.135, y_edge + side * PAD_NEAR, run[-1] + 0.135, y_edge + side * PAD_FAR)
+        rect("poly", run[0] - pad, y_edge + side * PAD_NEAR, run[-1] + pad, y_edge + side * PAD_FAR)
         for x in run:
-            rect("poly", x - GATE / 2, y_edge, x + GATE / 2, centre)
+            rect("poly", x - gate / 2, y_edge, x + gate / 2, centre)
             square("licon", x, centre, CUT)
     rect("npc", xs[0] - 0.235, centre - 0.185, xs[-1] + 0.235, centre + 0.185)
     rect("li", xs[0] - 0.165, centre - CUT / 2, xs[-1] + 0.165, centre + CUT / 2)
@@ -234,7 +243,7 @@ BUS_RF_NEAR = CG_Y - 0.45
 BUS_RF_FAR = BUS_RF_NEAR - STEP
 RING_BOTTOM = BUS_RF_FAR - 0.85
 STRAP_XP, STRAP_XN = 5.4, 4.5   # clear of the exit vias on every drain bus
-CROSS = PITCH          # half span of the RF and IF jumpers
+CROSS = GATE + INNER   # half span of the RF and IF jumpers
 CENTRE_GAP = 0.60      # keeps the inner RF strips clear of the crossover's met2 riser
 
 # COMMON-GATE ROW
@@ -244,7 +253,7 @@ CENTRE_GAP = 0.60      # keeps the inner RF strips clear of the crossover's met2
 UNITS = "ABABB" + "AABBA"
 UNIT_NETS = {"A": ["RFP", "XP", "RFP"], "B": ["RFN", "XN", "RFN"]}
 assert 2 * UNITS.count("A") == SIZES["xcgp"]["nf"] and 2 * UNITS.count("B") == SIZES["xcgn"]["nf"]
-unit_width = 2 * END + 2 * GATE + INNER
+unit_width = row_length(2)
 half_width = CENTRE_GAP / 2 + len(UNITS) // 2 * (unit_width + GAP) - GAP
 islands = []
 x = -half_width
@@ -278,7 +287,7 @@ label("m2", "RFP", -cg_span + 0.2, BUS_RF_NEAR)
 label("m2", "RFN", cg_span - 0.2, BUS_RF_NEAR)
 
 # SWITCHING QUAD ROW
-island_length = 2 * END + len(QUAD_ISLANDS[0]) * GATE + (len(QUAD_ISLANDS[0]) - 1) * INNER
+island_length = row_length(len(QUAD_ISLANDS[0]))
 q_right = (len(QUAD_ISLANDS) * island_length + (len(QUAD_ISLANDS) - 1) * GAP) / 2
 q_left = -q_right
 quad = []
@@ -306,7 +315,7 @@ for _, nets, strips, _ in quad:
             landing(x, BUS_LOP)
         if net in ("IFP", "IFN"):
             landing(x, BUS_LON)
-single_width = 2 * END + GATE
+single_width = row_length(1)
 ring_b = q_right + GAP + single_width + GAP + 0.03
 for name, y in (("LOP", BUS_LOP), ("LON", BUS_LON)):
     bus(y, -ring_b - 0.2, ring_b + 0.2)
@@ -351,13 +360,13 @@ label("m1", "VSS", 0.0, RING_BOTTOM)
 # BLEED PMOS ROW
 # One diffusion with every source on VDD and the drains XP and XN by turns. Thirteen
 # fingers a side leave one end drain to each device, which puts the two centroids
-# 0.035 um apart.
+# 0.062 um apart at the 0.5 um length.
 drains = ["XP", "XN"] * 7
 p_nets = [net for drain in drains for net in (drain, "VDD")][:-1]
 assert sum(1 for net in p_nets if net == "XP") * 2 - 1 == SIZES["xblp"]["nf"]
-p_length = 2 * END + (len(p_nets) - 1) * GATE + (len(p_nets) - 2) * INNER
-p_strips, p_gates, (p_left, p_right) = row(-p_length / 2, P_Y, p_nets, implant="psdm")
-vbp_bar = gate_pads(p_gates, P_Y + W, 1)
+p_length = row_length(len(p_nets) - 1, BLEED)
+p_strips, p_gates, (p_left, p_right) = row(-p_length / 2, P_Y, p_nets, implant="psdm", gate=BLEED)
+vbp_bar = gate_pads(p_gates, P_Y + W, 1, gate=BLEED)
 tap_y = P_Y + W + 0.8
 tap_strip(p_left, tap_y, p_right, tap_y + TAP, implant="nsdm")
 for x in spread(p_left + 0.12, p_right - 0.12, CUT, 0.34):
