@@ -3,89 +3,99 @@ Corners and headroom
 
 VENMIX is judged at six corners in CI. The four of the specification are tt, ss_hot, ss_cold and
 ff_cold. Two more are the project's own. A constant-gm bias sets I in proportion to 1/(beta R^2), so
-the load drop goes as 1/(beta R) and the mixer stack and the IF sinks have the least headroom at ss,
+the load drop goes as 1/(beta R) and the mixer stacks and the IF sinks have the least headroom at ss,
 1.62 V and 85 C with low resistors (ss_hot_low), not at ss_hot. ff at -40 C with high resistors
 (ff_cold_high) runs the least current.
 
 Operating points
 ----------------
 
-The figures below come from chain_cg in ``signoff run signoff/venmix.toml`` within ``.ci/run`` on a
-clean clone of commit b237d80 on 2026-12-25, with the mixer core extracted and every other block on
-its schematic. The load drop and the IF input are means over 50 to 150 ns, the Vds figures the least
-over that window, and the sink margin is the follower output less the sink's Vdsat at 150 ns.
+The figures below come from ``signoff run signoff/venmix.toml`` on the tree of commit 692c0b8 on
+2026-12-25, with both mixer cores extracted and every other block on its schematic. The LNA and
+common-gate currents are read from the coils, so the common-gate figure is one balun side, which
+feeds both cores. The load drop is the larger of the I and Q paths' means over 50 to 150 ns, the Vds
+figures the least of both paths over that window, and the IF sink margin the least follower output
+less its sink's Vdsat. The LO common mode and the LO tail's margin come from the lo bench of the same
+run, and the IF buffer's drain from chain_cg.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - LNA (mA)
-     - CG a side (mA)
+     - CG a side, both cores (mA)
      - Load drop (V)
-     - IF input (V)
      - LO common mode (V)
      - CG Vds least (V)
      - Switch Vds least (V)
      - IF sink margin (V)
+     - LO tail margin (V)
+     - IF buffer drain (V)
    * - tt
      - 3.50
-     - 0.97
-     - 0.30
+     - 0.93
+     - 0.37
      - 1.50
-     - 1.42
+     - 0.64
      - 0.63
-     - 0.66
-     - 0.51
+     - 0.47
+     - 0.49
+     - 1.728
    * - ss_hot
      - 3.17
-     - 0.84
-     - 0.29
-     - 1.33
-     - 1.22
-     - 0.46
-     - 0.69
-     - 0.32
+     - 0.81
+     - 0.37
+     - 1.30
+     - 0.47
+     - 0.65
+     - 0.30
+     - 0.28
+     - 1.543
    * - ss_cold
      - 2.03
-     - 0.53
-     - 0.23
-     - 1.39
-     - 1.37
-     - 0.52
-     - 0.73
-     - 0.42
+     - 0.51
+     - 0.25
+     - 1.42
+     - 0.54
+     - 0.74
+     - 0.43
+     - 0.43
+     - 1.571
    * - ff_cold
      - 3.80
-     - 1.12
-     - 0.32
-     - 1.66
-     - 1.65
-     - 0.83
-     - 0.62
-     - 0.70
+     - 1.08
+     - 0.38
+     - 1.71
+     - 0.84
+     - 0.60
+     - 0.66
+     - 0.75
+     - 1.916
    * - ss_hot_low
      - 5.14
-     - 1.38
-     - 0.36
-     - 1.26
-     - 1.12
-     - 0.34
-     - 0.70
-     - 0.19
+     - 1.32
+     - 0.45
+     - 1.22
+     - 0.35
+     - 0.65
+     - 0.16
+     - 0.12
+     - 1.522
    * - ff_cold_high
      - 2.55
-     - 0.75
-     - 0.29
-     - 1.69
-     - 1.70
-     - 0.90
-     - 0.62
-     - 0.77
+     - 0.73
+     - 0.35
+     - 1.76
+     - 0.91
+     - 0.59
+     - 0.73
+     - 0.84
+     - 1.927
 
-Every case keeps at least 0.2 V on the common-gate device, 0.25 V on each switch and at most 0.5 V
+Every case keeps at least 0.2 V on the common-gate devices, 0.25 V on each switch and at most 0.5 V
 across each load, and the IF sinks stay saturated. The bias at ss_cold runs at 25 uA against 40 uA at
-tt, because colder devices and high resistors both lower a constant-gm current, so the LNA and mixer
-run at 55 to 60 percent of their typical currents there and the chain still gives 19.5 dB.
+tt, because colder devices and high resistors both lower a constant-gm current, so the LNA and mixers
+run at 55 to 60 percent of their typical currents there and the worse path still gives 17.08 dB.
 
 Saturation
 ----------
@@ -93,8 +103,8 @@ Saturation
 The stress bench reads Vds and Vdsat of every MOSFET at the operating point, and the project's own
 row saturation_margin holds the least Vds - Vdsat of every conducting device (at least 1 uA) to
 50 mV at every corner. Only the start-up sense pair is left out, because it sinks the pull-up
-string's few microamps with its drain held near VSS by design. The same run as above gave these
-least margins, 143 devices a corner:
+string's few microamps with its drain held near VSS by design. The same run gave these least margins,
+180 conducting devices a corner with the cores extracted finger by finger:
 
 .. list-table::
    :header-rows: 1
@@ -103,34 +113,36 @@ least margins, 143 devices a corner:
      - Least margin (V)
      - Device
    * - tt
-     - 0.458
-     - bias, beta-multiplier pair
+     - 0.388
+     - cgbias, bleed reference unit
    * - ss_hot
-     - 0.248
-     - LO buffer tail
+     - 0.253
+     - cgbias, bleed reference unit
    * - ss_cold
-     - 0.269
-     - bias, beta-multiplier pair
+     - 0.244
+     - cgbias, bleed reference unit
    * - ff_cold
-     - 0.590
-     - bias, beta-multiplier pair
+     - 0.530
+     - cgbias, bleed reference unit
    * - ss_hot_low
-     - 0.082
-     - LO buffer tail
+     - 0.108
+     - cgbias, bleed reference unit
    * - ff_cold_high
-     - 0.615
-     - bias, beta-multiplier diode
+     - 0.608
+     - cgbias, bleed reference unit
 
-The LO buffer's tail left saturation at ss_hot_low before its mirror units and CML pair were widened
-(the note "LO buffer tail out of saturation at 1.62 V").
+The bleed reference units in venmix_cgbias hold the least margin at every corner, because their
+drains sit one PMOS Vsg below VDD. The LO buffer tails keep 0.12 V at ss_hot_low (the lo bench of the
+same run), where the single path's tail had been in triode (the note "LO buffer tail out of
+saturation at 1.62 V").
 
 Crossings
 ---------
 
 ``make crossings`` runs every bench once at the crossings of the specification's ranges, outside CI,
-through crossings/venmix.toml. The run of 2026-12-25 on the tree of commit b237d80, with the mixer core
-extracted, met every row at every crossing. The CMRR column is the least of the nominal run and its
-ten mismatch samples.
+through crossings/venmix.toml. The run of 2026-12-25 on the tree of commit 692c0b8, with both mixer
+cores extracted, met every row at every crossing. cg_db is the worse path, and the CMRR column is the
+least of the nominal run and its ten mismatch samples.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +150,8 @@ ten mismatch samples.
    * - Crossing
      - cg_db (dB)
      - power_mw
+     - irr_db
+     - lo_phase_deg
      - cmrr_min_db
      - s11_max_db
      - nf_max_db
@@ -147,64 +161,71 @@ ten mismatch samples.
      - IF sink margin (V)
      - Saturation margin (V)
    * - ss, 1.62 V, -40 C, low R and C
-     - 21.28
-     - 14.49
-     - 27.5
+     - 19.10
+     - 16.05
+     - 53.8
+     - -0.09
+     - 31.4
      - -14.8
      - 1.99
      - 1.104
      - 40.7
      - 1.56
-     - 0.34
-     - 0.21
+     - 0.35
+     - 0.16
    * - ff, 1.62 V, 85 C, low R and C
-     - 22.48
-     - 22.47
-     - 27.6
+     - 20.63
+     - 24.72
+     - 57.9
+     - -0.00
+     - 32.2
      - -15.1
      - 2.53
      - 1.100
      - 62.6
      - 1.52
-     - 0.31
-     - 0.18
+     - 0.23
+     - 0.19
    * - sf, 1.8 V, 27 C
-     - 22.62
-     - 17.28
-     - 29.3
+     - 20.44
+     - 19.04
+     - 54.5
+     - 0.06
+     - 34.9
      - -15.7
      - 2.54
      - 1.078
      - 40.2
-     - 1.72
-     - 0.48
-     - 0.42
+     - 1.73
+     - 0.47
+     - 0.34
    * - fs, 1.8 V, 27 C
-     - 22.13
-     - 17.87
-     - 27.5
+     - 20.23
+     - 19.58
+     - 54.1
+     - 0.06
+     - 34.5
      - -16.3
      - 2.53
      - 1.080
      - 40.6
-     - 1.72
-     - 0.53
-     - 0.43
+     - 1.73
+     - 0.47
+     - 0.44
 
-The power row binds at tt only. It is printed here because ss_hot_low (23.5 mW) and the ff crossing
-at 1.62 V and 85 C (22.5 mW) come closest to 25 mW.
+The power row binds at tt only. It is printed here because ss_hot_low (25.99 mW) and the ff crossing
+at 1.62 V and 85 C (24.72 mW) come closest to 25 mW.
 
 Device voltages
 ---------------
 
 The kit rates its 1.8 V devices to 1.95 V across any two terminals. The stress bench takes every
-MOSFET's vgs, vds and vbs at the operating point, and the node voltages of the switching quad, the LO
-buffer's CML pair and the LNA's two devices through the chain_cg stimulus (0 to 150 ns). The project's
-own row device_voltage holds the larger of the two to 1.95 V at every CI corner.
+MOSFET's vgs, vds and vbs at the operating point, and the node voltages of both switching quads, both
+LO buffers' CML pairs and the LNA's two devices through the chain_cg stimulus (0 to 150 ns). The
+project's own row device_voltage holds the larger of the two to 1.95 V at every CI corner.
 
-The worst is 1.924 V at ff_cold_high, from drain to body of an IF follower at the operating point,
-whose drains sit behind a small supply drop for that reason. Under the LO swing the worst is 1.924 V
-there, quad gate to body, since the wider CML pair of the LO buffer steers its tail more fully.
-Before the LO loads were moved behind their own supply drop, the swing took the CML pair's gates to
-2.060 V and the quad gates to the full rail at that corner. The note on the LO swing over the device
-rating gives the cause and the fix.
+The worst is 1.926 V at ff_cold_high, from drain to body of an IF follower at the operating point,
+whose drains sit behind a small supply drop for that reason. The drop was scaled with the follower
+current, or the drain would have reached 1.952 V there. Under the LO swing the worst is 1.923 V at the
+same corner, from the off side of LON (a CML drain and the quad gates) to the body. The note on the LO
+swing over the device rating gives the cause and fix of the single path's 2.060 V.

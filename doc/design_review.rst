@@ -118,8 +118,10 @@ schematic at three corners. No limit was eased.
        mixer's IM3 by 1.7 times, and the model's IIP3 could read 2 to 4 dB low.
      - Risks iip3 and its fault
      - The LNA's a3 is fitted with the balun outputs on linear resistors equal to the common-gate input
-       resistance, the mixer's a3 from the whole chain less the LNA's own, and each a1 from the in-situ
-       runs. The model bench also runs a transistor two-tone at every corner.
+       resistance. Since the repair of finding 15 the mixer's a1 and a3 come from the cores driven from
+       an ideal source behind the balun's output impedance, referred to the source EMF, so the
+       distortion current that returns into the balun is booked once. The model bench also runs a
+       transistor two-tone at every corner.
      - The own row iip3_model_agreement on the model bench at every corner in CI. The model's IIP3
        lies within 0.13 dB of the transistor two-tone in ``signoff run signoff/venmix.toml`` of
        2026-12-25. The two-tone record at tt with the extracted
@@ -155,9 +157,9 @@ Landed chain
 
 After the three parts of the specification landed, a review read every netlist, bench, measurement,
 the layout script and the model, ran its own simulations and tried the project on a clean clone as a
-new user would. No limit was eased. Findings 16 and 19 are repaired. Findings 15, 17, 18 and 20 of
-that review, and 21 to 25 of the review of the plan for the quadrature path, are entered with the
-quadrature work that repairs them.
+new user would. No limit was eased. Findings 16 and 19 were repaired with the balun's rebuild.
+Findings 15, 17, 18 and 20 of that review are entered under the quadrature path below, with the work
+that repairs them.
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +221,97 @@ inductance, found the fault below. No limit was eased.
        the offset pair's shortfall, and the script's corner sweep as a test. cmrr at every corner and
        over ten mismatch samples in CI, 30.1 dB at worst (ss_hot) and 28.5 dB in the worst sample in
        ``.ci/run`` on a clean clone of commit b237d80.
+
+Quadrature path
+---------------
+
+Findings 15, 17, 18 and 20 come from the review of the landed chain, and 21 to 25 from the review of
+the plan for the quadrature path, which read the plan and the landed netlists and ran scratch
+simulations on the landed cells. The quadrature work carries their fixes. No limit was eased. The
+sign-off run named below is ``signoff run signoff/venmix.toml`` and ``signoff run
+signoff/venmix_core.toml`` on the tree of commit 692c0b8, 2026-12-25, with both cores extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 15
+     - The model's gain row could not fail. The LNA, mixer and IF buffer a1 were read from the same
+       chain run that gave cg_transistor_db, so their product was that run's gain, and only the
+       balun's AC against in-situ ratio was left as the model's error.
+     - Blocks the honesty of the model agreement row
+     - Every a1 and a3 comes from a run of its own block. The LNA is run on linear terminations equal
+       to the common-gate input of both cores, the balun from its AC run, the cores with their loads
+       and IF buffers from an ideal source behind the balun's output impedance, and the IF buffer's a1
+       from its AC run. The chain run is the reference only.
+     - A test in which a reference record scaled by 1 dB moves cg_error_db by 1 dB and leaves every
+       parameter unchanged. model_agreement at every corner, 0.09 dB at worst (ss_hot_low) in the
+       sign-off run.
+   * - 17
+     - The LON bus ran beside XP only (LON-XP 4.10 fF, LON-XN 1.84 fF), so the LO self-mixed at XP and
+       gave a -1.6 mV systematic IF offset.
+     - Minor, offset that moves with the LO level
+     - A VSS shield on met2 runs between LON and the XP and XN buses, and another between LOP and the IF
+       buses. Extracted, LON-XP is 1.36 fF and LON-XN 1.44 fF, and LON less LOP is 0.75 fF at both XP
+       and XN.
+     - The IF offset with no mismatch in chain_cg, 0.003 to 0.004 mV at the six corners in the
+       sign-off run, against -1.0 to -1.9 mV before.
+   * - 18
+     - The quad's end fingers were all xswa, so the kit's length-of-diffusion parameters gave xswa
+       about 3 mV of threshold against the others, which extraction cannot show.
+     - Minor, offset
+     - The quad is four islands of six fingers mirrored about the centre, and each switch holds exactly
+       two end fingers, two next to an end and two inside, so the stress is alike for all four.
+     - Read in the layout script and its picture. The offset mismatch row, 9.5 mV at worst against
+       20 mV in the sign-off run.
+   * - 20
+     - The layout note, the offset note and a comment in the core's configuration gave figures from
+       before the LNA's load shunt.
+     - Minor, documentation
+     - The layout note was rewritten from the redrawn core's own run, the comment in the core's
+       configuration names its run, and the offset note labels its single-path figures as history and
+       adds the quadrature ones.
+     - Reading.
+   * - 21
+     - A replica in each core set the I and Q currents apart. Forty simulated pairs of half-size cores
+       gave 0.68 dB of I/Q gain sigma, and five of the first ten samples fell below 30 dB of image
+       rejection.
+     - Blocks the image rejection mismatch row
+     - One replica and one bypassed gate node in venmix_cgbias bias both cores, which take CG and VBP as
+       ports. Under mismatch the bleed then set the I/Q phase, and its devices were made 0.5 um long
+       (the note "Quadrature mixer bleed, load and image rejection under mismatch").
+     - image_rejection_mismatch over ten samples at tt, 32.16 dB at worst (sample 5) in the sign-off
+       run, with 0.26 dB and 2.3 degrees of I/Q error.
+   * - 22
+     - Power-down fights the start-up.
+     - Blocks the power-down row
+     - Not built here. The power-down mode comes with the modes and their control logic.
+     - None yet.
+   * - 23
+     - Low gain cannot reach 0 dBm of IIP3 by steering after M1.
+     - Blocks a low-gain row
+     - Not built here. The low-gain mode comes with the modes and their control logic.
+     - None yet.
+   * - 24
+     - A higher LO drive without the gate divider would put the LO pair's gates near 2.06 V at
+       ff_cold_high, and a buffer ahead of the polyphase would break the power row.
+     - Blocks device_voltage or supply_power
+     - The drive stays 0.32 V open-circuit peak a side into the polyphase. Its loss is 9.0 dB, not 7 to
+       8 dB, because the buffer gates load it, so the gates see 0.23 V differential peak instead of
+       0.30 V. The quads still get 0.32 V or more at every corner (the note "Polyphase resistors sized
+       without their end resistance").
+     - device_voltage at every corner, 1.926 V at worst (ff_cold_high), and supply_power, 19.30 mW at
+       tt, in the sign-off run. lo_phase at every corner.
+   * - 25
+     - Voltage-drop resistors were sized for the single path's currents. At half the current the IF
+       follower's drain would sit near 1.952 V at ff_cold_high.
+     - Blocks device_voltage
+     - The IF buffer's drain drop is 53 ohm for 1.4 mA and the LO buffer's load supply drop 79 ohm for
+       1 mA, each scaled by the old current over the new one.
+     - device_voltage at every corner. The IF buffer drain sits at 1.927 V at ff_cold_high in chain_cg
+       of the sign-off run, 23 mV inside the rating.

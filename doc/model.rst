@@ -83,7 +83,7 @@ cg_transistor_db, and two tones at -30 and -36 dBm each (LO 2.44 GHz) for iip3_t
 the IM3 slope of the worse side. The bench runs the model for cg_model_db (RF -40 dBm at 2.45 GHz,
 LO 2.43 GHz) and iip3_dbm (two tones at 2.46 and 2.47 GHz, -30 dBm each, LO 2.44 GHz), and prints
 cg_error_db and iip3_error_db against the reference. It fails when any simulation fails and when a
-record is missing or garbled. It took 86 s of CPU at tt and 78 s at ss_hot_low.
+record is missing or garbled. It took 86 s of CPU at tt and 78 s at ss_hot_low in schematic runs with ``signoff sim``.
 
 Accuracy
 --------
@@ -93,18 +93,24 @@ tests/cases/model_typical.txt, ``python -m measure.model_run`` gave gain and IIP
 both 1 ps and 5 ps steps, so the model runs at 5 ps. The model tests hold the gain to 0.05 dB and
 the IIP3 to 0.3 dB of the cascade.
 
-Against the transistors, from ``signoff sim signoff/venmix.toml model --corner CORNER --schematic
--j 1`` (run folders build/signoff/layout-model and build/signoff/layout-model-shl):
+Against the transistors, from the model bench in ``signoff run signoff/venmix.toml`` on the tree of
+commit 692c0b8, 2026-12-25, with both mixer cores extracted:
 
-===========  ==================  ============  ===========  ===================  ========  =============
-Corner       cg_transistor_db    cg_model_db   cg_error_db  iip3_transistor_dbm  iip3_dbm  iip3_error_db
-===========  ==================  ============  ===========  ===================  ========  =============
-tt           21.16               21.21         0.05         -11.72               -11.87    0.15
-ss_hot_low   20.83               20.89         0.07         -10.60               -10.76    0.17
-===========  ==================  ============  ===========  ===================  ========  =============
+============  ================  ===========  ===========  ===================  ========  =============  =========
+Corner        cg_transistor_db  cg_model_db  cg_error_db  iip3_transistor_dbm  iip3_dbm  iip3_error_db  im3_slope
+============  ================  ===========  ===========  ===================  ========  =============  =========
+tt            20.36             20.40        0.04         -9.70                -9.83     0.13           2.90
+ss_hot        18.25             18.30        0.05         -8.32                -8.46     0.14           2.88
+ss_cold       17.09             17.15        0.06         -9.16                -9.41     0.24           2.85
+ff_cold       21.91             21.95        0.04         -10.56               -10.66    0.11           2.97
+ss_hot_low    19.68             19.77        0.09         -8.68                -8.92     0.23           2.99
+ff_cold_high  20.85             20.90        0.05         -10.78               -10.97    0.19           2.89
+============  ================  ===========  ===========  ===================  ========  =============  =========
 
-These are schematic runs. The other corners and the extracted core have not been run with the
-block parameters yet.
+Before every parameter came from its own block run, the model's gain was built from the chain run
+that it was judged against, so its error (0.18 dB at tt and 0.28 dB at worst, commit b237d80) measured
+only the balun's AC run against the chain. It is now 0.04 to 0.09 dB from blocks that were each run
+alone.
 
 The model is a cubic. With two equal tones each fundamental goes as a1 A + (9/4) a3 A^3, which
 falls to zero 4.8 dB below the IIP3, near -15 dBm a tone at tt (the two-tone record of commit

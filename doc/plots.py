@@ -21,7 +21,7 @@ COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold":
 BAND_GHZ = (2.4, 2.5)
 SIZE_IN = (6.4, 4.0)
 DPI = 100
-NETLISTS = "Schematic LNA and balun, extracted mixer core."
+NETLISTS = "Schematic LNA and balun, extracted mixer cores."
 
 
 class PlotError(Exception):
@@ -170,15 +170,15 @@ def plot_nf(runs, corners, path):
     frequency, chain = bench_record(runs, "chain_noise", "tt", "chain_noise_sweep.txt",
                                     ["frequency", "nf_chain_estimate_db"])
     axes.plot(frequency / 1e9, chain, "o", color="black", markersize=4, markerfacecolor="white",
-              label="whole chain at tt, estimate")
+              label="whole I path at tt, estimate")
     highest = max(highest, chain.max())
     axes.axhline(4.5, color="tab:red", linestyle="--", linewidth=1, label="limit of the LNA and balun, 4.5 dB")
     axes.set_ylim(0, highest * 1.5)
     axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Noise figure (dB)")
-    axes.set_title("Noise figure of the LNA and balun, and of the whole chain", fontsize=10)
+    axes.set_title("Noise figure of the LNA and balun, and of the whole I path", fontsize=10)
     finish(figure, axes, path,
-           f"LNA and balun: signoff sim nf (.noise) at {corner_list(corners)}. Whole chain: signoff sim "
+           f"LNA and balun: signoff sim nf (.noise) at {corner_list(corners)}. Whole I path: signoff sim "
            "chain_noise at tt, an estimate from .noise with the quad at LO balance, without image noise, "
            f"LO harmonics or switch noise. {NETLISTS}", legend={"loc": "upper left", "ncol": 3})
 

@@ -6,11 +6,9 @@ import sys
 import numpy as np
 
 from measure.post import report
+from measure.stress import PAIRS, SWUNG, TERMINALS, node_voltage
 from measure.waveform import MeasurementError, read_columns, tone_phasor
 
-GROUND = "0"
-TERMINALS = "dgsb"
-PAIRS = ("gs", "ds", "bs", "gd", "gb", "db")
 LEAST_PERIODS = 4
 
 # QUAD GATES
@@ -27,30 +25,8 @@ BUFFERS = {
 }
 
 # SWUNG DEVICES
-# Drain, gate, source and body nets of the quad switches and the LO pairs
-DEVICES = {
-    "xcorei.xswa": ("xdut.ifpi", "xdut.lopi", "xdut.xcorei.xp", GROUND),
-    "xcorei.xswb": ("xdut.ifni", "xdut.loni", "xdut.xcorei.xp", GROUND),
-    "xcorei.xswc": ("xdut.ifni", "xdut.lopi", "xdut.xcorei.xn", GROUND),
-    "xcorei.xswd": ("xdut.ifpi", "xdut.loni", "xdut.xcorei.xn", GROUND),
-    "xcoreq.xswa": ("xdut.ifpq", "xdut.lopq", "xdut.xcoreq.xp", GROUND),
-    "xcoreq.xswb": ("xdut.ifnq", "xdut.lonq", "xdut.xcoreq.xp", GROUND),
-    "xcoreq.xswc": ("xdut.ifnq", "xdut.lopq", "xdut.xcoreq.xn", GROUND),
-    "xcoreq.xswd": ("xdut.ifpq", "xdut.lonq", "xdut.xcoreq.xn", GROUND),
-    "xlobufi.xinp": ("xdut.loni", "xdut.xlobufi.gp", "xdut.xlobufi.tail", GROUND),
-    "xlobufi.xinn": ("xdut.lopi", "xdut.xlobufi.gn", "xdut.xlobufi.tail", GROUND),
-    "xlobufq.xinp": ("xdut.lonq", "xdut.xlobufq.gp", "xdut.xlobufq.tail", GROUND),
-    "xlobufq.xinn": ("xdut.lopq", "xdut.xlobufq.gn", "xdut.xlobufq.tail", GROUND),
-}
-
-
-def node_voltage(columns, node):
-    if node == GROUND:
-        return np.zeros_like(columns["time"])
-    name = f"v({node})"
-    if name not in columns:
-        raise MeasurementError(f"column {name} is missing")
-    return columns[name]
+# The quad switches and LO pairs of both paths, as the stress bench names them
+DEVICES = {name: nodes for name, nodes in SWUNG.items() if name.startswith(("xcore", "xlobuf"))}
 
 
 def whole_periods(time, frequency):

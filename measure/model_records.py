@@ -273,7 +273,7 @@ def two_tone_note(transistor, model, facts):
         f"bench run.",
         "",
         "The records give the fundamental and IM3 as peak amplitudes of the differential IF output "
-        "(IFOUTP - IFOUTN) in dBV. Each row takes the IM3 side with the lower IIP3, and the fundamental "
+        "of the I path (IFOUTIP - IFOUTIN) in dBV. Each row takes the IM3 side with the lower IIP3, and the fundamental "
         f"next to it ({TWO_TONE_IF_HZ[0] / 1e6:g} MHz for the lower side, {TWO_TONE_IF_HZ[1] / 1e6:g} MHz "
         "for the upper), and the im3_side column names it. The IIP3 of a side is the input power plus "
         "half the ratio of that fundamental to its IM3, with each tone at its own available amplitude.",
@@ -469,7 +469,7 @@ def if_sweep_note(corners, tables):
         "",
         f"We read the model's conversion gain from {IF_MHZ[0]} to {IF_MHZ[-1]} MHz of IF, with the LO at "
         f"{IF_LO_HZ / 1e9:g} GHz and one RF tone of {IF_LEVEL_DBM:g} dBm available at LO + IF. The gain is "
-        "20 log10 of the IF amplitude of IFOUTP - IFOUTN over the available voltage, by DFT over a window "
+        "20 log10 of the IF amplitude of the I path, IFOUTIP - IFOUTIN, over the available voltage, by DFT over a window "
         f"that starts at {SETTLE_S * 1e9:g} ns and holds whole periods of the IF. The model steps at "
         f"{step_ps:g} ps. Each corner's parameters come from the transistor runs of the model bench's "
         "characterisation at that corner, in the same bench run.",

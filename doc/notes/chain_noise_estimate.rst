@@ -53,6 +53,22 @@ input and 4.74 dB for the whole chain (4.58 dB at 2.45 GHz), and the front end t
 RFN instead gave 4.07 dB. The shunt gives 2 dB of gain back as IIP3, so the stages after the LNA
 count for more.
 
+Quadrature path
+---------------
+
+With two cores the bench reads the I path, across the I quad's sources and at IFOUTIP and IFOUTIN,
+and leaves out the switch generators of both quads. From ``make plots`` on 2026-12-25 on the tree of
+commit 692c0b8, with both cores extracted, the estimate at tt is 6.57 dB to the I quad's input and
+8.02 dB for the whole I path, and 5.86 dB (ff_cold) to 10.56 dB (ss_hot) over the corners. The LNA
+and balun still give 2.54 dB.
+
+The rise of about 2 dB at tt against the single path follows from the split. Each core carries half
+the RF current, while its common-gate pair and bleed at half the current keep half their noise
+power, so each path's own mixer noise counts twice as much against the signal. The Q core's
+common-gate pair also adds its noise at RFP and RFN. The figure is that of one path alone. Ideal
+combination of I and Q adds the wanted signal in amplitude and the two cores' own noise in power,
+which would win back up to 3 dB of the cores' share, but no run here simulates the combined output.
+
 The estimate leaves out:
 
 - Noise folded from the image band at 2.41 GHz, which a single-sideband figure of a mixer with

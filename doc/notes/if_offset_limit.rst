@@ -1,6 +1,21 @@
 IF output offset limit
 ======================
 
+The limit of 20 mV of either sign was set on the single path, and the derivation below is kept as it
+was made there. With the quadrature path each IF buffer has 0.7 mA sinks, and the least IF sink
+margin is 0.16 V at ss_hot_low, more than the 0.10 V that the limit was derived from (chain_cg in
+``signoff run signoff/venmix.toml`` on the tree of commit 692c0b8, 2026-12-25, cores extracted). The
+limit therefore still costs at most 1 dB of the level at which a sink leaves saturation.
+
+Over the ten mismatch samples at tt the offset of the worse path lies from -6.7 to 9.5 mV
+(``signoff run signoff/venmix_core.toml`` on the same tree). With no mismatch it is 0.003 to 0.004 mV
+at the six corners, because the LO buses are now shielded from the quad's sources (the layout note).
+
+Single path, history
+--------------------
+
+The rest of this note describes the single-path design of commit b237d80 and its runs.
+
 The IF buffer is a pair of NMOS source followers, DC-coupled to the mixer load, each with a 1.2 mA
 NMOS sink. A differential offset at the IF output leaves the common mode where it is and lowers one
 output by half the offset, so it comes straight off that side's sink margin. The margin is least at
@@ -11,7 +26,7 @@ margin there is 0.19 V on the extracted core (``signoff run signoff/venmix.toml`
 keep the limit derived from the smaller margin, so it still holds if the margin falls back.
 
 Derivation
-----------
+~~~~~~~~~~
 
 The same run gives 24.5 dB of conversion gain, so -40 dBm at the RF input gives 53 mV peak at the
 IF output, 26 mV a side. A side then leaves saturation at about 0.10 V peak, near -28.5 dBm at the
@@ -42,7 +57,7 @@ The other bounds are looser:
   DC-coupled one must accept 20 mV of differential offset, which the datasheet must state.
 
 Measured
---------
+~~~~~~~~
 
 ``signoff run signoff/venmix_core.toml`` on 2026-12-25, on the extracted core:
 

@@ -67,5 +67,74 @@ units were widened from 10 to 15 um at the same length to win back sink margin a
      - 0.48
      - 0.13
 
-The mismatch row is judged with the extracted core, whose extra capacitance at the quad sources
-raises this sensitivity, so the extracted figure must be read before the margin is relied on.
+Extracted core
+--------------
+
+The mismatch row is judged with the extracted core, and there the same design missed it. With the
+core redrawn at these sizes (bleed at 0.15 um) the least image rejection was 29.73 dB, sample 9,
+with 3.37 degrees of IF phase error (``signoff sim signoff/venmix_core.toml chain_cg --corner tt
+--samples 10`` on the tree of commit 8d2041a, 2026-12-25). The extraction adds about 28 fF to each quad
+source node, which raises the phase that a given switch-current error gives.
+
+The bleed's own mismatch was the part we could remove cheaply. Its units were 2 um by 0.15 um, so
+each side's Vt spread was large against the 20 uA a unit that it carries. The bleed and its reference
+diode are now 0.5 um long at the same width, which cuts their current mismatch about threefold. At
+0.5 um the bleed no longer gains the extra current that a short device takes at the higher Vsd of the
+bleed units, so the reference diode went from six units to five, and the load was shortened again to
+keep the drop within 0.5 V at ss_hot_low. Schematic runs of the ten samples at tt, with the six
+corners for the headroom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bleed length (um)
+     - Reference units
+     - Load at tt (kohm)
+     - cg_db at tt (dB)
+     - Least irr_db (dB)
+     - Load drop at ss_hot_low (V)
+     - IF sink margin at ss_hot_low (V)
+   * - 0.15
+     - 6
+     - 1.73
+     - 21.58
+     - 32.39
+     - 0.48
+     - 0.13
+   * - 0.5
+     - 6
+     - 1.73
+     - 22.17
+     - 35.86
+     - 0.62
+     - 0.02
+   * - 0.5
+     - 5
+     - 1.73
+     - 22.29
+     - 34.36
+     - 0.56
+     - 0.06
+   * - 0.5
+     - 4
+     - 1.73
+     - 22.42
+     - 31.80
+     - 0.48
+     - 0.13
+   * - 0.5
+     - 5
+     - 1.47
+     - 21.04
+     - 33.70
+     - 0.48
+     - 0.13
+
+The rejection follows the switch current. A larger switch current (a smaller bleed ratio) raises the
+switches' transconductance against the capacitance at the quad sources and lowers the magnification
+of the common-gate pair's own current mismatch, but it needs a smaller load to hold the drop, which
+costs gain. We kept five reference units and 1.47 kohm. With the core drawn at 0.5 um the least image
+rejection over the ten samples is 32.16 dB (sample 5) on the extracted core, 2.2 dB above the row,
+and the worst-corner gain is 17.08 dB at ss_cold (``signoff sim signoff/venmix_core.toml chain_cg
+--corner tt --samples 10`` and ``signoff sim signoff/venmix.toml chain_cg`` at the six corners, on
+the tree of commit a500088, 2026-12-25).

@@ -2,7 +2,7 @@
 
 # Conversion gain against IF frequency
 
-We read the model's conversion gain from 1 to 100 MHz of IF, with the LO at 2.43 GHz and one RF tone of -40 dBm available at LO + IF. The gain is 20 log10 of the IF amplitude of IFOUTP - IFOUTN over the available voltage, by DFT over a window that starts at 50 ns and holds whole periods of the IF. The model steps at 5 ps. Each corner's parameters come from the transistor runs of the model bench's characterisation at that corner, in the same bench run.
+We read the model's conversion gain from 1 to 100 MHz of IF, with the LO at 2.43 GHz and one RF tone of -40 dBm available at LO + IF. The gain is 20 log10 of the IF amplitude of the I path, IFOUTIP - IFOUTIN, over the available voltage, by DFT over a window that starts at 50 ns and holds whole periods of the IF. The model steps at 5 ps. Each corner's parameters come from the transistor runs of the model bench's characterisation at that corner, in the same bench run.
 
 The last row gives the transistor chain's cg_db at 20 MHz from the same characterisation, for comparison with the model's 20 MHz row.
 
@@ -10,16 +10,16 @@ The last row gives the transistor chain's cg_db at 20 MHz from the same characte
 
 | IF (MHz) | Window (ns) | tt | ss_hot | ss_cold | ff_cold | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|---|
-| 1 | 1000 | 22.61 | 20.72 | 19.70 | 23.92 | 22.03 | 23.07 |
-| 2 | 500 | 22.61 | 20.72 | 19.70 | 23.92 | 22.03 | 23.07 |
-| 5 | 200 | 22.61 | 20.72 | 19.70 | 23.92 | 22.03 | 23.06 |
-| 10 | 100 | 22.61 | 20.71 | 19.69 | 23.92 | 22.03 | 23.06 |
-| 20 | 100 | 22.60 | 20.69 | 19.67 | 23.91 | 22.02 | 23.04 |
-| 30 | 100 | 22.58 | 20.66 | 19.64 | 23.90 | 22.01 | 23.01 |
-| 50 | 100 | 22.52 | 20.54 | 19.54 | 23.87 | 21.97 | 22.93 |
-| 70 | 100 | 22.42 | 20.38 | 19.39 | 23.82 | 21.91 | 22.80 |
-| 100 | 100 | 22.22 | 20.04 | 19.09 | 23.72 | 21.78 | 22.54 |
-| Transistors, 20 MHz | | 22.42 | 20.52 | 19.50 | 23.72 | 21.74 | 22.84 |
+| 1 | 1000 | 20.41 | 18.32 | 17.18 | 21.95 | 19.77 | 20.91 |
+| 2 | 500 | 20.41 | 18.32 | 17.18 | 21.95 | 19.77 | 20.91 |
+| 5 | 200 | 20.41 | 18.32 | 17.18 | 21.95 | 19.77 | 20.91 |
+| 10 | 100 | 20.41 | 18.32 | 17.17 | 21.95 | 19.77 | 20.91 |
+| 20 | 100 | 20.40 | 18.30 | 17.15 | 21.95 | 19.77 | 20.90 |
+| 30 | 100 | 20.39 | 18.27 | 17.13 | 21.94 | 19.76 | 20.88 |
+| 50 | 100 | 20.34 | 18.19 | 17.04 | 21.92 | 19.73 | 20.81 |
+| 70 | 100 | 20.27 | 18.06 | 16.92 | 21.89 | 19.68 | 20.72 |
+| 100 | 100 | 20.12 | 17.80 | 16.67 | 21.81 | 19.58 | 20.53 |
+| Transistors, 20 MHz | | 20.36 | 18.25 | 17.09 | 21.91 | 19.68 | 20.85 |
 
 ## Runs
 

@@ -6,9 +6,9 @@ The direct figure also holds the LNA and balun's gain step between 2.41 and 2.45
 
 | Figure | tt |
 |---|---|
-| irr_db, estimate from the wanted run (dB) | 55.00 |
-| irr_direct_db, image tone applied (dB) | 54.88 |
-| irr_error_db, direct less estimate (dB) | -0.11 |
+| irr_db, estimate from the wanted run (dB) | 54.31 |
+| irr_direct_db, image tone applied (dB) | 54.27 |
+| irr_error_db, direct less estimate (dB) | -0.04 |
 | wanted_over_image_db (dB) | -0.18 |
 
-Run with `signoff sim records/venmix.toml image_tone --corner tt --schematic -j 1` (bench image_tone, post measure/image_tone.py), every block as a schematic with its wire-load estimates. The extracted core has not been run here.
+Run with `make image-tone` (`signoff sim records/venmix.toml image_tone --corner tt`, bench image_tone, post measure/image_tone.py) on the tree of commit 692c0b8, 2026-12-25, with the mixer cores extracted and every other block a schematic with its wire-load estimates. The estimate agrees with the chain_cg figure of the same corner in the sign-off run.

@@ -4,13 +4,13 @@
 
 We drive the receive chain with two tones of equal available power at 2.46 and 2.47 GHz, with the LO at 2.44 GHz. The IF tones fall at 20 and 30 MHz and their third-order products at 10 MHz (lower side) and 40 MHz (upper side). The transistor levels are the chain_cg deck with the two-tone source, and the model levels use the parameters characterised from transistor runs in the same bench run.
 
-The records give the fundamental and IM3 as peak amplitudes of the differential IF output (IFOUTP - IFOUTN) in dBV. Each row takes the IM3 side with the lower IIP3, and the fundamental next to it (20 MHz for the lower side, 30 MHz for the upper), and the im3_side column names it. The IIP3 of a side is the input power plus half the ratio of that fundamental to its IM3, with each tone at its own available amplitude.
+The records give the fundamental and IM3 as peak amplitudes of the differential IF output of the I path (IFOUTIP - IFOUTIN) in dBV. Each row takes the IM3 side with the lower IIP3, and the fundamental next to it (20 MHz for the lower side, 30 MHz for the upper), and the im3_side column names it. The IIP3 of a side is the input power plus half the ratio of that fundamental to its IM3, with each tone at its own available amplitude.
 
 ## Comparison at the model bench's level
 
-At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -9.88 dBm and the model -10.01 dBm, 0.13 dB apart.
+At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -9.70 dBm and the model -9.83 dBm, 0.13 dB apart.
 
-The characterised chain has a3/a1 = -127.5 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -14.6 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
+The characterised chain has a3/a1 = -127.7 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -14.6 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
 
 ## IIP3 against input level
 
@@ -18,19 +18,19 @@ The IM3 slope is taken from the level below in the same column, in dB per dB, on
 
 | Level (dBm) | Transistors, lower | Transistors, upper | Transistor IM3 slope | Model | Model IM3 slope |
 |---|---|---|---|---|---|
-| -40 | -9.86 | -10.45 |  | -9.98 |  |
-| -38 |  |  |  | -9.98 | 2.99 |
-| -36 |  |  |  | -9.99 | 2.99 |
-| -35 | -9.97 | -10.14 | 2.86 |  |  |
-| -34 |  |  |  | -9.99 | 2.99 |
-| -32 |  |  |  | -10.00 | 2.98 |
-| -30 | -9.83 | -9.88 | 2.86 | -10.01 | 2.96 |
-| -28 |  |  |  | -10.03 | 2.94 |
-| -26 |  |  |  | -10.06 | 2.91 |
-| -25 | -9.53 | -9.54 | 2.76 |  |  |
-| -24 |  |  |  | -10.12 | 2.87 |
-| -22 |  |  |  | -10.22 | 2.79 |
-| -20 | -8.23 | -8.19 | 2.25 | -10.39 | 2.69 |
+| -40 | -9.91 | -10.03 |  | -9.82 |  |
+| -38 |  |  |  | -9.82 | 2.99 |
+| -36 |  |  |  | -9.82 | 2.99 |
+| -35 | -9.83 | -9.89 | 2.93 |  |  |
+| -34 |  |  |  | -9.82 | 2.98 |
+| -32 |  |  |  | -9.82 | 2.97 |
+| -30 | -9.66 | -9.70 | 2.90 | -9.83 | 2.96 |
+| -28 |  |  |  | -9.83 | 2.93 |
+| -26 |  |  |  | -9.84 | 2.90 |
+| -25 | -9.39 | -9.42 | 2.80 |  |  |
+| -24 |  |  |  | -9.86 | 2.84 |
+| -22 |  |  |  | -9.90 | 2.76 |
+| -20 | -8.49 | -8.62 | 2.43 | -9.99 | 2.64 |
 
 ## Run
 
