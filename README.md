@@ -144,9 +144,10 @@ The Python packages are those of requirements.txt, all served as named.
 `make check`. It then clones the tree into a fresh folder and runs the two commands above there, as
 a new user would. It passes with an empty HOME.
 
-One whole `.ci/run` on a clean clone of commit b237d80 took 669 s of wall time, with 46 min 1 s of
+One whole `.ci/run` on a clean clone of commit 040f42b took 1153 s of wall time, with 67 min 31 s of
 CPU, on 8 cores on 2026-12-25, with an empty HOME and a read-only copy of shared/ beside it. pytest
-took 39 s (209 passed), the spec checks of venmix 170 s and its two planted faults 298 s, and
-venmix_core's spec checks 75 s. The benches run side by side, and the model bench, at about 2.3 CPU
-minutes a corner, is the longest of them. Both configurations ended SIGNOFF PASS, and the results
-table quotes that run.
+took 41 s (263 passed), the spec checks of venmix 266 s and its three planted faults 664 s, and
+venmix_core's spec checks 86 s. The benches run side by side, and the faults are the longest part,
+because each reruns its row at every corner and the IIP3 fault reruns the model bench. Both
+configurations ended SIGNOFF PASS, every figure equal to the sign-off run that the results table
+quotes, and the fresh clone's `make chain` gave 20.36 dB on the worse path.
