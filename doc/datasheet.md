@@ -111,7 +111,8 @@ runs listed below the table.
 Runs:
 
 - A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` on the tree of
-  commit 692c0b8, 2026-12-25, the two runs that `make check` makes. Both ended SIGNOFF PASS.
+  commit 692c0b8, 2026-12-25, the two runs that `make check` makes. Both ended SIGNOFF PASS, and
+  `.ci/run` on a clean clone of commit 040f42b gave the same figures.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
   the tree of commit 692c0b8.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
