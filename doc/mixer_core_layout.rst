@@ -77,7 +77,8 @@ Results
 -------
 
 From ``signoff run signoff/venmix_core.toml --only drc,lvs,pex --out build/signoff/layout2-core -j 1``
-on the tree of the commit that draws the bleed at 0.5 um:
+on the tree of commit 65b2c14, which draws the bleed at 0.5 um. The sign-off run on the tree of
+commit 692c0b8 gives the same area and an LVS match:
 
 - DRC, no violation in the kit's KLayout deck or in Magic's full rules;
 - LVS, 8 devices and 10 ports match (72 fingers drawn, the two quad dummies dropped as shorted);
@@ -118,7 +119,9 @@ of that design.
 
 The chain at tt, from ``signoff sim signoff/venmix.toml chain_cg --corner tt --out
 build/signoff/layout2-chain -j 1`` (extracted core in both paths) and the same command with
-``--schematic`` (build/signoff/layout2-chain-sch), both with the 0.5 um bleed:
+``--schematic`` (build/signoff/layout2-chain-sch), both on the tree of commit 65b2c14, with the
+0.5 um bleed but the six-unit bleed reference and 1.73 kohm loads that came before. The sign-off
+run on the tree of commit 692c0b8, with five units and 1.46 kohm, gives 20.36 and 20.38 dB:
 
 =================  ==============  ==============
 Figure             Extracted core  Schematic core

@@ -83,7 +83,7 @@ cg_transistor_db, and two tones at -30 and -36 dBm each (LO 2.44 GHz) for iip3_t
 the IM3 slope of the worse side. The bench runs the model for cg_model_db (RF -40 dBm at 2.45 GHz,
 LO 2.43 GHz) and iip3_dbm (two tones at 2.46 and 2.47 GHz, -30 dBm each, LO 2.44 GHz), and prints
 cg_error_db and iip3_error_db against the reference. It fails when any simulation fails and when a
-record is missing or garbled. It took 86 s of CPU at tt and 78 s at ss_hot_low in schematic runs with ``signoff sim``.
+record is missing or garbled. It took 86 s of CPU at tt and 78 s at ss_hot_low in schematic runs with ``signoff sim`` on the tree of commit dc7c7a9.
 
 Accuracy
 --------

@@ -38,7 +38,7 @@ Results
 -------
 
 From ``signoff sim signoff/venmix.toml lo --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
---schematic`` on 2026-12-25. The first cut was run with the same bench on a copy of commit
+--schematic`` on 2026-12-25, on the tree of commit 3828b18. The first cut was run with the same bench on a copy of commit
 29d2176, which held it. Swings are the fundamental's differential peak.
 
 .. list-table::

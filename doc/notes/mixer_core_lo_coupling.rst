@@ -16,8 +16,8 @@ The redrawn core for the quadrature path fixes both:
   the diffusion ends.
 
 Extracted again (``signoff run signoff/venmix_core.toml --only drc,lvs,pex --out
-build/signoff/layout-core -j 1``), LON couples 1.37 fF to XP and 1.44 fF to XN, and LOP 0.62 fF
+build/signoff/layout-core -j 1`` on the tree of commit 26f79c3), LON couples 1.37 fF to XP and 1.44 fF to XN, and LOP 0.62 fF
 and 0.70 fF, so the LON less LOP difference is 0.747 fF at both sources. The chain with the
 extracted core at tt (``signoff sim signoff/venmix.toml chain_cg --corner tt --out
-build/signoff/layout-chain -j 1``) gives an IF offset of 0.005 mV on the I path and 0.003 mV on
+build/signoff/layout-chain -j 1``, same tree) gives an IF offset of 0.005 mV on the I path and 0.003 mV on
 the Q path.

@@ -124,7 +124,7 @@ corners for the headroom:
      - 0.13
    * - 0.5
      - 5
-     - 1.47
+     - 1.46
      - 21.04
      - 33.70
      - 0.48
@@ -133,8 +133,9 @@ corners for the headroom:
 The rejection follows the switch current. A larger switch current (a smaller bleed ratio) raises the
 switches' transconductance against the capacitance at the quad sources and lowers the magnification
 of the common-gate pair's own current mismatch, but it needs a smaller load to hold the drop, which
-costs gain. We kept five reference units and 1.47 kohm. With the core drawn at 0.5 um the least image
-rejection over the ten samples is 32.16 dB (sample 5) on the extracted core, 2.2 dB above the row,
-and the worst-corner gain is 17.08 dB at ss_cold (``signoff sim signoff/venmix_core.toml chain_cg
---corner tt --samples 10`` and ``signoff sim signoff/venmix.toml chain_cg`` at the six corners, on
-the tree of commit a500088, 2026-12-25).
+costs gain. We kept five reference units and a load of 11.6 um, which reads 1.46 kohm in an
+operating-point run at tt. With the core drawn at 0.5 um the least image rejection over the ten
+samples is 32.16 dB (sample 5) on the extracted core, 2.2 dB above the row, and the worst-corner
+gain is 17.08 dB at ss_cold (``signoff sim signoff/venmix_core.toml chain_cg --corner tt --samples
+10`` and ``signoff sim signoff/venmix.toml chain_cg`` at the six corners, on the tree of commit
+a500088, 2026-12-25).
