@@ -57,3 +57,12 @@ vlon en VSS dc 0 sin(0 {vpk*pwr(10, -gain_db/40)} {freq} 0 0 {180 - phase_deg/2}
 rlop ep P 50
 rlon en N 50
 .ends venmix_lo_source_imbalanced
+
+* ENABLES
+* The levels that the control logic holds once READY is high, from sources of their
+* own so that the supply current stays the receiver's.
+.subckt venmix_enables BIAS_EN RF_EN LOW_GAIN VSS low_gain=0
+vbias BIAS_EN VSS {vdd}
+vrf RF_EN VSS {vdd}
+vgain LOW_GAIN VSS {low_gain*vdd}
+.ends venmix_enables

@@ -14,7 +14,8 @@ xlo loinp loinn 0 venmix_lo_source_imbalanced vpk=0.32 freq=2.43e9 gain_db={lo_g
 vdd vdd 0 {vdd}
 
 * DEVICE UNDER TEST
-xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn vdd 0 venmix
+xen bias_en rf_en low_gain 0 venmix_enables
+xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn bias_en rf_en low_gain vdd 0 venmix
 xifi ifoutip ifoutin venmix_if_load
 xifq ifoutqp ifoutqn venmix_if_load
 

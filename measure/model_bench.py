@@ -17,7 +17,7 @@ CHAIN_DECK = ROOT / "benches" / "chain_cg.sp"
 TOP_NETLIST = ROOT / "netlist" / "venmix.spice"
 FIXTURES = ROOT / "benches" / "fixtures.spice"
 MODEL_DECKS = ROOT / "benches" / "model"
-TOP_PORTS = "RFIN LOINP LOINN IFOUTIP IFOUTIN IFOUTQP IFOUTQN VDD VSS"
+TOP_PORTS = "RFIN LOINP LOINN IFOUTIP IFOUTIN IFOUTQP IFOUTQN BIAS_EN RF_EN LOW_GAIN VDD VSS"
 CORES = ("xcorei", "xcoreq")
 SIDES = ("p", "n")
 

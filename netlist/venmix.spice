@@ -1,11 +1,11 @@
-.subckt venmix RFIN LOINP LOINN IFOUTIP IFOUTIN IFOUTQP IFOUTQN VDD VSS
+.subckt venmix RFIN LOINP LOINN IFOUTIP IFOUTIN IFOUTQP IFOUTQN BIAS_EN RF_EN LOW_GAIN VDD VSS
 
 * BIAS
-xbias ib_lna ib_mix ib_loi ib_loq ib_ifi ib_ifq VDD VSS venmix_bias
+xbias ib_lna ib_mix ib_loi ib_loq ib_ifi ib_ifq BIAS_EN RF_EN VDD VSS venmix_bias
 xcgbias ib_mix cg vbp VDD VSS venmix_cgbias
 
 * RF PATH
-xlna RFIN lna_out ib_lna VDD VSS venmix_lna
+xlna RFIN lna_out ib_lna LOW_GAIN VDD VSS venmix_lna
 xbalun lna_out rfp rfn VSS venmix_balun
 
 * I PATH

@@ -1,4 +1,4 @@
-.subckt venmix_lna RFIN OUT IB VDD VSS
+.subckt venmix_lna RFIN OUT IB LOW_GAIN VDD VSS
 
 * INPUT
 xcin1 RFIN g sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ four plates give 6 pF, so its series reactance in the gate branch stays small
