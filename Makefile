@@ -15,7 +15,7 @@ PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance geometric-q clean
 
 setup: $(VENV)/.done
 
@@ -89,6 +89,22 @@ image-tone: setup layout
 
 lo-imbalance: setup layout
 	signoff sim records/venmix.toml lo chain_cg --corner tt --at lo_gain_db=1 --at lo_phase_deg=5 -j 2 --out build/signoff/records-lo-imbalance
+
+# GEOMETRIC-Q RECORD OUTSIDE CI
+# A copy of the tracked tree with every coil and balun winding rewritten at its geometry's own
+# loss, run beside the tree as committed. The MIMs and the equaliser stay as sized at Q 8.
+GEOMETRIC := build/geometric-q
+geometric-q: setup layout
+	rm -rf $(GEOMETRIC) && mkdir -p $(GEOMETRIC)/tree/build
+	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(GEOMETRIC)/tree
+	cp -r build/gds $(GEOMETRIC)/tree/build/
+	python -m balun.design --geometric-q --root $(GEOMETRIC)/tree
+	signoff sim signoff/venmix.toml chain_cg nf cmrr --corner $(RECORD_CORNERS) --samples 0 -j $(PLOT_JOBS) \
+		--out build/signoff/records-q8
+	cd $(GEOMETRIC)/tree && signoff sim signoff/venmix.toml chain_cg nf cmrr --corner $(RECORD_CORNERS) --samples 0 \
+		-j $(PLOT_JOBS) --out $(CURDIR)/build/signoff/records-geometric-q
+	python -m measure.geometric_q build/signoff/records-q8 build/signoff/records-geometric-q \
+		--corners $(RECORD_CORNERS) --commit $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build $(VENV)

@@ -164,7 +164,16 @@ def scale_losses(model, q_target=stack.Q_TARGET, frequency=stack.F0):
     return model
 
 
-def design_coil(inductance, width=COIL_WIDTH, spacing=COIL_SPACING, turns=COIL_TURNS):
+def geometric_losses(model, frequency=stack.F0):
+    """The geometry's own series excess and substrate branch, unscaled."""
+    model.rexcess = model.geometric["r_f0"] - model.rdc
+    model.rsub = model.geometric["rsub"]
+    model.lmain = model.inductance - ladder_impedance(model.rexcess, frequency).imag / (2 * math.pi * frequency)
+    model.scale = 1.0
+    return model
+
+
+def design_coil(inductance, width=COIL_WIDTH, spacing=COIL_SPACING, turns=COIL_TURNS, geometric=False):
     outer = spiral_outer(inductance, width, spacing, turns)
     pitch = width + spacing
     segments = geometry.spiral_segments(outer, width, pitch, turns)
@@ -182,4 +191,4 @@ def design_coil(inductance, width=COIL_WIDTH, spacing=COIL_SPACING, turns=COIL_T
     model.lmain = inductance - ladder_impedance(model.rexcess, stack.F0).imag / (2 * math.pi * stack.F0)
     model.geometric["q"] = model.q(stack.F0)
     model.geometric["q_series"] = 2 * math.pi * stack.F0 * inductance / r_f0
-    return scale_losses(model)
+    return geometric_losses(model) if geometric else scale_losses(model)

@@ -185,6 +185,20 @@ def write_netlists(design, sizes, root=ROOT):
     (folder / "venmix_balun.spice").write_text(netlist.balun_subcircuit(design, sizes))
 
 
+def write_geometric_netlists(design, sizes, root):
+    """Every coil and winding at its geometry's own loss, with the MIMs and equaliser sized at Q 8."""
+    for winding in (design.xfmr.primary, design.xfmr.secondary):
+        xfmr.geometric_line_losses(winding)
+    q = [xfmr.line_q(winding) for winding in (design.xfmr.primary, design.xfmr.secondary)]
+    folder = pathlib.Path(root) / "netlist"
+    folder.mkdir(parents=True, exist_ok=True)
+    fits = netlist.fit_coil_family(geometric=True)
+    (folder / "venmix_coil.spice").write_text(netlist.coil_subcircuit(fits, "the geometry's own loss"))
+    (folder / "venmix_xfmr.spice").write_text(
+        netlist.xfmr_subcircuit(design.xfmr, "line Q %.2f and %.2f from the geometry" % tuple(q)))
+    (folder / "venmix_balun.spice").write_text(netlist.balun_subcircuit(design, sizes))
+
+
 def coil_values(inductance):
     model = coil.design_coil(inductance)
     return {"ind_nh": inductance * 1e9, "outer_um": model.outer * 1e6, "length_um": model.length * 1e6,
@@ -205,6 +219,8 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true",
                         help="fail if the committed netlists differ from what the script writes")
     parser.add_argument("--json", action="store_true", help="print the figures as JSON")
+    parser.add_argument("--geometric-q", action="store_true",
+                        help="write the netlists under --root with every coil at its geometry's own loss")
     args = parser.parse_args(argv)
 
     for value in args.coil:
@@ -228,6 +244,12 @@ def main(argv=None):
         if stale:
             print("stale generated netlists: " + " ".join(stale), file=sys.stderr)
             return 1
+    elif args.geometric_q:
+        if pathlib.Path(args.root).resolve() == pathlib.Path(ROOT).resolve():
+            print("--geometric-q writes a record's netlists, so it needs a --root outside the project",
+                  file=sys.stderr)
+            return 1
+        write_geometric_netlists(design, sizes, args.root)
     elif not args.no_write:
         write_netlists(design, sizes, args.root)
     if args.json:

@@ -82,6 +82,11 @@ def scale_line_losses(model, q_target=stack.Q_TARGET, frequency=stack.F0):
     return model
 
 
+def geometric_line_losses(model, frequency=stack.F0):
+    """The winding's own series excess and substrate branch, unscaled."""
+    return coil.geometric_losses(model, frequency)
+
+
 # WINDING GEOMETRY
 
 def bifilar_segments(outer, width, spacing, turns):

@@ -8,8 +8,10 @@ from pathlib import Path
 import numpy as np
 
 from measure import cascade, model_run
+from measure.chain import quadrature_figures
 from measure.cubic_fit import cubic_ratio
 from measure.iip3 import iip3_figures
+from measure.lo import path_phasors, phase_error
 from measure.waveform import MeasurementError, read_columns, tone_phasor
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -17,9 +19,14 @@ CHAIN_DECK = ROOT / "benches" / "chain_cg.sp"
 TOP_NETLIST = ROOT / "netlist" / "venmix.spice"
 FIXTURES = ROOT / "benches" / "fixtures.spice"
 MODEL_DECKS = ROOT / "benches" / "model"
+LO_DECK = ROOT / "benches" / "lo.sp"
 TOP_PORTS = "RFIN LOINP LOINN IFOUTIP IFOUTIN IFOUTQP IFOUTQN BIAS_EN RF_EN LOW_GAIN VDD VSS"
 CORES = ("xcorei", "xcoreq")
 SIDES = ("p", "n")
+
+# PATHS
+# Record columns and parameter names of each path. The I path keeps the single-path names.
+PATHS = {"i": "", "q": "_q"}
 
 # STIMULUS
 RF_HZ = 2.45e9
@@ -31,10 +38,16 @@ LINEAR_DBM = -40.0
 TWO_TONE_DBM = -30.0
 SLOPE_DBM = TWO_TONE_DBM - 6.0
 
+# LOW GAIN
+# The low-gain IIP3 lies near 0 dBm, so its two-tone runs 10 dB higher, with the
+# fit level kept the same step above it.
+LOW_TWO_TONE_DBM = -20.0
+
 # A single tone 10 log10(5) dB above the two-tone level gives a cubic fit whose
 # fifth-order share equals that of the two-tone's IM3, so the fit and the
 # two-tone see the same curvature.
 FIT_DBM = TWO_TONE_DBM + 10.0 * math.log10(5.0)
+LOW_FIT_DBM = LOW_TWO_TONE_DBM + 10.0 * math.log10(5.0)
 
 # The smooth limiter's knee only shapes the LO harmonics, whose products fall
 # outside the IF band, because the mixer's gain is normalised to its measured a1.
@@ -99,8 +112,13 @@ def replace_once(text, old, new):
     return text.replace(old, new)
 
 
-def chain_deck(header, netlist, pdbm=LINEAR_DBM, two_tone=False):
-    """The chain_cg deck itself, with its cells from signoff and only the stimulus changed."""
+def low_gain(text):
+    """The deck with the enables at their low-gain levels."""
+    return replace_once(text, " venmix_enables\n", " venmix_enables low_gain=1\n")
+
+
+def chain_deck(header, netlist, pdbm=LINEAR_DBM, two_tone=False, low=False):
+    """The chain_cg deck itself, with its cells from signoff and only the stimulus and gain changed."""
     lines = CHAIN_DECK.read_text().splitlines()
     body = [line for line in lines[1:] if not line.startswith(".include ../netlist/")]
     text = "\n".join([lines[0]] + header_lines(header, netlist) + [f".include {TOP_NETLIST}"] + body) + "\n"
@@ -110,7 +128,7 @@ def chain_deck(header, netlist, pdbm=LINEAR_DBM, two_tone=False):
         text = replace_once(text, "venmix_rf_source pdbm={pdbm} freq=2.45e9",
                             f"venmix_two_tone_source pdbm={{pdbm}} freq1={TONES_HZ[0]:.6g} freq2={TONES_HZ[1]:.6g}")
         text = replace_once(text, "vpk=0.32 freq=2.43e9", f"vpk=0.32 freq={TWO_TONE_LO_HZ:.6g}")
-    return text
+    return low_gain(text) if low else text
 
 
 def venmix_subckt():
@@ -137,13 +155,15 @@ def edited_top(name, remove=(), rename=(), add=(), parameters=""):
 
 
 def probed_subckt():
-    """Both cores behind one pair of zero-volt probes, and a current injection into the I load."""
+    """Both cores behind one pair of zero-volt probes, and a current injection into each path's load."""
     return edited_top("venmix_probed", parameters=" if_ac=0",
                       rename=[(f"{core} rfp rfn ", f"{core} rfp_core rfn_core ") for core in CORES],
                       add=["vprobe_p rfp rfp_core 0",
                            "vprobe_n rfn rfn_core 0",
                            "iinject_p VSS ifpi dc 0 ac {if_ac}",
-                           "iinject_n VSS ifni dc 0 ac {if_ac} 180"])
+                           "iinject_n VSS ifni dc 0 ac {if_ac} 180",
+                           "iinject_qp VSS ifpq dc 0 ac {if_ac}",
+                           "iinject_qn VSS ifnq dc 0 ac {if_ac} 180"])
 
 
 def terminated_subckt(terminations):
@@ -202,7 +222,7 @@ def driven_subckt(sources):
     return edited_top("venmix_driven", remove=["xbalun", "cw_rfp", "cw_rfn"], add=lines, parameters=" emf=0")
 
 
-def model_deck(name, header, netlist, extra, parameter=None):
+def model_deck(name, header, netlist, extra, parameter=None, low=False):
     lines = (MODEL_DECKS / name).read_text().splitlines()
     body = [line for line in lines[1:] if not line.startswith(".include ")]
     includes = header_lines(header, netlist) + [f".include {TOP_NETLIST}", f".include {FIXTURES}"]
@@ -212,7 +232,7 @@ def model_deck(name, header, netlist, extra, parameter=None):
         text, count = re.subn(rf"^\.param {key}=\S+$", f".param {key}={value:.6g}", text, flags=re.MULTILINE)
         if count != 1:
             raise MeasurementError(f"expected exactly one .param {key} in {name}")
-    return text
+    return low_gain(text) if low else text
 
 
 # RECORDS
@@ -224,10 +244,10 @@ def wave(folder, name, columns):
     return record
 
 
-def chain_record(folder):
-    """The I path of a chain_cg record, as time, vif and vemf."""
-    record = wave(folder, "chain_wave.txt", ("vif_i", "vemf"))
-    return {"time": record["time"], "vif": record["vif_i"], "vemf": record["vemf"]}
+def chain_record(folder, path="i"):
+    """One path of a chain_cg record, as time, vif and vemf."""
+    record = wave(folder, "chain_wave.txt", (f"vif_{path}", "vemf"))
+    return {"time": record["time"], "vif": record[f"vif_{path}"], "vemf": record["vemf"]}
 
 
 def chain_gain_db(record, rf_hz=RF_HZ, if_hz=IF_HZ):
@@ -239,15 +259,19 @@ def chain_gain_db(record, rf_hz=RF_HZ, if_hz=IF_HZ):
 
 
 def mixer_phasors(folder, rf_hz=RF_HZ, if_hz=IF_HZ, lo_hz=LO_HZ):
-    record = wave(folder, "mixer_wave.txt", ("vemf", "vrf", "vcore", "vlo", "vif"))
+    """Source and core input phasors, and each path's core output, IF output and LO."""
+    per_path = [f"{name}{suffix}" for suffix in PATHS.values() for name in ("vcore", "vlo", "vif")]
+    record = wave(folder, "mixer_wave.txt", ["vemf", "vrf"] + per_path)
     time_s = record["time"]
-    return {
+    phasors = {
         "emf": tone_phasor(time_s, record["vemf"], rf_hz),
         "rf": tone_phasor(time_s, record["vrf"], rf_hz),
-        "core": tone_phasor(time_s, record["vcore"], if_hz),
-        "if": tone_phasor(time_s, record["vif"], if_hz),
-        "lo": tone_phasor(time_s, record["vlo"], lo_hz),
     }
+    for suffix in PATHS.values():
+        phasors[f"core{suffix}"] = tone_phasor(time_s, record[f"vcore{suffix}"], if_hz)
+        phasors[f"if{suffix}"] = tone_phasor(time_s, record[f"vif{suffix}"], if_hz)
+        phasors[f"lo{suffix}"] = tone_phasor(time_s, record[f"vlo{suffix}"], lo_hz)
+    return phasors
 
 
 def lna_phasors(folder, rf_hz=RF_HZ):
@@ -257,14 +281,23 @@ def lna_phasors(folder, rf_hz=RF_HZ):
 
 
 def if_response(folder):
+    """Frequency, and each path's load and output response to the current injected into its load."""
     columns = read_columns(folder / "if_response.txt")
-    for name in ("frequency", "load", "output"):
+    for name in ["frequency"] + [f"{kind}{suffix}" for suffix in PATHS.values() for kind in ("load", "output")]:
         if name not in columns:
             raise MeasurementError(f"{folder.name}: column {name} is missing")
     frequency = columns["frequency"]
     if frequency[0] > 1.01e6 or frequency[-1] < 0.99e9:
         raise MeasurementError("the IF response does not span 1 MHz to 1 GHz")
-    return frequency, columns["load"], columns["output"]
+    responses = {path: (columns[f"load{suffix}"], columns[f"output{suffix}"]) for path, suffix in PATHS.items()}
+    return frequency, responses
+
+
+def lo_phase_deg(folder, lo_hz=LO_HZ):
+    """I/Q LO phase error at the quad gates from the LO bench's record."""
+    record = wave(folder, "lo_wave.txt", ("v(xdut.lopi)", "v(xdut.loni)", "v(xdut.lopq)", "v(xdut.lonq)"))
+    phasors, _ = path_phasors(record, lo_hz)
+    return phase_error(phasors)
 
 
 def at_frequency(frequency, values, target):
@@ -341,49 +374,76 @@ def drive_emf(target_v, impedance, admittance):
     return target_v * divider
 
 
-def block_parameters(gain, lna, frequency, load, output, mixer):
-    """Model parameters from the block records alone.
-
-    lna and mixer map "linear" and "fit" to their phasors. The mixer's input is
-    referred to the source EMF through its small-signal divider, so the common-gate
-    input's own distortion, which flows back into the source impedance, is booked
-    in the mixer's cubic term.
-    """
+def lna_parameters(lna):
+    """a1 and a3 of the LNA from its linear and fit phasors, and its a3/a1."""
     lna_a1 = abs(lna["linear"][1]) / abs(lna["linear"][0])
     lna_ratio = cubic_ratio(*lna["linear"], *lna["fit"])
+    return {"lna_a1": lna_a1, "lna_a3": lna_ratio * lna_a1}, lna_ratio
 
+
+def path_parameters(frequency, load, output, mixer, suffix):
+    """One path's mixer, IF pole and IF buffer from its own columns of the block records."""
     pole_hz = single_pole_hz(frequency, output / output[0], IF_BAND_TOP_HZ)
     ifbuf_a1 = output[0] / load[0]
     buffer_droop = at_frequency(frequency, output / load, IF_HZ) / ifbuf_a1
 
     linear, fit = mixer["linear"], mixer["fit"]
     divider = linear["rf"] / linear["emf"]
-    mixer_a1 = abs(linear["core"]) / abs(linear["rf"]) * buffer_droop / pole_response(pole_hz, IF_HZ)
-    mixer_ratio = cubic_ratio(linear["rf"], linear["core"], fit["emf"] * divider, fit["core"])
-    ifbuf_ratio = cubic_ratio(linear["core"], linear["if"], fit["core"], fit["if"])
-
+    core_linear, core_fit = linear[f"core{suffix}"], fit[f"core{suffix}"]
+    mixer_a1 = abs(core_linear) / abs(linear["rf"]) * buffer_droop / pole_response(pole_hz, IF_HZ)
+    mixer_ratio = cubic_ratio(linear["rf"], core_linear, fit["emf"] * divider, core_fit)
+    ifbuf_ratio = cubic_ratio(core_linear, linear[f"if{suffix}"], core_fit, fit[f"if{suffix}"])
+    name = "mixer_q" if suffix else "mixer"
+    lo = "lo_q" if suffix else "lo"
+    buffer = "ifbuf_q" if suffix else "ifbuf"
     parameters = {
-        "lna_a1": lna_a1,
-        "lna_a3": lna_ratio * lna_a1,
+        f"{name}_a1": mixer_a1,
+        f"{name}_a3": mixer_ratio * mixer_a1,
+        f"{name}_if_pole_hz": pole_hz,
+        f"{lo}_amplitude_v": abs(linear[f"lo{suffix}"]),
+        f"{buffer}_a1": ifbuf_a1,
+        f"{buffer}_a3": ifbuf_ratio * ifbuf_a1,
+    }
+    figures = {f"mixer_cubic_per_v2{suffix}": mixer_ratio, f"ifbuf_cubic_per_v2{suffix}": ifbuf_ratio}
+    return parameters, figures
+
+
+def conversion_phase_deg(phasors, suffix):
+    """A core's IF phase against its RF input and its own LO, which the IF takes negated."""
+    return math.degrees(np.angle(phasors[f"core{suffix}"] * phasors[f"lo{suffix}"] / phasors["rf"]))
+
+
+def block_parameters(gain, lna, frequency, responses, mixer, lo_phase):
+    """Model parameters from the block records alone.
+
+    lna and mixer map "linear" and "fit" to their phasors, and responses maps each
+    path to its IF load and output. The mixer's input is referred to the source EMF
+    through its small-signal divider, so the common-gate input's own distortion,
+    which flows back into the source impedance, is booked in the mixer's cubic term.
+    """
+    parameters, lna_ratio = lna_parameters(lna)
+    parameters |= {
         "balun_p_mag": abs(gain["p"]),
         "balun_p_deg": math.degrees(np.angle(gain["p"])),
         "balun_n_mag": abs(gain["n"]),
         "balun_n_deg": math.degrees(np.angle(gain["n"])),
-        "mixer_a1": mixer_a1,
-        "mixer_a3": mixer_ratio * mixer_a1,
-        "mixer_if_pole_hz": pole_hz,
-        "lo_amplitude_v": abs(linear["lo"]),
         "lo_switch_v": QUAD_SWITCH_V,
-        "ifbuf_a1": ifbuf_a1,
-        "ifbuf_a3": ifbuf_ratio * ifbuf_a1,
+        "lo_phase_deg": lo_phase,
     }
-    figures = {
-        "lna_cubic_per_v2": lna_ratio,
-        "mixer_cubic_per_v2": mixer_ratio,
-        "ifbuf_cubic_per_v2": ifbuf_ratio,
+
+    # The Q core's conversion phase against its own LO differs from the I core's where
+    # their LO waveforms differ, so it is kept beside the LO phase error.
+    difference = conversion_phase_deg(mixer["linear"], PATHS["q"]) - conversion_phase_deg(mixer["linear"], PATHS["i"])
+    parameters["mixer_q_phase_deg"] = (difference + 180.0) % 360.0 - 180.0
+    figures = {"lna_cubic_per_v2": lna_ratio}
+    for path, suffix in PATHS.items():
+        values, path_figures = path_parameters(frequency, *responses[path], mixer, suffix)
+        parameters |= values
+        figures |= path_figures
+    figures |= {
         "chain_cubic_per_v2": chain_cubic(parameters),
         "balun_ac_db": 20.0 * math.log10(abs(gain["p"] - gain["n"])),
-        "mixer_input_v": abs(linear["rf"]),
+        "mixer_input_v": abs(mixer["linear"]["rf"]),
     }
     return parameters, figures
 
@@ -396,8 +456,19 @@ def chain_cubic(parameters):
 
 
 # CHARACTERISATION
+def lna_runs(work, header, netlist, terminated, levels, low=False):
+    """The LNA's phasors on the linear terminations at the linear and fit levels."""
+    lna = {}
+    for label, level in zip(("linear", "fit"), levels):
+        folder = work / f"lna{'_low' if low else ''}_{label}"
+        run_ngspice(folder, model_deck("lna_terminated.sp", header, netlist, terminated, ("pdbm", level), low))
+        lna[label] = lna_phasors(folder)
+    return lna
+
+
 def characterise(work, header, netlist):
-    """Block runs at this corner and the model parameters that they give. No chain run is read."""
+    """Block runs at this corner and the model parameters that they give, in high gain and in low gain.
+    No chain run is read."""
     # BALUN GAINS AND COMMON-GATE INPUT, LO AT DC BALANCE
     log = run_ngspice(work / "balun_ac", model_deck("balun_ac.sp", header, netlist, probed_subckt()))
     gain, admittance = balun_figures(log)
@@ -406,11 +477,8 @@ def characterise(work, header, netlist):
     omega = 2.0 * math.pi * RF_HZ
     terminations = {side: (1.0 / value.real, max(value.imag / omega, 0.0)) for side, value in admittance.items()}
     terminated = terminated_subckt(terminations)
-    lna = {}
-    for label, level in (("linear", LINEAR_DBM), ("fit", FIT_DBM)):
-        folder = work / f"lna_{label}"
-        run_ngspice(folder, model_deck("lna_terminated.sp", header, netlist, terminated, ("pdbm", level)))
-        lna[label] = lna_phasors(folder)
+    lna = lna_runs(work, header, netlist, terminated, (LINEAR_DBM, FIT_DBM))
+    lna_low = lna_runs(work, header, netlist, terminated, (LINEAR_DBM, LOW_FIT_DBM), low=True)
 
     # BALUN OUTPUT IMPEDANCE, CORES REMOVED
     log = run_ngspice(work / "balun_zout", model_deck("balun_zout.sp", header, netlist, unloaded_subckt()))
@@ -420,7 +488,12 @@ def characterise(work, header, netlist):
     # IF RESPONSE
     if_dir = work / "if_ac"
     run_ngspice(if_dir, model_deck("if_ac.sp", header, netlist, probed_subckt()))
-    frequency, load, output = if_response(if_dir)
+    frequency, responses = if_response(if_dir)
+
+    # LO PATH
+    lo_dir = work / "lo"
+    run_ngspice(lo_dir, model_deck(LO_DECK, header, netlist, ""))
+    lo_phase = lo_phase_deg(lo_dir)
 
     # MIXER FROM THE IDEAL SOURCE
     # The drive puts the input that the LNA and balun parameters predict across the cores.
@@ -437,19 +510,27 @@ def characterise(work, header, netlist):
     if abs(miss_db) > DRIVE_TOLERANCE_DB:
         raise MeasurementError(f"the mixer drive missed its target by {miss_db:.2f} dB")
 
-    parameters, figures = block_parameters(gain, lna, frequency, load, output, mixer)
+    parameters, figures = block_parameters(gain, lna, frequency, responses, mixer, lo_phase)
+    low, low_ratio = lna_parameters(lna_low)
+    low_parameters = parameters | low
+    figures |= {"lna_low_cubic_per_v2": low_ratio, "chain_low_cubic_per_v2": chain_cubic(low_parameters)}
     figures |= {f"cg_input_ohm_{side}": terminations[side][0] for side in SIDES}
     figures |= {f"balun_source_ohm_{side}": impedance[side].real for side in SIDES}
     figures |= {f"balun_source_dc_ohm_{side}": resistance[side] for side in SIDES}
-    return parameters, figures
+    return parameters, low_parameters, figures
 
 
 # REFERENCE
-def reference_gain(work, header, netlist):
-    """cg_transistor_db of the I path from one chain_cg run, the reference that gives no parameter."""
-    folder = work / "chain_linear"
-    run_ngspice(folder, chain_deck(header, netlist))
-    return chain_gain_db(chain_record(folder))
+def reference_gain(work, header, netlist, low=False):
+    """Each path's conversion gain and the image rejection from one chain_cg run, the reference
+    that gives no parameter."""
+    folder = work / ("chain_low_linear" if low else "chain_linear")
+    run_ngspice(folder, chain_deck(header, netlist, low=low))
+    records = {path: chain_record(folder, path) for path in PATHS}
+    reference = {f"cg_transistor{suffix}_db": chain_gain_db(records[path]) for path, suffix in PATHS.items()}
+    phasors = [tone_phasor(records[path]["time"], records[path]["vif"], IF_HZ) for path in PATHS]
+    reference["irr_transistor_db"] = quadrature_figures(*phasors)["irr_db"]
+    return reference
 
 
 def reference_two_tone(work, header, netlist):
@@ -471,11 +552,32 @@ def reference_two_tone(work, header, netlist):
 
 
 def agreement(model, reference):
+    """The model against the transistors. Each path's gain is judged, so the error is the larger."""
+    errors = {path: abs(model[f"cg_model{suffix}_db"] - reference[f"cg_transistor{suffix}_db"])
+              for path, suffix in PATHS.items()}
     return {
         "cg_model_db": model["cg_model_db"],
-        "cg_error_db": abs(model["cg_model_db"] - reference["cg_transistor_db"]),
+        "cg_model_q_db": model["cg_model_q_db"],
+        "cg_error_db": max(errors.values()),
         "iip3_dbm": model["iip3_dbm"],
         "iip3_error_db": abs(model["iip3_dbm"] - reference["iip3_transistor_dbm"]),
+        "irr_model_db": model["irr_model_db"],
+        "irr_error_db": abs(model["irr_model_db"] - reference["irr_transistor_db"]),
+    }
+
+
+def low_gain_agreement(model, reference):
+    errors = {path: abs(model[f"cg_model{suffix}_db"] - reference[f"cg_transistor{suffix}_db"])
+              for path, suffix in PATHS.items()}
+    return {
+        "cg_low_model_db": model["cg_model_db"],
+        "cg_low_model_q_db": model["cg_model_q_db"],
+        "cg_low_transistor_db": reference["cg_transistor_db"],
+        "cg_low_transistor_q_db": reference["cg_transistor_q_db"],
+        "cg_low_error_db": max(errors.values()),
+        "iip3_low_dbm": model["iip3_dbm"],
+        "iip3_low_lower_dbm": model["iip3_lower_dbm"],
+        "iip3_low_upper_dbm": model["iip3_upper_dbm"],
     }
 
 
@@ -488,18 +590,26 @@ def main(argv=None):
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        parameters, figures = characterise(work, header, netlist)
+        parameters, low_parameters, figures = characterise(work, header, netlist)
+        image = model_run.compile_model(work / "model")
         parameter_file = work / "model_parameters.txt"
         model_run.write_parameters(parameter_file, parameters)
-        image = model_run.compile_model(work / "model")
         model = model_run.model_figures(image, str(parameter_file), str(work / "model"), MODEL_STEP_S, TWO_TONE_DBM)
-        reference = {"cg_transistor_db": reference_gain(work, header, netlist)}
+        (work / "model_low").mkdir(exist_ok=True)
+        low_file = work / "model_parameters_low.txt"
+        model_run.write_parameters(low_file, low_parameters)
+        low_model = model_run.model_figures(image, str(low_file), str(work / "model_low"), MODEL_STEP_S,
+                                            LOW_TWO_TONE_DBM)
+        reference = reference_gain(work, header, netlist)
         reference |= reference_two_tone(work, header, netlist)
+        low_reference = reference_gain(work, header, netlist, low=True)
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    figures = {"two_tone_dbm": TWO_TONE_DBM, **reference, **agreement(model, reference), **figures}
-    for name, value in {**figures, **parameters}.items():
+    figures = {"two_tone_dbm": TWO_TONE_DBM, "low_two_tone_dbm": LOW_TWO_TONE_DBM, **reference,
+               **agreement(model, reference), **low_gain_agreement(low_model, low_reference), **figures}
+    low_lna = {f"lna_low_{name[4:]}": low_parameters[name] for name in ("lna_a1", "lna_a3")}
+    for name, value in {**figures, **parameters, **low_lna}.items():
         print(f"{name} = {value:.6g}")
     return 0
 

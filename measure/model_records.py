@@ -36,9 +36,9 @@ IF_LO_HZ = 2.43e9
 IF_LEVEL_DBM = -40.0
 SETTLE_S = 50e-9
 SHORTEST_WINDOW_S = 100e-9
-IF_COLUMNS = ("if_mhz", "cg_db", "window_ns", "failure")
-MERGED_COLUMNS = ("corner", "if_mhz", "cg_db", "failure")
-RUN_KEYS = ("corner", "date", "core", "model_step_ps", "cg_transistor_db")
+IF_COLUMNS = ("if_mhz", "cg_db", "irr_db", "window_ns", "failure")
+MERGED_COLUMNS = ("corner", "if_mhz", "cg_db", "irr_db", "failure")
+RUN_KEYS = ("corner", "date", "core", "model_step_ps", "cg_transistor_db", "irr_transistor_db")
 
 
 # GENERATED FILES
@@ -132,11 +132,11 @@ def netlist_words(core):
     return "every block as its schematic"
 
 
-def model_setup(work, header, netlist):
-    """Characterise the blocks at this corner and compile the model."""
-    parameters, figures = model_bench.characterise(work, header, netlist)
-    parameter_file = work / "model_parameters.txt"
-    model_run.write_parameters(parameter_file, parameters)
+def model_setup(work, header, netlist, low=False):
+    """Characterise the blocks at this corner and compile the model, in high gain or in low gain."""
+    parameters, low_parameters, figures = model_bench.characterise(work, header, netlist)
+    parameter_file = work / ("model_parameters_low.txt" if low else "model_parameters.txt")
+    model_run.write_parameters(parameter_file, low_parameters if low else parameters)
     image = model_run.compile_model(str(work / "model"))
     return image, str(parameter_file), figures
 
@@ -381,26 +381,41 @@ def if_window_s(if_hz, shortest_s=SHORTEST_WINDOW_S, grid_s=model_run.RECORD_STE
     raise MeasurementError(f"no window of up to {most_cycles} periods of {if_hz:g} Hz is whole {grid_s:g} s steps")
 
 
-def model_if_gain(image, parameters, folder, if_mhz):
-    """Model conversion gain in dB with the RF tone at LO + IF, and the window it was read over."""
-    if_hz = if_mhz * 1e6
-    window = if_window_s(if_hz)
+def model_if_run(image, parameters, record, rf_hz, if_hz, window):
+    """Both paths' IF phasors over the window, for one RF tone of IF_LEVEL_DBM available."""
     amplitude = model_run.available_amplitude(IF_LEVEL_DBM)
-    record = os.path.join(folder, f"if_{if_mhz:g}mhz.txt")
-    columns = model_run.run_model(image, parameters, record, [(IF_LO_HZ + if_hz, amplitude)], IF_LO_HZ,
+    columns = model_run.run_model(image, parameters, record, [(rf_hz, amplitude)], IF_LO_HZ,
                                   model_bench.MODEL_STEP_S, window_s=(SETTLE_S, SETTLE_S + window))
     cycles = if_hz * (columns["time"][-1] - columns["time"][0])
     if abs(cycles - round(cycles)) > 1e-6:
         raise MeasurementError(f"the record holds {cycles:.6g} periods of {if_hz:g} Hz")
-    return 20.0 * math.log10(tone_amplitude(columns["time"], columns["vif"], if_hz) / amplitude), window
+    return [tone_phasor(columns["time"], columns[name], if_hz) / amplitude for name in ("vif", "vif_q")]
+
+
+def model_if_gain(image, parameters, folder, if_mhz):
+    """Model conversion gain of the I path in dB with the RF tone at LO + IF, the image rejection
+    from a second run with the tone at LO - IF, and the window both were read over.
+
+    Ideal IF combination is I + jQ, which adds the wanted sideband (I leading Q) and
+    cancels the image."""
+    if_hz = if_mhz * 1e6
+    window = if_window_s(if_hz)
+    wanted = model_if_run(image, parameters, os.path.join(folder, f"if_{if_mhz:g}mhz.txt"),
+                          IF_LO_HZ + if_hz, if_hz, window)
+    image_tone = model_if_run(image, parameters, os.path.join(folder, f"if_{if_mhz:g}mhz_image.txt"),
+                              IF_LO_HZ - if_hz, if_hz, window)
+    combined = [abs(i + 1j * q) for i, q in (wanted, image_tone)]
+    if not min(combined) > 0:
+        raise MeasurementError(f"no IF output after combination at {if_mhz:g} MHz")
+    return 20.0 * math.log10(abs(wanted[0])), 20.0 * math.log10(combined[0] / combined[1]), window
 
 
 def if_point(image, parameters, folder, if_mhz):
     try:
-        gain_db, window = model_if_gain(image, parameters, folder, if_mhz)
+        gain_db, irr_db, window = model_if_gain(image, parameters, folder, if_mhz)
     except FAILURES as error:
         return {"if_mhz": if_mhz, "failure": str(error)}
-    return {"if_mhz": if_mhz, "cg_db": gain_db, "window_ns": window * 1e9, "failure": ""}
+    return {"if_mhz": if_mhz, "cg_db": gain_db, "irr_db": irr_db, "window_ns": window * 1e9, "failure": ""}
 
 
 def corner_record(records, corner):
@@ -413,7 +428,8 @@ def if_sweep(records):
     path = corner_record(records, corner)
     remove([path])
     facts = {"corner": corner, "date": datetime.date.today().isoformat(), "core": mixer_core_source(netlist),
-             "model_step_ps": f"{model_bench.MODEL_STEP_S * 1e12:g}", "cg_transistor_db": "failed"}
+             "model_step_ps": f"{model_bench.MODEL_STEP_S * 1e12:g}", "cg_transistor_db": "failed",
+             "irr_transistor_db": "failed"}
 
     try:
         image, parameters, _ = model_setup(work, header, netlist)
@@ -422,15 +438,19 @@ def if_sweep(records):
     else:
         rows = [if_point(image, parameters, str(work / "model"), if_mhz) for if_mhz in IF_MHZ]
     try:
-        facts["cg_transistor_db"] = f"{model_bench.reference_gain(work, header, netlist):.4f}"
+        reference = model_bench.reference_gain(work, header, netlist)
+        facts["cg_transistor_db"] = f"{reference['cg_transistor_db']:.4f}"
+        facts["irr_transistor_db"] = f"{reference['irr_transistor_db']:.4f}"
     except FAILURES:
         pass
 
     run = "run " + " ".join(f"{key}={facts[key]}" for key in RUN_KEYS)
     write_csv(path, [generated_note("if-sweep", "if-sweep"), run], IF_COLUMNS, rows)
     figures = {f"cg_model_{row['if_mhz']:g}mhz_db": row["cg_db"] for row in rows if not row["failure"]}
-    if facts["cg_transistor_db"] != "failed":
-        figures["cg_transistor_db"] = float(facts["cg_transistor_db"])
+    figures |= {f"irr_model_{row['if_mhz']:g}mhz_db": row["irr_db"] for row in rows if not row["failure"]}
+    for name in ("cg_transistor_db", "irr_transistor_db"):
+        if facts[name] != "failed":
+            figures[name] = float(facts[name])
     return figures, [f"IF {row['if_mhz']:g} MHz at {corner}: {row['failure']}" for row in rows if row["failure"]]
 
 
@@ -465,7 +485,7 @@ def if_sweep_note(corners, tables):
     lines = [
         f"<!-- {generated_note('if-sweep', 'if-merge')} -->",
         "",
-        "# Conversion gain against IF frequency",
+        "# Conversion gain and image rejection against IF frequency",
         "",
         f"We read the model's conversion gain from {IF_MHZ[0]} to {IF_MHZ[-1]} MHz of IF, with the LO at "
         f"{IF_LO_HZ / 1e9:g} GHz and one RF tone of {IF_LEVEL_DBM:g} dBm available at LO + IF. The gain is "
@@ -474,8 +494,13 @@ def if_sweep_note(corners, tables):
         f"{step_ps:g} ps. Each corner's parameters come from the transistor runs of the model bench's "
         "characterisation at that corner, in the same bench run.",
         "",
-        "The last row gives the transistor chain's cg_db at 20 MHz from the same characterisation, for "
-        "comparison with the model's 20 MHz row.",
+        "The image rejection comes from a second run with the tone at LO - IF. Each run's I and Q "
+        "phasors are combined as I + jQ, the ideal IF combination, which adds the wanted sideband and "
+        "cancels the image, and the rejection is the ratio of the two combined outputs. The Q path's "
+        "gain, IF pole and LO phase error come from its own block runs in the same characterisation.",
+        "",
+        "The last row of each table gives the transistor chain's figure at 20 MHz from the same "
+        "characterisation, for comparison with the model's 20 MHz row.",
         "",
         "## Gain (dB)",
         "",
@@ -491,6 +516,18 @@ def if_sweep_note(corners, tables):
     transistor = [tables[corner][0].get("cg_transistor_db", "failed") for corner in corners]
     transistor = [value if value == "failed" else f"{float(value):.2f}" for value in transistor]
     lines += ["| Transistors, 20 MHz | | " + " | ".join(transistor) + " |", ""]
+
+    lines += ["## Image rejection (dB)", "", "| IF (MHz) | " + " | ".join(corners) + " |",
+              "|---|" + "---|" * len(corners)]
+    for index, if_mhz in enumerate(IF_MHZ):
+        values = []
+        for corner in corners:
+            row = tables[corner][1][index]
+            values.append("failed" if row["failure"] else f"{row['irr_db']:.1f}")
+        lines.append(f"| {if_mhz} | " + " | ".join(values) + " |")
+    transistor = [tables[corner][0].get("irr_transistor_db", "failed") for corner in corners]
+    transistor = [value if value == "failed" else f"{float(value):.1f}" for value in transistor]
+    lines += ["| Transistors, 20 MHz | " + " | ".join(transistor) + " |", ""]
 
     failures = [(corner, row) for corner in corners for row in tables[corner][1] if row["failure"]]
     if failures:

@@ -7,9 +7,10 @@ import subprocess
 import sys
 from glob import glob
 
+from measure.chain import quadrature_figures
 from measure.iip3 import iip3_figures
 from measure.post import report
-from measure.waveform import MeasurementError, read_columns, tone_amplitude
+from measure.waveform import MeasurementError, read_columns, tone_amplitude, tone_phasor
 
 MODEL_DIR = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model")
 TOP = "venmix_model_tb"
@@ -19,7 +20,8 @@ RECORD_STEP_S = 100e-12
 PARAMETER_NAMES = (
     "lna_a1", "lna_a3", "balun_p_mag", "balun_p_deg", "balun_n_mag", "balun_n_deg",
     "mixer_a1", "mixer_a3", "mixer_if_pole_hz", "lo_amplitude_v", "lo_switch_v",
-    "ifbuf_a1", "ifbuf_a3",
+    "ifbuf_a1", "ifbuf_a3", "mixer_q_a1", "mixer_q_a3", "mixer_q_if_pole_hz", "mixer_q_phase_deg", "lo_q_amplitude_v",
+    "lo_phase_deg", "ifbuf_q_a1", "ifbuf_q_a3",
 )
 
 # FIGURE STIMULI
@@ -109,7 +111,7 @@ def compile_model(folder):
 
 
 def run_model(image, parameters, record, tones, lo_hz, step_s=1e-12, window_s=WINDOW_S, record_step_s=RECORD_STEP_S):
-    """Run the chain on one or two (frequency, available amplitude) tones and return its IF record."""
+    """Run the chain on one or two (frequency, available amplitude) tones and return both paths' IF record."""
     if not 1 <= len(tones) <= 2:
         raise MeasurementError(f"{len(tones)} tones given, the testbench takes one or two")
     decimate = round(record_step_s / step_s)
@@ -132,8 +134,8 @@ def run_model(image, parameters, record, tones, lo_hz, step_s=1e-12, window_s=WI
         raise MeasurementError(f"vvp exited with {result.returncode}: {(result.stdout + result.stderr).strip()}")
 
     columns = read_columns(record)
-    if sorted(columns) != ["time", "vif"]:
-        raise MeasurementError(f"{record} holds columns {sorted(columns)}, expected time and vif")
+    if sorted(columns) != ["time", "vif", "vif_q"]:
+        raise MeasurementError(f"{record} holds columns {sorted(columns)}, expected time, vif and vif_q")
     time = columns["time"]
     rows = round((window_s[1] - window_s[0]) / record_step_s) + 1
     if time.size != rows or abs(time[0] - window_s[0]) > 1e-3 * record_step_s \
@@ -144,11 +146,15 @@ def run_model(image, parameters, record, tones, lo_hz, step_s=1e-12, window_s=WI
 
 
 def model_figures(image, parameters, folder, step_s=1e-12, level_dbm=TWO_TONE_LEVEL_DBM):
-    """Conversion gain and two-tone IIP3 of the model on the datasheet's stimuli."""
+    """Conversion gain, image rejection and two-tone IIP3 of the model on the datasheet's stimuli."""
     amplitude = available_amplitude(GAIN_LEVEL_DBM)
     gain = run_model(image, parameters, os.path.join(folder, "gain.txt"), [(GAIN_RF_HZ, amplitude)],
                      GAIN_LO_HZ, step_s)
-    if_amplitude = tone_amplitude(gain["time"], gain["vif"], abs(GAIN_RF_HZ - GAIN_LO_HZ))
+    if_hz = abs(GAIN_RF_HZ - GAIN_LO_HZ)
+    if_amplitude = tone_amplitude(gain["time"], gain["vif"], if_hz)
+    if_amplitude_q = tone_amplitude(gain["time"], gain["vif_q"], if_hz)
+    quadrature = quadrature_figures(tone_phasor(gain["time"], gain["vif"], if_hz),
+                                    tone_phasor(gain["time"], gain["vif_q"], if_hz))
 
     amplitude = available_amplitude(level_dbm)
     two_tone = run_model(image, parameters, os.path.join(folder, "two_tone.txt"),
@@ -157,6 +163,10 @@ def model_figures(image, parameters, folder, step_s=1e-12, level_dbm=TWO_TONE_LE
     linearity = iip3_figures(two_tone, f1_if, f2_if, amplitude, amplitude)
     return {
         "cg_model_db": 20.0 * math.log10(if_amplitude / available_amplitude(GAIN_LEVEL_DBM)),
+        "cg_model_q_db": 20.0 * math.log10(if_amplitude_q / available_amplitude(GAIN_LEVEL_DBM)),
+        "iq_gain_model_db": quadrature["iq_gain_db"],
+        "iq_phase_model_deg": quadrature["iq_phase_deg"],
+        "irr_model_db": quadrature["irr_db"],
         "iip3_dbm": linearity["iip3_dbm"],
         "iip3_lower_dbm": linearity["iip3_lower_dbm"],
         "iip3_upper_dbm": linearity["iip3_upper_dbm"],

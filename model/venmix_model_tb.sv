@@ -1,4 +1,4 @@
-// Testbench that drives the receive chain model with one or two RF tones and records the IF.
+// Testbench that drives the receive chain model with one or two RF tones and records both IF paths.
 `timescale 1fs / 1fs
 
 module venmix_model_tb;
@@ -6,7 +6,7 @@ module venmix_model_tb;
   localparam real    PI = 3.14159265358979323846;
   localparam real    MAX_STEP_S = 5e-12;
   localparam real    RECORD_STEP_S = 100e-12;  // default record grid
-  localparam integer COUNT = 13;
+  localparam integer COUNT = 21;
 
   // PARAMETER FILE
   string names [0:COUNT-1];
@@ -20,12 +20,14 @@ module venmix_model_tb;
 
   // CHAIN
   bit       sample = 0;
-  real      source = 0.0, lo = 0.0;
+  real      source = 0.0, lo = 0.0, lo_q = 0.0;
   real      lna_a1, lna_a3;
   real      balun_p_mag, balun_p_deg, balun_n_mag, balun_n_deg;
   real      mixer_a1, mixer_a3, mixer_if_pole_hz, lo_amplitude_v, lo_switch_v;
   real      ifbuf_a1, ifbuf_a3;
-  wire real out, rf_p, rf_n, mixer_if, vif;
+  real      mixer_q_a1, mixer_q_a3, mixer_q_if_pole_hz, mixer_q_phase_deg, lo_q_amplitude_v, lo_phase_deg;
+  real      ifbuf_q_a1, ifbuf_q_a3;
+  wire real out, rf_p, rf_n, mixer_if, vif, mixer_q_if, vif_q;
 
   venmix_lna_model lna (
       .x(source), .a1(lna_a1), .a3(lna_a3), .y(out)
@@ -45,6 +47,17 @@ module venmix_model_tb;
 
   venmix_ifbuf_model ifbuf (
       .x(mixer_if), .a1(ifbuf_a1), .a3(ifbuf_a3), .y(vif)
+  );
+
+  // Q PATH
+  venmix_mixer_model mixer_q (
+      .sample(sample), .step_s(step), .rf_p(rf_p), .rf_n(rf_n), .lo(lo_q),
+      .a1(mixer_q_a1), .a3(mixer_q_a3), .if_pole_hz(mixer_q_if_pole_hz),
+      .lo_amplitude_v(lo_q_amplitude_v), .lo_switch_v(lo_switch_v), .y(mixer_q_if)
+  );
+
+  venmix_ifbuf_model ifbuf_q (
+      .x(mixer_q_if), .a1(ifbuf_q_a1), .a3(ifbuf_q_a3), .y(vif_q)
   );
 
   // NUMBER SYNTAX
@@ -120,7 +133,8 @@ module venmix_model_tb;
     string  line, name, token, extra;
     names = '{"lna_a1", "lna_a3", "balun_p_mag", "balun_p_deg", "balun_n_mag", "balun_n_deg",
               "mixer_a1", "mixer_a3", "mixer_if_pole_hz", "lo_amplitude_v", "lo_switch_v",
-              "ifbuf_a1", "ifbuf_a3"};
+              "ifbuf_a1", "ifbuf_a3", "mixer_q_a1", "mixer_q_a3", "mixer_q_if_pole_hz", "mixer_q_phase_deg",
+              "lo_q_amplitude_v", "lo_phase_deg", "ifbuf_q_a1", "ifbuf_q_a3"};
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open parameter file %s", path);
     number = 0;
@@ -187,12 +201,21 @@ module venmix_model_tb;
     lo_switch_v = parameter_value("lo_switch_v");
     ifbuf_a1 = parameter_value("ifbuf_a1");
     ifbuf_a3 = parameter_value("ifbuf_a3");
-    if (!(mixer_if_pole_hz > 0.0 && lo_amplitude_v > 0.0 && lo_switch_v > 0.0))
-      $fatal(1, "%s: mixer_if_pole_hz, lo_amplitude_v and lo_switch_v must be positive", parameter_path);
+    mixer_q_a1 = parameter_value("mixer_q_a1");
+    mixer_q_a3 = parameter_value("mixer_q_a3");
+    mixer_q_if_pole_hz = parameter_value("mixer_q_if_pole_hz");
+    mixer_q_phase_deg = parameter_value("mixer_q_phase_deg");
+    lo_q_amplitude_v = parameter_value("lo_q_amplitude_v");
+    lo_phase_deg = parameter_value("lo_phase_deg");
+    ifbuf_q_a1 = parameter_value("ifbuf_q_a1");
+    ifbuf_q_a3 = parameter_value("ifbuf_q_a3");
+    if (!(mixer_if_pole_hz > 0.0 && mixer_q_if_pole_hz > 0.0 && lo_amplitude_v > 0.0
+          && lo_q_amplitude_v > 0.0 && lo_switch_v > 0.0))
+      $fatal(1, "%s: the IF poles, LO amplitudes and lo_switch_v must be positive", parameter_path);
 
     record = $fopen(record_path, "w");
     if (record == 0) $fatal(1, "cannot write %s", record_path);
-    $fwrite(record, "time vif\n");
+    $fwrite(record, "time vif vif_q\n");
 
     // Sources change half a step ahead of the sample edge, and the record is taken half a
     // step after it, so every block reads settled inputs.
@@ -200,9 +223,14 @@ module venmix_model_tb;
       time_s = n * step;
       source = a1 * $cos(2.0 * PI * f1 * time_s) + a2 * $cos(2.0 * PI * f2 * time_s);
       lo = $cos(2.0 * PI * flo * time_s);
+
+      // Q leads I by 90 degrees and its phase error, so the wanted sideband above the LO
+      // comes out with I leading Q. The Q core's own conversion phase, relative to the I
+      // core's, enters as an opposite LO phase, because the IF takes the LO's phase negated.
+      lo_q = $cos(2.0 * PI * flo * time_s + PI / 2.0 + (lo_phase_deg - mixer_q_phase_deg) * PI / 180.0);
       #(half) sample = 1;
       #(half) sample = 0;
-      if (n >= first && (n - first) % decimate == 0) $fwrite(record, "%.12e %.12e\n", time_s, vif);
+      if (n >= first && (n - first) % decimate == 0) $fwrite(record, "%.12e %.12e %.12e\n", time_s, vif, vif_q);
     end
 
     $fclose(record);

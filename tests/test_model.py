@@ -113,7 +113,7 @@ def test_step_above_five_ps_fails(image, tmp_path):
 # DRIVER CHECKS
 @pytest.mark.parametrize("body, message", [
     ('$fwrite(f, "time vif\\n0 1\\n1e-10 x\\n2e-10 3\\n");', "could not convert"),
-    ('$fwrite(f, "time vif\\n0 1\\n1e-10 2\\n2e-10 3\\n");', "rows"),
+    ('$fwrite(f, "time vif vif_q\\n0 1 1\\n1e-10 2 2\\n2e-10 3 3\\n");', "rows"),
     ("", "no data"),
 ], ids=["garbled value", "short record", "empty"])
 def test_garbled_record_fails(tmp_path, body, message):
@@ -128,3 +128,13 @@ def test_garbled_record_fails(tmp_path, body, message):
     with pytest.raises(MeasurementError, match=message):
         model_run.run_model(stub, TYPICAL, str(tmp_path / "record.txt"), [(2.45e9, 1e-3)], 2.43e9,
                             window_s=SHORT_WINDOW_S)
+
+
+# Q PATH
+def test_lo_phase_error_sets_the_image_rejection(image, tmp_path):
+    path = edited(tmp_path, lambda lines: [line if not line.startswith("lo_phase_deg") else "lo_phase_deg 2"
+                                           for line in lines])
+    figures = model_run.model_figures(image, path, str(tmp_path))
+    assert figures["iq_phase_model_deg"] == pytest.approx(2.0, abs=0.05)
+    assert figures["irr_model_db"] == pytest.approx(35.2, abs=0.2)
+    assert figures["cg_model_q_db"] == pytest.approx(figures["cg_model_db"], abs=0.01)

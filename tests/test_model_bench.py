@@ -149,9 +149,11 @@ def block_records(mixer_gain=4.0, rf_droop=1.0):
         reference = emf * divider
         core = pole * compressed(mixer_gain, reference, -13.0)
         mixer[label] = {"emf": emf, "rf": reference * (rf_droop if label == "fit" else 1.0), "core": core,
-                        "if": compressed(0.74, core, -0.5), "lo": 0.38}
+                        "if": compressed(0.74, core, -0.5), "lo": 0.38,
+                        "core_q": 0.9 * core, "if_q": compressed(0.74, 0.9 * core, -0.5), "lo_q": 0.37}
     gain = {"p": 0.58j, "n": -0.586j}
-    return gain, lna, *if_records(), mixer
+    frequency, load, output = if_records()
+    return gain, lna, frequency, {"i": (load, output), "q": (load, output)}, mixer, 0.25
 
 
 def test_block_parameters_have_the_known_values():
@@ -164,6 +166,8 @@ def test_block_parameters_have_the_known_values():
     assert figures["ifbuf_cubic_per_v2"] == pytest.approx(-0.5, rel=1e-3)
     assert figures["mixer_cubic_per_v2"] == pytest.approx(-13.0, rel=1e-3)
     assert parameters["balun_p_deg"] == pytest.approx(90.0) and parameters["balun_n_deg"] == pytest.approx(-90.0)
+    assert parameters["mixer_q_a1"] == pytest.approx(0.9 * parameters["mixer_a1"], rel=1e-6)
+    assert parameters["lo_q_amplitude_v"] == pytest.approx(0.37) and parameters["lo_phase_deg"] == 0.25
 
 
 def test_mixer_cubic_is_referred_to_the_source():
@@ -184,8 +188,10 @@ def deck_value(deck, key):
     return float(re.search(rf"^\.param {key}=(\S+)$", deck, re.MULTILINE).group(1))
 
 
-def fake_simulator(chain_gain, failing=None):
-    """Stands in for ngspice, writing each bench's record from known blocks."""
+def fake_simulator(chain_gain, failing=None, q_phase_deg=0.0):
+    """Stands in for ngspice, writing each bench's record from known blocks.
+
+    q_phase_deg turns the transistor chain's Q output off quadrature and leaves every block record alone."""
     def run(folder, deck):
         folder.mkdir(parents=True, exist_ok=True)
         name = folder.name
@@ -200,7 +206,15 @@ def fake_simulator(chain_gain, failing=None):
                     "z_n_re = 57\nz_n_im = -31\n")
         if name == "if_ac":
             frequency, load, output = if_records()
-            write_columns(folder / "if_response.txt", {"frequency": frequency, "load": load, "output": output})
+            write_columns(folder / "if_response.txt", {"frequency": frequency, "load": load, "output": output,
+                                                       "load_q": load, "output_q": output})
+            return ""
+        if name == "lo":
+            time = grid(0.0, 8 / 2.43e9, 1 / (80 * 2.43e9))
+            phase = 2 * np.pi * 2.43e9 * time
+            write_columns(folder / "lo_wave.txt", {
+                "time": time, "v(xdut.lopi)": 1.4 + 0.2 * np.cos(phase), "v(xdut.loni)": 1.4 - 0.2 * np.cos(phase),
+                "v(xdut.lopq)": 1.4 - 0.2 * np.sin(phase), "v(xdut.lonq)": 1.4 + 0.2 * np.sin(phase)})
             return ""
         if name.startswith("lna_"):
             time = grid(10e-9, 30e-9)
@@ -217,24 +231,29 @@ def fake_simulator(chain_gain, failing=None):
             write_columns(folder / "mixer_wave.txt", {
                 "time": time, "vemf": emf * np.cos(2 * np.pi * 2.45e9 * time), "vrf": u * np.cos(2 * np.pi * 2.45e9 * time),
                 "vcore": core * np.cos(2 * np.pi * 20e6 * time), "vlo": 0.38 * np.cos(2 * np.pi * 2.43e9 * time),
-                "vif": compressed(0.74, core, -0.5) * np.cos(2 * np.pi * 20e6 * time)})
+                "vif": compressed(0.74, core, -0.5) * np.cos(2 * np.pi * 20e6 * time),
+                "vcore_q": core * np.sin(2 * np.pi * 20e6 * time), "vlo_q": -0.38 * np.sin(2 * np.pi * 2.43e9 * time),
+                "vif_q": compressed(0.74, core, -0.5) * np.sin(2 * np.pi * 20e6 * time)})
             return ""
         amplitude = model_run.available_amplitude(deck_value(deck, "pdbm"))
-        if name == "chain_linear":
+        if name in ("chain_linear", "chain_low_linear"):
+            gain = chain_gain if name == "chain_linear" else chain_gain / 10
             vemf = 2 * amplitude * np.cos(2 * np.pi * 2.45e9 * time)
-            vif = chain_gain * amplitude * np.cos(2 * np.pi * 20e6 * time)
+            vif = gain * amplitude * np.cos(2 * np.pi * 20e6 * time)
+            vif_q = gain * amplitude * np.sin(2 * np.pi * 20e6 * time + np.radians(q_phase_deg))
         else:
             vemf = 2 * amplitude * (np.cos(2 * np.pi * 2.46e9 * time) + np.cos(2 * np.pi * 2.47e9 * time))
             x = amplitude * (np.cos(2 * np.pi * 20e6 * time) + np.cos(2 * np.pi * 30e6 * time))
             vif = chain_gain * (x - 200.0 * x ** 3)
-        write_columns(folder / "chain_wave.txt", {"time": time, "vif_i": vif, "vif_q": vif, "vemf": vemf,
+            vif_q = vif
+        write_columns(folder / "chain_wave.txt", {"time": time, "vif_i": vif, "vif_q": vif_q, "vemf": vemf,
                                                   "vsupply": 1.8 + 0 * time, "isupply": 0.011 + 0 * time})
         return ""
     return run
 
 
-def bench_figures(tmp_path, monkeypatch, capsys, chain_gain, failing=None):
-    monkeypatch.setattr(model_bench, "run_ngspice", fake_simulator(chain_gain, failing))
+def bench_figures(tmp_path, monkeypatch, capsys, chain_gain, failing=None, q_phase_deg=0.0):
+    monkeypatch.setattr(model_bench, "run_ngspice", fake_simulator(chain_gain, failing, q_phase_deg))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
@@ -253,6 +272,24 @@ def test_gain_error_follows_the_reference_and_not_the_parameters(tmp_path, monke
     assert abs(scaled["cg_error_db"] - base["cg_error_db"]) == pytest.approx(1.0, abs=1e-4)
     for name in model_run.PARAMETER_NAMES:
         assert scaled[name] == base[name]
+
+
+def test_image_rejection_error_follows_the_reference(tmp_path, monkeypatch, capsys):
+    status, base = bench_figures(tmp_path / "base", monkeypatch, capsys, CHAIN_GAIN)
+    assert status == 0
+    status, skewed = bench_figures(tmp_path / "skewed", monkeypatch, capsys, CHAIN_GAIN, q_phase_deg=2.0)
+    assert status == 0
+    assert skewed["irr_model_db"] == base["irr_model_db"]
+    assert skewed["irr_transistor_db"] == pytest.approx(35.2, abs=0.1)
+    assert skewed["irr_error_db"] > base["irr_error_db"] + 10
+
+
+def test_low_gain_error_follows_its_own_reference(tmp_path, monkeypatch, capsys):
+    status, figures = bench_figures(tmp_path, monkeypatch, capsys, CHAIN_GAIN)
+    assert status == 0
+    assert figures["cg_transistor_db"] - figures["cg_low_transistor_db"] == pytest.approx(20.0, abs=1e-4)
+    assert figures["cg_low_error_db"] == pytest.approx(
+        abs(figures["cg_low_model_db"] - figures["cg_low_transistor_db"]), abs=1e-4)
 
 
 def test_failed_simulation_fails_the_bench(tmp_path, monkeypatch, capsys):

@@ -1,4 +1,4 @@
-* VENMIX IF response of the I path, differential current into its mixer load, LO at DC balance
+* VENMIX IF response of both paths, differential current into each mixer load, LO at DC balance
 .include probed.spice
 
 * STIMULUS
@@ -19,8 +19,10 @@ set num_threads=1
 ac dec 20 1meg 1g
 let load = mag(v(xdut.ifpi) - v(xdut.ifni))
 let output = mag(v(ifoutip) - v(ifoutin))
+let load_q = mag(v(xdut.ifpq) - v(xdut.ifnq))
+let output_q = mag(v(ifoutqp) - v(ifoutqn))
 set wr_singlescale
 set wr_vecnames
-wrdata if_response.txt load output
+wrdata if_response.txt load output load_q output_q
 .endc
 .end

@@ -21,13 +21,17 @@ xifq ifoutqp ifoutqn venmix_if_load
 set num_threads=1
 tran 5p 150n 50n 5p
 linearize v(xdut.ep) v(xdut.en) v(xdut.rfp) v(xdut.rfn) v(xdut.ifpi) v(xdut.ifni) v(xdut.lopi) v(xdut.loni) v(ifoutip) v(ifoutin)
++ v(xdut.ifpq) v(xdut.ifnq) v(xdut.lopq) v(xdut.lonq) v(ifoutqp) v(ifoutqn)
 let vemf = v(xdut.ep) - v(xdut.en)
 let vrf = v(xdut.rfp) - v(xdut.rfn)
 let vcore = v(xdut.ifpi) - v(xdut.ifni)
 let vlo = v(xdut.lopi) - v(xdut.loni)
 let vif = v(ifoutip) - v(ifoutin)
+let vcore_q = v(xdut.ifpq) - v(xdut.ifnq)
+let vlo_q = v(xdut.lopq) - v(xdut.lonq)
+let vif_q = v(ifoutqp) - v(ifoutqn)
 set wr_singlescale
 set wr_vecnames
-wrdata mixer_wave.txt vemf vrf vcore vlo vif
+wrdata mixer_wave.txt vemf vrf vcore vlo vif vcore_q vlo_q vif_q
 .endc
 .end
