@@ -2,6 +2,7 @@ PYTHON_BASE ?= /usr/bin/python3
 VENV := .venv
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 export PIP_NO_CACHE_DIR := 1
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
@@ -15,7 +16,7 @@ PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance ctrl-bench ctrl-flow ctrl-diagram ctrl-leakage clean
 
 setup: $(VENV)/.done
 
@@ -89,6 +90,21 @@ image-tone: setup layout
 
 lo-imbalance: setup layout
 	signoff sim records/venmix.toml lo chain_cg --corner tt --at lo_gain_db=1 --at lo_phase_deg=5 -j 2 --out build/signoff/records-lo-imbalance
+
+# CONTROL LOGIC
+# The flow writes only under its run folder, through WORK_HOME.
+ctrl-bench: setup
+	signoff sim signoff/venmix.toml ctrl --out build/signoff/ctrl-bench
+
+ctrl-flow: setup
+	signoff sim signoff/venmix.toml ctrl_flow --out build/signoff/ctrl-flow
+
+ctrl-diagram: setup
+	python -m measure.ctrl_bench --out build/ctrl/diagram --vcd build/ctrl/diagram/venmix_ctrl.vcd
+	python -m doc.ctrl_timing build/ctrl/diagram/venmix_ctrl.vcd doc/plots/ctrl_timing.png
+
+ctrl-leakage: setup
+	python -m measure.ctrl_leakage
 
 clean:
 	rm -rf build $(VENV)

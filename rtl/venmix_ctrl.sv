@@ -2,7 +2,7 @@
 module venmix_ctrl #(
     parameter int BIAS_CYCLES = 16,  // BIAS_EN to RF_EN
     parameter int RF_CYCLES = 32,    // RF_EN to READY
-    parameter int GAIN_CYCLES = 8    // gain change to READY
+    parameter int GAIN_CYCLES = 8    // LOW_GAIN change to READY
 ) (
     input  logic CLK,
     input  logic RST_N,
@@ -14,6 +14,19 @@ module venmix_ctrl #(
     output logic READY
 );
 
+    if (BIAS_CYCLES < 1 || RF_CYCLES < 1 || GAIN_CYCLES < 1)
+        $error("venmix_ctrl: every settling count must be at least one cycle");
+
+    // COUNTER WIDTH
+    localparam int LONGEST = BIAS_CYCLES > RF_CYCLES ?
+        (BIAS_CYCLES > GAIN_CYCLES ? BIAS_CYCLES : GAIN_CYCLES) :
+        (RF_CYCLES > GAIN_CYCLES ? RF_CYCLES : GAIN_CYCLES);
+    localparam int WIDTH = LONGEST > 1 ? $clog2(LONGEST) : 1;
+
+    localparam logic [WIDTH-1:0] BIAS_LOAD = BIAS_CYCLES - 1;
+    localparam logic [WIDTH-1:0] RF_LOAD = RF_CYCLES - 1;
+    localparam logic [WIDTH-1:0] GAIN_LOAD = GAIN_CYCLES - 1;
+
     typedef enum logic [1:0] {
         OFF,
         BIAS,
@@ -21,8 +34,9 @@ module venmix_ctrl #(
         ON
     } state_t;
 
-    // EN low clears every register without a clock, so the receiver drops at once
-    // and the SoC may stop CLK. Release is synchronised to CLK.
+    // EN or RST_N low clears every register without a clock, so the receiver drops at
+    // once and the SoC may stop CLK. On release only the synchronisers' first stages
+    // can see a new D value, so no other register needs the release timed.
     logic clear_n;
     assign clear_n = RST_N & EN;
 
@@ -42,7 +56,7 @@ module venmix_ctrl #(
 
     // SEQUENCER
     state_t state;
-    logic [5:0] count;
+    logic [WIDTH-1:0] count;
 
     always_ff @(posedge CLK or negedge clear_n) begin
         if (!clear_n) begin
@@ -57,7 +71,7 @@ module venmix_ctrl #(
                 OFF: begin
                     if (enable_sync[1]) begin
                         state <= BIAS;
-                        count <= 6'(BIAS_CYCLES - 1);
+                        count <= BIAS_LOAD;
                         BIAS_EN <= 1'b1;
                     end
                 end
@@ -65,7 +79,7 @@ module venmix_ctrl #(
                 BIAS: begin
                     if (count == 0) begin
                         state <= SETTLE;
-                        count <= 6'(RF_CYCLES - 1);
+                        count <= RF_LOAD;
                         RF_EN <= 1'b1;
                         LOW_GAIN <= gain_sync[1];
                     end else begin
@@ -73,11 +87,12 @@ module venmix_ctrl #(
                     end
                 end
 
-                // A gain request while settling extends the count to the gain's settling time.
+                // A gain change holds READY low for at least GAIN_CYCLES after it, and
+                // never shortens the settling that is already counting.
                 SETTLE: begin
                     if (gain_sync[1] != LOW_GAIN) begin
                         LOW_GAIN <= gain_sync[1];
-                        if (count < 6'(GAIN_CYCLES - 1)) count <= 6'(GAIN_CYCLES - 1);
+                        if (count <= GAIN_LOAD) count <= GAIN_LOAD;
                         else count <= count - 1'b1;
                     end else if (count == 0) begin
                         state <= ON;
@@ -87,12 +102,12 @@ module venmix_ctrl #(
                     end
                 end
 
-                // A gain request drops READY first, so the gain only moves while READY is low.
+                // A request drops READY only. The gain moves on the next cycle in SETTLE.
                 ON: begin
                     if (gain_sync[1] != LOW_GAIN) begin
                         state <= SETTLE;
                         READY <= 1'b0;
-                        count <= 6'(GAIN_CYCLES - 1);
+                        count <= '0;
                     end
                 end
             endcase
