@@ -1,0 +1,176 @@
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from measure.post import report
+from measure.stress import read_show_tables, terminal_voltages, worst_device
+from measure.waveform import MeasurementError, read_columns
+
+COLUMNS = ("time", "v(en)", "v(echo)", "v(bias_en)", "v(rf_en)", "v(ready)", "supply", "iref", "cm_i", "cm_q")
+SETTLED = 0.05        # band around the final value
+AVERAGE_S = 5e-6      # supply average ahead of the second wake
+FINAL_S = 1e-6        # the final value must hold over this span at the record's end
+FINAL_DRIFT = 0.005   # and move no more than this share of itself there
+ECHO_S = 5e-9         # the EN echo follows EN within this
+SHOWN_LEAKERS = 8
+RATING_V = 1.95
+TABLE_MARK = "POWER-DOWN DEVICES"
+
+
+def edges(time, signal, rising=True):
+    """Times at which a logic waveform crosses half its swing, linearly interpolated."""
+    threshold = 0.5 * (np.max(signal) + np.min(signal))
+    above = signal > threshold
+    step = np.flatnonzero(above[1:] & ~above[:-1]) if rising else np.flatnonzero(~above[1:] & above[:-1])
+    crossings = []
+    for index in step:
+        fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+        crossings.append(float(time[index] + fraction * (time[index + 1] - time[index])))
+    return crossings
+
+
+def check_echo(time, enable, echo):
+    """The EN echo must repeat EN's edges, or the vector bit order is not what the bench assumes."""
+    for rising in (True, False):
+        wanted, seen = edges(time, enable, rising), edges(time, echo, rising)
+        if len(wanted) != len(seen) or any(not 0 <= after - before <= ECHO_S for before, after in zip(wanted, seen)):
+            raise MeasurementError("the EN echo does not follow EN, so the logic's vector bit order is wrong")
+
+
+def first_after(crossings, start, name):
+    later = [value for value in crossings if value >= start]
+    if not later:
+        raise MeasurementError(f"{name} never rises after {start * 1e6:.3f} us")
+    return later[0]
+
+
+def final_value(time, signal, name):
+    """Value at the record's end, which must have stopped moving."""
+    tail = time >= time[-1] - FINAL_S
+    final = float(signal[-1])
+    if final == 0 or np.ptp(signal[tail]) > FINAL_DRIFT * abs(final):
+        raise MeasurementError(f"{name} is still moving at the end of the record")
+    return final
+
+
+def settle_time(time, signal, final, start):
+    """Last moment after start at which the signal lies outside the band around its final value."""
+    outside = np.abs(signal - final) > SETTLED * abs(final)
+    index = np.flatnonzero(outside & (time >= start))
+    if index.size == 0:
+        return start
+    last = index[-1]
+    if last + 1 >= time.size:
+        raise MeasurementError("the record ends outside the settling band")
+    edge = final + np.sign(signal[last] - final) * SETTLED * abs(final)
+    fraction = (edge - signal[last]) / (signal[last + 1] - signal[last])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def bias_settle(time, reference, final, bias, rf):
+    """Settling of the bias reference alone, between BIAS_EN and RF_EN rising.
+
+    RF_EN loads the core when the outputs' gate line joins it, so only the time before
+    that edge tells how long the bias phase must last.
+    """
+    phase = time < rf
+    if abs(reference[phase][-1] - final) > SETTLED * abs(final):
+        print("power: the bias reference had not settled when RF_EN rose")
+        return rf
+    return settle_time(time[phase], reference[phase], final, bias)
+
+
+def mean_over(time, signal, start, stop):
+    window = (time >= start) & (time <= stop)
+    if time[0] > start or np.count_nonzero(window) < 2:
+        raise MeasurementError("too few points to average the power-down current")
+    return float(np.trapezoid(signal[window], time[window]) / (time[window][-1] - time[window][0]))
+
+
+def wake_figures(columns):
+    missing = [name for name in COLUMNS if name not in columns]
+    if missing:
+        raise MeasurementError(f"columns missing: {' '.join(missing)}")
+    time = columns["time"]
+    check_echo(time, columns["v(en)"], columns["v(echo)"])
+
+    # SEQUENCE
+    enable = edges(time, columns["v(en)"])
+    if len(enable) != 2 or len(edges(time, columns["v(en)"], rising=False)) != 1:
+        raise MeasurementError("EN does not rise, fall and rise again")
+    wake = enable[1]
+    bias = first_after(edges(time, columns["v(bias_en)"]), wake, "BIAS_EN")
+    rf = first_after(edges(time, columns["v(rf_en)"]), bias, "RF_EN")
+    ready = first_after(edges(time, columns["v(ready)"]), rf, "READY")
+
+    # POWER-DOWN
+    supply = mean_over(time, columns["supply"], wake - AVERAGE_S, wake)
+
+    # WAKE-UP
+    finals = {name: final_value(time, columns[name], name) for name in ("iref", "cm_i", "cm_q")}
+    settled = {name: settle_time(time, columns[name], final, wake) for name, final in finals.items()}
+    if finals["iref"] <= 0:
+        raise MeasurementError("the bias reference ends at or below zero")
+    return {
+        "pd_analog_ua": supply * 1e6,
+        "wake_us": (max(settled.values()) - wake) * 1e6,
+        "iref_wake_ua": finals["iref"] * 1e6,
+        "ready_us": (ready - wake) * 1e6,
+        "bias_settle_us": (bias_settle(time, columns["iref"], finals["iref"], bias, rf) - bias) * 1e6,
+        "rf_settle_us": (max(settled["cm_i"], settled["cm_q"]) - rf) * 1e6,
+        "if_common_v": min(finals["cm_i"], finals["cm_q"]),
+    }
+
+
+def power_down_table(lines):
+    """The device table printed in power-down, which follows the bench's mark in the log."""
+    for index, line in enumerate(lines):
+        if line.strip() == TABLE_MARK:
+            return read_show_tables(lines[index + 1:])
+    raise MeasurementError("no power-down device table in the log")
+
+
+def leakers(devices, count=SHOWN_LEAKERS):
+    ranked = sorted(devices, key=lambda name: (-abs(devices[name]["id"]), name))
+    return [(name, abs(devices[name]["id"])) for name in ranked[:count]]
+
+
+def over_rating(devices, rating=RATING_V):
+    return sorted(name for name, values in devices.items() if max(map(abs, terminal_voltages(values).values())) > rating)
+
+
+def power_figures(wave, log, logic_ua=None):
+    figures = wake_figures(read_columns(wave))
+    with open(log) as handle:
+        devices = power_down_table(handle.read().splitlines())
+    name, pair, value = worst_device(devices)
+    figures["pd_device_vmax_v"] = value
+    print(f"power: largest device voltage in power-down {value:.4f} V on {name} across {pair}")
+    print(f"power: {len(over_rating(devices))} of {len(devices)} devices hold more than {RATING_V} V in power-down")
+    for name, current in leakers(devices):
+        print(f"power: power-down drain current {current * 1e9:.3f} nA in {name}")
+
+    # LOGIC LEAKAGE
+    # The control logic's own leakage comes from its synthesised netlist, not from this bench.
+    if logic_ua is None:
+        print("power: pd_analog_ua leaves out the control logic's leakage")
+    else:
+        figures["pd_supply_ua"] = figures["pd_analog_ua"] + logic_ua
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--wave", default="power_wave.txt")
+    parser.add_argument("--log", default="run.log")
+    parser.add_argument("--logic-ua", type=float, help="control logic leakage with its clock stopped, added to the analog figure")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    wave, log = os.path.join(folder, args.wave), os.path.join(folder, args.log)
+    return report("power", lambda: power_figures(wave, log, args.logic_ua))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure import power
+from measure.waveform import MeasurementError, read_columns
+
+CASES = Path(__file__).parent / "cases"
+WAVE = CASES / "power_wave.txt"
+LOG = CASES / "power_run.log"
+
+# The case's second wake: EN at 14 us, BIAS_EN two clock cycles later, RF_EN 16 more, READY
+# 32 more, the reference rising with 40 ns and the common modes falling with 100 ns.
+CYCLE_US = 0.03125
+BIAS_US = 0.040 * math.log(20)
+RF_US = 0.100 * math.log(0.87 / (0.05 * 0.63))
+
+
+def run_in(folder, monkeypatch, wave=WAVE, log=LOG, argv=()):
+    if wave is not None:
+        shutil.copy(wave, folder / "power_wave.txt")
+    if log is not None:
+        shutil.copy(log, folder / "run.log")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    return power.main(list(argv))
+
+
+def test_figures_from_case():
+    figures = power.power_figures(WAVE, LOG)
+    assert figures["pd_analog_ua"] == pytest.approx(5e-4, rel=1e-3)
+    assert figures["ready_us"] == pytest.approx(50 * CYCLE_US, abs=1e-3)
+    assert figures["bias_settle_us"] == pytest.approx(BIAS_US, abs=2e-3)
+    assert figures["rf_settle_us"] == pytest.approx(RF_US, abs=2e-3)
+    assert figures["wake_us"] == pytest.approx(18 * CYCLE_US + RF_US, abs=2e-3)
+    assert figures["iref_wake_ua"] == pytest.approx(40.0)
+    assert figures["pd_device_vmax_v"] == pytest.approx(1.98)
+    assert "pd_supply_ua" not in figures
+
+
+def test_logic_leakage_is_added():
+    figures = power.power_figures(WAVE, LOG, logic_ua=0.25)
+    assert figures["pd_supply_ua"] == pytest.approx(figures["pd_analog_ua"] + 0.25)
+
+
+def test_leakers_and_rating():
+    devices = power.power_down_table(LOG.read_text().splitlines())
+    assert [name for name, _ in power.leakers(devices, 2)] == ["m.xdut.xlna.xm1.msky1", "m.xdut.xifbufi.xsp.ms"]
+    assert power.over_rating(devices) == ["m.xdut.xbias.xhng.msk", "m.xdut.xbias.xp1.msky"]
+
+
+def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    assert run_in(tmp_path, monkeypatch) == 0
+    printed = capsys.readouterr().out
+    assert "wake_us = " in printed
+    assert "leaves out the control logic's leakage" in printed
+
+
+def test_missing_record_fails(tmp_path, monkeypatch):
+    assert run_in(tmp_path, monkeypatch, wave=None) == 1
+
+
+def test_garbled_record_fails(tmp_path, monkeypatch):
+    assert run_in(tmp_path, monkeypatch, wave=CASES / "power_wave_garbled.txt") == 1
+
+
+def test_missing_table_fails(tmp_path, monkeypatch):
+    log = tmp_path / "bare.log"
+    log.write_text("Note: Simulation executed from .control section\n")
+    assert run_in(tmp_path, monkeypatch, log=log) == 1
+
+
+def test_bit_order_fails():
+    columns = read_columns(WAVE)
+    columns["v(echo)"] = columns["v(ready)"]
+    with pytest.raises(MeasurementError, match="bit order"):
+        power.wake_figures(columns)
+
+
+def test_missing_second_wake_fails():
+    columns = read_columns(WAVE)
+    keep = columns["time"] < 10e-6
+    with pytest.raises(MeasurementError):
+        power.wake_figures({name: values[keep] for name, values in columns.items()})
+
+
+def test_unsettled_end_fails():
+    columns = read_columns(WAVE)
+    keep = columns["time"] < 14.7e-6
+    with pytest.raises(MeasurementError):
+        power.wake_figures({name: values[keep] for name, values in columns.items()})
+
+
+def test_settle_time_interpolates():
+    time = np.linspace(0.0, 1.0, 11)
+    signal = np.array([0.0, 0.5, 0.8, 0.9, 0.94, 0.96, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert power.settle_time(time, signal, 1.0, 0.0) == pytest.approx(0.45)
