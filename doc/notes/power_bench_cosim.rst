@@ -25,4 +25,6 @@ The supply current rang
 
 At steps of 0.5 us trapezoidal integration rang in the supply current, about 32 uA of either sign
 on alternate steps through the power-down, against a true current under 1 nA at tt. The bench now
-uses Gear integration, and the current reads 0.54 nA at tt, steady over the averaging window.
+uses Gear integration, and the current reads 0.54 nA at tt, steady over the averaging window
+(``signoff sim signoff/venmix.toml power --corner tt`` on commit 9974be6, 27 s for this run and
+its 85 C companion one after the other).

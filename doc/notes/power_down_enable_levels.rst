@@ -21,7 +21,9 @@ Both dividers now have three strips (one unit, eighteen units, one unit), and ea
 inverter returns to the 0.05 tap instead of VSS. With the enables high every switch gate lies
 between 0.05 and 0.95 of VDD or at VDD on a PMOS, so the on-state table is unchanged from main at
 every corner: device_voltage reads 1.926 V at ff_cold_high, set by an IF follower as before, and
-the pass gate on the outputs' gate line comes next at 0.95 of 1.98 V, 1.881 V.
+the enable switches and inverters come next at 0.95 of 1.98 V, 1.881 V. Figures from ``signoff
+sim signoff/venmix.toml stress startup --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high``
+on commit 9974be6.
 
 Power-down
 ----------
@@ -32,7 +34,8 @@ follower gates and the LO pairs' gates to VDD, and every switch gate is at a rai
 hold the whole supply between two terminals (87 of 204 at ff, 1.98 V and 85 C). The power bench
 prints the largest device voltage and the count in power-down. Meeting 1.95 V there would need a
 supply scheme that keeps every NMOS terminal below VDD with no current, which this chain does not
-have.
+have. The count and the leakage figures come from ``signoff sim signoff/venmix.toml power`` on
+commit 9974be6.
 
 The floating node between the two PMOS of the start-up string's switch is lifted above VDD when
 their gates rise at power-down, and at -40 C it leaks away too slowly to return within 1 ms. The
