@@ -4,6 +4,7 @@ import sys
 
 import numpy as np
 
+from measure import ctrl_leakage
 from measure.post import report
 from measure.stress import read_show_tables, terminal_voltages, worst_device
 from measure.waveform import MeasurementError, read_columns
@@ -17,6 +18,15 @@ ECHO_S = 5e-9         # the EN echo follows EN within this
 SHOWN_LEAKERS = 8
 RATING_V = 1.95
 TABLE_MARK = "POWER-DOWN DEVICES"
+
+# LOGIC LIBERTY
+# The control logic's Liberty at each process, the one at or above the corner's temperature,
+# so that its leakage is never the kinder one.
+LOGIC_LIBERTY = {
+    "tt": ((25.0, "tt_025C_1v80"), (100.0, "tt_100C_1v80")),
+    "ss": ((-40.0, "ss_n40C_1v60"), (100.0, "ss_100C_1v60")),
+    "ff": ((-40.0, "ff_n40C_1v95"), (100.0, "ff_100C_1v95")),
+}
 
 
 def edges(time, signal, rising=True):
@@ -141,6 +151,28 @@ def over_rating(devices, rating=RATING_V):
     return sorted(name for name, values in devices.items() if max(map(abs, terminal_voltages(values).values())) > rating)
 
 
+def logic_liberty(process, temp):
+    """The sky130_fd_sc_hd Liberty that stands for the logic at this process and temperature."""
+    if process not in LOGIC_LIBERTY:
+        raise MeasurementError(f"no sky130_fd_sc_hd Liberty for process {process}")
+    for limit, name in LOGIC_LIBERTY[process]:
+        if temp <= limit:
+            return os.path.join(ctrl_leakage.LIBRARIES, f"sky130_fd_sc_hd__{name}.lib")
+    raise MeasurementError(f"no sky130_fd_sc_hd Liberty at or above {temp:g} C for process {process}")
+
+
+def logic_leakage_ua(folder):
+    """The control logic's leakage at this run's corner, from its synthesised netlist."""
+    try:
+        process, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        raise MeasurementError(f"the corner's process and temperature are not given: {error}") from error
+    liberty = logic_liberty(process, temp)
+    value = ctrl_leakage.leakage_ua(liberty, ctrl_leakage.nominal_voltage(liberty), os.path.join(folder, "ctrl_leakage"))
+    print(f"power: control logic leakage {value:.6g} uA from {os.path.basename(liberty)}")
+    return value
+
+
 def power_figures(wave, log, logic_ua=None):
     figures = wake_figures(read_columns(wave))
     with open(log) as handle:
@@ -155,9 +187,9 @@ def power_figures(wave, log, logic_ua=None):
     # LOGIC LEAKAGE
     # The control logic's own leakage comes from its synthesised netlist, not from this bench.
     if logic_ua is None:
-        print("power: pd_analog_ua leaves out the control logic's leakage")
-    else:
-        figures["pd_supply_ua"] = figures["pd_analog_ua"] + logic_ua
+        logic_ua = logic_leakage_ua(os.path.dirname(wave))
+    figures["pd_logic_ua"] = logic_ua
+    figures["pd_supply_ua"] = figures["pd_analog_ua"] + logic_ua
     return figures
 
 
@@ -165,7 +197,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--wave", default="power_wave.txt")
     parser.add_argument("--log", default="run.log")
-    parser.add_argument("--logic-ua", type=float, help="control logic leakage with its clock stopped, added to the analog figure")
+    parser.add_argument("--logic-ua", type=float,
+                        help="control logic leakage with its clock stopped, in place of synthesising it at the corner")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     wave, log = os.path.join(folder, args.wave), os.path.join(folder, args.log)

@@ -29,9 +29,9 @@ SWUNG.update({
 
 # TRIODE BY DESIGN
 # The start-up sense pair sinks the pull-up string's few microamps with its drain held
-# near VSS once the core runs, and the stacked switch at the string's top passes the same
-# current fully on, so all four are left out of the saturation margin.
-TRIODE = ("m.xdut.xbias.xns1.", "m.xdut.xbias.xns2.", "m.xdut.xbias.xsut.", "m.xdut.xbias.xsub.")
+# near VSS once the core runs, and the switch at the string's top passes the same current
+# fully on, so all three are left out of the saturation margin.
+TRIODE = ("m.xdut.xbias.xns1.", "m.xdut.xbias.xns2.", "m.xdut.xbias.xsut.")
 CONDUCTING_A = 1e-6  # below this a device is off, and its saturation means nothing
 
 TERMINALS = "dgsb"

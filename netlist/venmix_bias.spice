@@ -55,8 +55,7 @@ xirn rf_enb rf_hi rf_lo VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.
 xhpg pg BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the core is off while it holds
 xhng ng bias_enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, as xhpg
 xhk kick bias_enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, the string is open while it holds
-xsut sum bias_enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stacked and 0.5 um long, so it leaks far less than a single short switch
-xsub sutop bias_enb sum VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ its 16 kohm with xsut is small beside the 300 kohm string
+xsut sutop bias_enb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 um long so that it leaks little when open, and its 16 kohm is small beside the 300 kohm string
 
 * RF_EN low parks the outputs' gate line at VDD and pulls every IB line to VSS, which turns
 * off each block's mirror with its own reference. Nothing switches in series with a bias current.

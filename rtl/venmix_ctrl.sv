@@ -1,7 +1,7 @@
 // Power-up sequencer and gain select for the VENMIX receiver.
 module venmix_ctrl #(
-    parameter int BIAS_CYCLES = 16,  // BIAS_EN to RF_EN
-    parameter int RF_CYCLES = 32,    // RF_EN to READY
+    parameter int BIAS_CYCLES = 8,   // BIAS_EN to RF_EN, 250 ns against 45 ns of bias settling at worst
+    parameter int RF_CYCLES = 24,    // RF_EN to READY, 750 ns against 427 ns of IF settling at worst
     parameter int GAIN_CYCLES = 8    // LOW_GAIN change to READY
 ) (
     input  logic CLK,

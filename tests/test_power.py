@@ -29,7 +29,7 @@ def run_in(folder, monkeypatch, wave=WAVE, log=LOG, argv=()):
 
 
 def test_figures_from_case():
-    figures = power.power_figures(WAVE, LOG)
+    figures = power.power_figures(WAVE, LOG, logic_ua=0.0)
     assert figures["pd_analog_ua"] == pytest.approx(5e-4, rel=1e-3)
     assert figures["ready_us"] == pytest.approx(50 * CYCLE_US, abs=1e-3)
     assert figures["bias_settle_us"] == pytest.approx(BIAS_US, abs=2e-3)
@@ -37,7 +37,7 @@ def test_figures_from_case():
     assert figures["wake_us"] == pytest.approx(18 * CYCLE_US + RF_US, abs=2e-3)
     assert figures["iref_wake_ua"] == pytest.approx(40.0)
     assert figures["pd_device_vmax_v"] == pytest.approx(1.98)
-    assert "pd_supply_ua" not in figures
+    assert figures["pd_supply_ua"] == figures["pd_analog_ua"]
 
 
 def test_logic_leakage_is_added():
@@ -52,10 +52,32 @@ def test_leakers_and_rating():
 
 
 def test_main_prints_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
     assert run_in(tmp_path, monkeypatch) == 0
     printed = capsys.readouterr().out
     assert "wake_us = " in printed
-    assert "leaves out the control logic's leakage" in printed
+    assert "sky130_fd_sc_hd__ff_100C_1v95.lib" in printed
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line)
+    assert float(figures["pd_logic_ua"]) > 0.1
+
+
+@pytest.mark.parametrize("process, temp, name", [
+    ("tt", 27, "tt_100C_1v80"), ("tt", 25, "tt_025C_1v80"), ("ff", -40, "ff_n40C_1v95"),
+    ("ff", 85, "ff_100C_1v95"), ("ss", 85, "ss_100C_1v60")])
+def test_logic_liberty_at_or_above_the_corner(process, temp, name):
+    assert power.logic_liberty(process, temp).endswith(f"sky130_fd_sc_hd__{name}.lib")
+
+
+@pytest.mark.parametrize("process, temp", [("sf", 27), ("tt", 125)])
+def test_logic_liberty_that_does_not_exist_fails(process, temp):
+    with pytest.raises(power.MeasurementError):
+        power.logic_liberty(process, temp)
+
+
+def test_corner_not_given_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_PROCESS", raising=False)
+    assert run_in(tmp_path, monkeypatch) == 1
 
 
 def test_missing_record_fails(tmp_path, monkeypatch):
