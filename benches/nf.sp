@@ -8,9 +8,10 @@ xlg rfsrc rfin venmix_gate_coil
 xpad rfin 0 venmix_pad
 xlo loinp loinn 0 venmix_lo_source vpk=0
 vdd vdd 0 {vdd}
+.param low_gain=0
 
 * DEVICE UNDER TEST
-xen bias_en rf_en low_gain 0 venmix_enables
+xen bias_en rf_en low_gain 0 venmix_enables low_gain={low_gain}
 xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn bias_en rf_en low_gain vdd 0 venmix
 xifi ifoutip ifoutin venmix_if_load
 xifq ifoutqp ifoutqn venmix_if_load
@@ -23,5 +24,12 @@ set filetype=ascii
 noise v(xdut.rfp, xdut.rfn) v.xrf.vsig lin 11 2.4g 2.5g 1
 setplot noise1
 write noise.raw
+
+* LOW GAIN
+alterparam low_gain=1
+reset
+noise v(xdut.rfp, xdut.rfn) v.xrf.vsig lin 11 2.4g 2.5g 1
+setplot noise3
+write noise_low.raw
 .endc
 .end

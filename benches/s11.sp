@@ -8,9 +8,10 @@ xlg board rfin venmix_gate_coil
 xpad rfin 0 venmix_pad
 xlo loinp loinn 0 venmix_lo_source vpk=0
 vdd vdd 0 {vdd}
+.param low_gain=0
 
 * DEVICE UNDER TEST
-xen bias_en rf_en low_gain 0 venmix_enables
+xen bias_en rf_en low_gain 0 venmix_enables low_gain={low_gain}
 xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn bias_en rf_en low_gain vdd 0 venmix
 xifi ifoutip ifoutin venmix_if_load
 xifq ifoutqp ifoutqn venmix_if_load
@@ -34,5 +35,14 @@ meas ac lna_gain_db find gaindb at=2.45e9
 set wr_singlescale
 set wr_vecnames
 wrdata s11_sweep.txt s11db
+
+* LOW GAIN
+alterparam low_gain=1
+reset
+ac lin 101 2.4e9 2.5e9
+let s11db = db(2*v(board) - 1)
+let gaindb = db(v(xdut.lna_out)/0.5)
+meas ac s11_low_max_db max s11db from=2.4e9 to=2.5e9
+meas ac lna_gain_low_db find gaindb at=2.45e9
 .endc
 .end

@@ -69,16 +69,34 @@ def noise_figure_db(vectors, included, source, temperature_c):
     return 10.0 * np.log10((standard_source + others) / standard_source)
 
 
+def band_figure(path, included, source, temperature, band):
+    """Swept noise figure of one rawfile, and the index of its greatest point inside the band."""
+    vectors = read_ascii_raw(path)
+    if "frequency" not in vectors:
+        raise MeasurementError(f"{path}: no frequency vector")
+    frequency = np.real(vectors["frequency"])
+    figure = noise_figure_db(vectors, included, source, temperature)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if not np.any(inside):
+        raise MeasurementError(f"{path}: no point inside the band")
+    return frequency, figure, int(np.argmax(np.where(inside, figure, -math.inf)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--raw", default="noise.raw")
+    parser.add_argument("--low-gain-raw", help="rawfile of the same run in low gain, for nf_low_max_db")
     parser.add_argument("--source", required=True)
     parser.add_argument("--include", nargs="+", required=True)
     parser.add_argument("--band", nargs=2, type=float, default=(2.4e9, 2.5e9))
     parser.add_argument("--temperature", type=float, help="circuit temperature in C (default: SIGNOFF_TEMP)")
     parser.add_argument("--record", help="file for the swept figure, beside the rawfile")
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.raw)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    runs = {"nf": args.raw}
+    if args.low_gain_raw:
+        runs["nf_low"] = args.low_gain_raw
+    figures = {}
     try:
         temperature = args.temperature
         if temperature is None:
@@ -88,23 +106,18 @@ def main(argv=None):
                 temperature = float(os.environ["SIGNOFF_TEMP"])
             except ValueError as error:
                 raise MeasurementError(f"SIGNOFF_TEMP is not a number: {error}") from error
-        vectors = read_ascii_raw(path)
-        if "frequency" not in vectors:
-            raise MeasurementError("no frequency vector")
-        frequency = np.real(vectors["frequency"])
-        figure = noise_figure_db(vectors, args.include, args.source, temperature)
-        band = (frequency >= args.band[0] * (1 - 1e-9)) & (frequency <= args.band[1] * (1 + 1e-9))
-        if not np.any(band):
-            raise MeasurementError("no point inside the band")
-        if args.record:
-            record = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.record)
-            write_columns(record, {"frequency": frequency, "nf_db": figure})
+        for name, raw in runs.items():
+            frequency, figure, worst = band_figure(os.path.join(folder, raw), args.include, args.source,
+                                                   temperature, args.band)
+            figures[f"{name}_max_db"] = f"{figure[worst]:.4f}"
+            figures[f"{name}_max_hz"] = f"{frequency[worst]:.6g}"
+            if name == "nf" and args.record:
+                write_columns(os.path.join(folder, args.record), {"frequency": frequency, "nf_db": figure})
     except (MeasurementError, OSError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    worst = int(np.argmax(np.where(band, figure, -math.inf)))
-    print(f"nf_max_db = {figure[worst]:.4f}")
-    print(f"nf_max_hz = {frequency[worst]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 

@@ -10,12 +10,31 @@ xcex g s1 sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03 $ 0.25 pF added to Cgs puts
 * GAIN STAGE
 xm1 x g s1 VSS sky130_fd_pr__nfet_01v8 w=196 l=0.15 nf=70 ad=28.42 as=29.23 pd=216.3 ps=222.5 $ 70 fingers of 2.8 um, 70 times the replica, 3.5 mA
 xls s1 VSS VSS venmix_coil ind=1.5n $ 1.5 nH degeneration, its DC drop is copied by xrr
-xm2 OUT vddl x VSS sky130_fd_pr__nfet_01v8 w=196 l=0.15 nf=70 ad=28.42 as=29.23 pd=216.3 ps=222.5 $ same fingers as xm1 so the two share diffusion
 
 * LOAD
 xld OUT vddl VSS venmix_coil ind=3.2n $ Rp near 400 ohm at Q 8
-xct OUT vddl sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.89 pF with the drain and coil plate capacitance resonates OUT at 2.45 GHz
-xrq OUT vddl VSS sky130_fd_pr__res_high_po w=5.73 l=5.1 $ 360 ohm across the tank gives 2 dB of surplus gain back as IIP3
+xct OUT vddl sky130_fd_pr__cap_mim_m3_1 w=20.5 l=20.5 $ 0.85 pF resonates OUT at 2.45 GHz with the balun's 63 - j18 ohm across the tank
+xrq OUT vddl VSS sky130_fd_pr__res_high_po w=5.73 l=7.1 $ 470 ohm, where the IIP3 stretch margin meets the noise figure margin
+
+* CASCODE AND GAIN STEP
+* In low gain xm2b turns off and xm3 turns on, so M1's signal current splits 4 to 20
+* between OUT and vddl.
+xm2 OUT vcg x VSS sky130_fd_pr__nfet_01v8 w=11.2 l=0.15 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54 $ four of the 24 low-gain fingers stay on OUT, a 17.4 dB step at tt with the ripple on vddl
+xm2b OUT hg x VSS sky130_fd_pr__nfet_01v8 w=184.8 l=0.15 nf=66 ad=26.8 as=27.61 pd=203.9 ps=210.1 $ with xm2, the 70 fingers of xm1 in high gain
+xm3 vddl lg x VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=20 ad=8.932 as=8.12 pd=67.98 ps=61.8 $ 20 fingers, as few as the step allows, since it loads x when off
+
+* CASCODE GATES
+* The steered current ripples vddl, so the gate of xm2 is filtered off it. Static
+* inverters on vddl hold the gates of xm2b and xm3 at vddl or VSS with no DC current,
+* and their long channels keep power-down leakage small.
+xrcg vddl vcg VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm
+xccg vcg VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, a 16 MHz corner
+xhgn hg LOW_GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhgp hg LOW_GAIN vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlgn lg hg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlgp lg hg vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xchg hg VSS sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, about ten times the Cgs of xm2b
+xclg lg VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, over ten times the Cgs of xm3
 
 * SUPPLY FILTER
 * The 25 ohm drop keeps OUT and the cascode gate below 1.95 V to VSS when VDD is 1.98 V.
@@ -26,7 +45,7 @@ xrf4 VDD vddl VSS sky130_fd_pr__res_high_po w=5.73 l=1.8
 xrf5 VDD vddl VSS sky130_fd_pr__res_high_po w=5.73 l=1.8
 xrf6 VDD vddl VSS sky130_fd_pr__res_high_po w=5.73 l=1.8
 xrf7 VDD vddl VSS sky130_fd_pr__res_high_po w=5.73 l=1.8
-xcd1 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 10 pF in four plates returns the tank current locally
+xcd1 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2 $ 10 pF in four plates returns the tank and steered currents locally
 xcd2 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcd3 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
 xcd4 vddl VSS sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2

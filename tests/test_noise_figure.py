@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 
 import numpy as np
 import pytest
@@ -146,3 +147,22 @@ def test_record_in_a_missing_folder_fails(tmp_path, monkeypatch, ngspice):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert noise.main(["--raw", "matched_pad_noise.raw", "--source", "xrf.rsrc", "--include", *PAD,
                        "--temperature", "16.85", "--record", "absent/nf_sweep.txt"]) == 1
+
+
+def test_low_gain_run_prints_its_own_figure(tmp_path, monkeypatch, ngspice, capsys):
+    pad_vectors(str(tmp_path), ngspice)
+    shutil.copy(tmp_path / "matched_pad_noise.raw", tmp_path / "low_gain.raw")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(["--raw", "matched_pad_noise.raw", "--low-gain-raw", "low_gain.raw", "--source", "xrf.rsrc",
+                       "--include", *PAD, "--temperature", "16.85"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert sorted(printed) == ["nf_low_max_db", "nf_low_max_hz", "nf_max_db", "nf_max_hz"]
+    assert float(printed["nf_low_max_db"]) == pytest.approx(6.0, abs=0.02)
+
+
+def test_missing_low_gain_run_fails(tmp_path, monkeypatch, ngspice, capsys):
+    pad_vectors(str(tmp_path), ngspice)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(["--raw", "matched_pad_noise.raw", "--low-gain-raw", "absent.raw", "--source", "xrf.rsrc",
+                       "--include", *PAD, "--temperature", "16.85"]) == 1
+    assert capsys.readouterr().out == ""
