@@ -16,7 +16,7 @@ PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance geometric-q ctrl-bench ctrl-flow ctrl-diagram ctrl-leakage clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance gain-switch geometric-q ctrl-bench ctrl-flow ctrl-diagram ctrl-leakage clean
 
 setup: $(VENV)/.done
 
@@ -90,6 +90,10 @@ image-tone: setup layout
 
 lo-imbalance: setup layout
 	signoff sim records/venmix.toml lo chain_cg --corner tt --at lo_gain_db=1 --at lo_phase_deg=5 -j 2 --out build/signoff/records-lo-imbalance
+
+# GAIN SELECT SETTLING OUTSIDE CI
+gain-switch: setup
+	signoff sim records/venmix.toml gain_switch --corner $(RECORD_CORNERS) -j $(PLOT_JOBS) --out build/signoff/records-gain-switch
 
 # GEOMETRIC-Q RECORD OUTSIDE CI
 # A copy of the tracked tree with every coil and balun winding rewritten at its geometry's own

@@ -2,7 +2,7 @@
 module venmix_ctrl #(
     parameter int BIAS_CYCLES = 8,   // BIAS_EN to RF_EN, 250 ns against 45 ns of bias settling at worst
     parameter int RF_CYCLES = 24,    // RF_EN to READY, 750 ns against 427 ns of IF settling at worst
-    parameter int GAIN_CYCLES = 8    // LOW_GAIN change to READY
+    parameter int GAIN_CYCLES = 16   // LOW_GAIN change to READY, 500 ns against 304 ns of gain settling at worst
 ) (
     input  logic CLK,
     input  logic RST_N,
