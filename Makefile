@@ -9,13 +9,13 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := chain_cg cmrr s11 nf stability startup stress lo
+BENCHES := chain_cg chain_low cmrr s11 nf stability startup stress lo
 CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone if-sweep image-tone lo-imbalance clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone two-tone-low-gain if-sweep image-tone lo-imbalance clean
 
 setup: $(VENV)/.done
 
@@ -72,9 +72,12 @@ plots: setup layout
 	python -m doc.plots --corners $(PLOT_CORNERS)
 
 # MODEL RECORDS OUTSIDE CI
-# Both write doc/records/ from records/venmix.toml, and the corners of the IF sweep run one at a time.
+# Each writes doc/records/ from records/venmix.toml, and the corners of the IF sweep run one at a time.
 two-tone: setup layout
 	signoff sim records/venmix.toml two_tone --corner tt -j 1 --out build/signoff/records-two-tone
+
+two-tone-low-gain: setup layout
+	signoff sim records/venmix.toml two_tone_low_gain --corner tt -j 1 --out build/signoff/records-two-tone-low-gain
 
 if-sweep: setup layout
 	@status=0; \

@@ -8,9 +8,9 @@ xlg rfsrc rfin venmix_gate_coil
 xpad rfin 0 venmix_pad
 xlo loinp loinn 0 venmix_lo_source vpk=0
 vdd vdd 0 {vdd}
-.param low_gain=0
 
 * DEVICE UNDER TEST
+.param low_gain=0
 xen bias_en rf_en low_gain 0 venmix_enables low_gain={low_gain}
 xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn bias_en rf_en low_gain vdd 0 venmix
 xifi ifoutip ifoutin venmix_if_load
@@ -29,6 +29,7 @@ write noise.raw
 alterparam low_gain=1
 reset
 noise v(xdut.rfp, xdut.rfn) v.xrf.vsig lin 11 2.4g 2.5g 1
+* Each noise run adds a spectra plot and an integrated one, so this run's spectra are noise3.
 setplot noise3
 write noise_low.raw
 .endc

@@ -8,9 +8,9 @@ xlg board rfin venmix_gate_coil
 xpad rfin 0 venmix_pad
 xlo loinp loinn 0 venmix_lo_source vpk=0
 vdd vdd 0 {vdd}
-.param low_gain=0
 
 * DEVICE UNDER TEST
+.param low_gain=0
 xen bias_en rf_en low_gain 0 venmix_enables low_gain={low_gain}
 xdut rfin loinp loinn ifoutip ifoutin ifoutqp ifoutqn bias_en rf_en low_gain vdd 0 venmix
 xifi ifoutip ifoutin venmix_if_load

@@ -295,8 +295,12 @@ signoff/venmix_core.toml`` on the tree of commit 692c0b8, 2026-12-25, with both 
    * - 23
      - Low gain cannot reach 0 dBm of IIP3 by steering after M1.
      - Blocks a low-gain row
-     - Not built here. The low-gain mode comes with the modes and their control logic.
-     - None yet.
+     - The low-gain IIP3 target is -5 dBm or better. In low gain 20 of the cascode's 24 fingers take
+       M1's current to vddl, and M1's distortion stays (the note "LNA low-gain step set by the ripple
+       on vddl").
+     - gain_step and input_s11_low_gain at every corner. The record "Two-tone input sweep in low gain
+       at tt" gives -1.16 dBm at -30 dBm a tone. The model has no low-gain mode yet, so no row judges
+       the low-gain IIP3.
    * - 24
      - A higher LO drive without the gate divider would put the LO pair's gates near 2.06 V at
        ff_cold_high, and a buffer ahead of the polyphase would break the power row.
@@ -315,3 +319,12 @@ signoff/venmix_core.toml`` on the tree of commit 692c0b8, 2026-12-25, with both 
        1 mA, each scaled by the old current over the new one.
      - device_voltage at every corner. The IF buffer drain sits at 1.927 V at ff_cold_high in chain_cg
        of the sign-off run, 23 mV inside the rating.
+   * - 28
+     - The LNA's load shunt was sized for the earlier balun. Against the bifilar balun's 63 - j18 ohm
+       the LNA's gain to OUT fell from 12.3 to 9.8 dB at tt.
+     - Minor, margin
+     - The tank MIM is cut to 0.85 pF, so that the load is resistive at 2.45 GHz with the balun across
+       it, and the shunt is raised from 360 to 470 ohm, where the IIP3 stretch and noise figure
+       margins meet (the note "LNA load re-centred on the bifilar balun").
+     - The chain rows at every corner, through signoff sim on commit d7bc9aa: 17.24 dB of conversion
+       gain at ss_cold, 3.68 dB of noise figure at ss_hot and -11.11 dBm of IIP3 at ff_cold_high.

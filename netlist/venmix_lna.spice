@@ -25,14 +25,13 @@ xm3 vddl lg x VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=20 ad=8.932 as=8.12 pd=
 
 * CASCODE GATES
 * The steered current ripples vddl, so the gate of xm2 is filtered off it. Static
-* inverters on vddl hold the gates of xm2b and xm3 at vddl or VSS with no DC current,
-* and their long channels keep power-down leakage small.
-xrcg vddl vcg VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm
+* inverters on vddl hold the gates of xm2b and xm3 at vddl or VSS with no DC current.
+xrcg vddl vcg VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, large beside the 6.5 ohm of vddl's plates at 2.45 GHz
 xccg vcg VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, a 16 MHz corner
-xhgn hg LOW_GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xhgp hg LOW_GAIN vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlgn lg hg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlgp lg hg vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhgn hg LOW_GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um long to keep power-down leakage small
+xhgp hg LOW_GAIN vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhgn
+xlgn lg hg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhgn
+xlgp lg hg vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhgn
 xchg hg VSS sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, about ten times the Cgs of xm2b
 xclg lg VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, over ten times the Cgs of xm3
 
