@@ -28,8 +28,12 @@ xm3 vddl lg x VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=20 ad=8.932 as=8.12 pd=
 * inverters on vddl hold the gates of xm2b and xm3 at vddl or VSS with no DC current.
 xrcg vddl vcg VSS sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kohm, large beside the 6.5 ohm of vddl's plates at 2.45 GHz
 xccg vcg VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF, a 16 MHz corner
-xhgn hg LOW_GAIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um long to keep power-down leakage small
-xhgp hg LOW_GAIN vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhgn
+* LOW_GAIN swings to VDD, so the first inverter takes it from a tap at 0.95 of its level,
+* which keeps the NMOS gate within 1.95 V of its body at 1.98 V, as the bias enables do.
+xrgt LOW_GAIN gain_tap VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ one unit of 21 kohm, 4 uA from the logic in low gain only
+xrgb gain_tap VSS VSS sky130_fd_pr__res_high_po w=0.35 l=396 $ nineteen units, the tap at 0.95
+xhgn hg gain_tap VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 um long to keep power-down leakage small
+xhgp hg gain_tap vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhgn, off in low gain with its gate within 10 mV of vddl
 xlgn lg hg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhgn
 xlgp lg hg vddl vddl sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xhgn
 xchg hg VSS sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4 $ 2 pF, about ten times the Cgs of xm2b
