@@ -101,15 +101,18 @@ gain-switch: setup
 # GEOMETRIC-Q RECORD OUTSIDE CI
 # A copy of the tracked tree with every coil and balun winding rewritten at its geometry's own
 # loss, run beside the tree as committed. The MIMs and the equaliser stay as sized at Q 8.
+# signoff sim exits non-zero when a row misses at a corner where it does not bind (supply_power
+# at ss_hot_low), so the two runs' status is left to measure.geometric_q, which fails on any
+# figure that a run did not give.
 GEOMETRIC := build/geometric-q
 geometric-q: setup layout
 	rm -rf $(GEOMETRIC) && mkdir -p $(GEOMETRIC)/tree/build
 	git ls-files -z | tar --null -T - -cf - | tar -xf - -C $(GEOMETRIC)/tree
 	cp -r build/gds $(GEOMETRIC)/tree/build/
 	python -m balun.design --geometric-q --root $(GEOMETRIC)/tree
-	signoff sim signoff/venmix.toml chain_cg nf cmrr --corner $(RECORD_CORNERS) --samples 0 -j $(PLOT_JOBS) \
+	-signoff sim signoff/venmix.toml chain_cg nf cmrr --corner $(RECORD_CORNERS) --samples 0 -j $(PLOT_JOBS) \
 		--out build/signoff/records-q8
-	cd $(GEOMETRIC)/tree && signoff sim signoff/venmix.toml chain_cg nf cmrr --corner $(RECORD_CORNERS) --samples 0 \
+	-cd $(GEOMETRIC)/tree && signoff sim signoff/venmix.toml chain_cg nf cmrr --corner $(RECORD_CORNERS) --samples 0 \
 		-j $(PLOT_JOBS) --out $(CURDIR)/build/signoff/records-geometric-q
 	python -m measure.geometric_q build/signoff/records-q8 build/signoff/records-geometric-q \
 		--corners $(RECORD_CORNERS) --commit $$(git rev-parse --short HEAD)

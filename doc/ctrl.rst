@@ -48,18 +48,23 @@ Ports and parameters
      - Default
      - Counts
    * - BIAS_CYCLES
-     - 16
+     - 8
      - BIAS_EN to RF_EN
    * - RF_CYCLES
-     - 32
+     - 24
      - RF_EN to READY
    * - GAIN_CYCLES
-     - 8
+     - 16
      - A change of LOW_GAIN to READY
 
-The defaults are placeholders until the wake-up bench gives the settling times. Each count must be
-at least 1, and the counter is as wide as the longest count needs. The testbench reads the counts
-from the instance, so it follows whatever the defaults become.
+The counts come from the analog settling at the worst corner, with margin. The bias reference
+settles within 5 percent in at most 45 ns after BIAS_EN (ss_cold), against 250 ns counted, and the
+four IF common modes in at most 427 ns after RF_EN (ss_hot), against 750 ns, both from the power
+bench (``signoff sim signoff/venmix.toml power`` at every corner on commit 9974be6). The LNA's
+steering gates and cascode node settle within 5 percent in at most 304 ns after LOW_GAIN changes
+(ss_cold, back to high gain), against 500 ns, from ``make gain-switch`` on commit 85b76df. Each count
+must be at least 1, and the counter is as wide as the longest count needs. The testbench reads the
+counts from the instance, so it follows the defaults.
 
 Operation
 ---------
@@ -77,9 +82,9 @@ stages can see a new value at the release edge.
    * - BIAS_EN rises
      - 3
    * - RF_EN rises, and LOW_GAIN takes the synchronised GAIN_LOW
-     - 3 + BIAS_CYCLES (19)
+     - 3 + BIAS_CYCLES (11)
    * - READY rises
-     - 3 + BIAS_CYCLES + RF_CYCLES (51, 1.58 us from EN)
+     - 3 + BIAS_CYCLES + RF_CYCLES (35, 1.08 us from EN)
 
 GAIN_LOW passes through its own two-stage synchroniser and is compared with LOW_GAIN every cycle:
 
@@ -88,7 +93,7 @@ GAIN_LOW passes through its own two-stage synchroniser and is compared with LOW_
   already counting and GAIN_CYCLES from the change.
 - Once READY is high, a change drops READY on the cycle that it is seen, LOW_GAIN follows on the next
   cycle, and READY returns GAIN_CYCLES after that. From a change of GAIN_LOW that is GAIN_CYCLES + 4
-  edges (12).
+  edges (20).
 
 The SoC should treat a change of GAIN_LOW as a request to be made between packets and wait for READY.
 
@@ -121,7 +126,7 @@ a figure is missing. It is the command bench ``ctrl`` in signoff/venmix.toml, wi
 the row ctrl_failures holds the failures to 0. The planted fault tests/faults/ctrl_ready_early.patch
 raises READY one count early and fails that row.
 
-Figures from ``make ctrl-bench`` (``signoff sim signoff/venmix.toml ctrl``) on commit be3a4cc:
+Figures from ``make ctrl-bench`` (``signoff sim signoff/venmix.toml ctrl``) on commit 85b76df:
 
 .. list-table::
    :header-rows: 1
@@ -131,18 +136,18 @@ Figures from ``make ctrl-bench`` (``signoff sim signoff/venmix.toml ctrl``) on c
    * - en_to_bias_en_cycles
      - 3
    * - en_to_rf_en_cycles
-     - 19
+     - 11
    * - en_to_ready_cycles
-     - 51
+     - 35
    * - en_to_ready_us
-     - 1.5848
+     - 1.0848
    * - gain_to_ready_cycles
-     - 12
+     - 20
    * - failures
      - 0
 
-With the fault applied to a copy of the same tree the bench printed failures = 426,
-en_to_ready_cycles = 50 and gain_to_ready_cycles = 11.
+With the fault applied to a copy of commit be3a4cc, at the first counts (16, 32 and 8), the bench
+printed failures = 426, en_to_ready_cycles = 50 and gain_to_ready_cycles = 11.
 
 ``make ctrl-diagram`` draws doc/plots/ctrl_timing.png from the testbench's first sequence, with the VCD
 under build/ctrl/.
@@ -220,7 +225,13 @@ larger, so both are read. The current is that power over the corner's VDD.
 
 The ff Liberty at 100 C stands for the row's 85 C and 1.98 V. It is hotter, which leaks more, and
 30 mV lower in supply. The synthesised figures come from ``make ctrl-leakage``
-(``python -m measure.ctrl_leakage``) on commit be3a4cc. The routed figures come from
-``python -m measure.ctrl_leakage --netlist`` on the flow's 6_final.v from the run above, which adds
-the repair and clock buffers. Both fit the 10 uA at ff with room for the analog blocks, and at tt the
-logic is negligible against 1 uA.
+(``python -m measure.ctrl_leakage``) on commit be3a4cc, at the first counts. The routed figures come
+from ``python -m measure.ctrl_leakage --netlist`` on the flow's 6_final.v from the run above, which
+adds the repair and clock buffers. Both fit the 10 uA at ff with room for the analog blocks.
+
+The power bench adds the logic's leakage to its own figure at every corner. Its post script
+synthesises the RTL at that run's corner onto the sky130_fd_sc_hd Liberty of the same process at or
+above the corner's temperature (tt_100C_1v80 for tt at 27 C, ff_100C_1v95 for ff at 85 C,
+ff_n40C_1v95 at -40 C, and the ss_n40C_1v60 and ss_100C_1v60 files for ss), so the logic is never
+taken at a kinder temperature than the corner's. The synthesised netlist leaves out the flow's repair
+and clock buffers, about 13 percent of the leakage at ff.

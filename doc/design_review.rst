@@ -225,7 +225,7 @@ inductance, found the fault below. No limit was eased.
 Quadrature path
 ---------------
 
-Findings 15, 17, 18 and 20 come from the review of the landed chain, and 21 to 25 from the review of
+Findings 15, 17, 18 and 20 come from the review of the landed chain, and 21, 24 and 25 from the review of
 the plan for the quadrature path, which read the plan and the landed netlists and ran scratch
 simulations on the landed cells. The quadrature work carries their fixes. No limit was eased. The
 sign-off run named below is ``signoff run signoff/venmix.toml`` and ``signoff run
@@ -287,20 +287,6 @@ signoff/venmix_core.toml`` on the tree of commit 692c0b8, 2026-12-25, with both 
        (the note "Quadrature mixer bleed, load and image rejection under mismatch").
      - image_rejection_mismatch over ten samples at tt, 32.16 dB at worst (sample 5) in the sign-off
        run, with 0.26 dB and 2.3 degrees of I/Q error.
-   * - 22
-     - Power-down fights the start-up.
-     - Blocks the power-down row
-     - Not built here. The power-down mode comes with the modes and their control logic.
-     - None yet.
-   * - 23
-     - Low gain cannot reach 0 dBm of IIP3 by steering after M1.
-     - Blocks a low-gain row
-     - The low-gain IIP3 target is -5 dBm or better. In low gain 20 of the cascode's 24 fingers take
-       M1's current to vddl, and M1's distortion stays (the note "LNA low-gain step set by the ripple
-       on vddl").
-     - gain_step and input_s11_low_gain at every corner. The record "Two-tone input sweep in low gain
-       at tt" gives -1.16 dBm at -30 dBm a tone. The model has no low-gain mode yet, so no row judges
-       the low-gain IIP3.
    * - 24
      - A higher LO drive without the gate divider would put the LO pair's gates near 2.06 V at
        ff_cold_high, and a buffer ahead of the polyphase would break the power row.
@@ -319,12 +305,60 @@ signoff/venmix_core.toml`` on the tree of commit 692c0b8, 2026-12-25, with both 
        1 mA, each scaled by the old current over the new one.
      - device_voltage at every corner. The IF buffer drain sits at 1.927 V at ff_cold_high in chain_cg
        of the sign-off run, 23 mV inside the rating.
+
+Modes and the balun's review
+----------------------------
+
+Findings 22 and 23 come from the review of the plan for the power-down and low-gain modes, and 27 and
+28 from the review of the bifilar balun. The modes work carries their fixes. No limit was eased. The
+sign-off run named below is ``signoff run signoff/venmix.toml`` and ``signoff run
+signoff/venmix_core.toml`` on the tree of commit @COMMIT@, 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 22
+     - Power-down fights the start-up. With the bias core's gates held at their rails, the start-up
+       saw its sense node low and pulled the PMOS gate down against the hold, 124 uA at tt. Holding only
+       the sense node left 5.4 uA in the pull-up string.
+     - Blocks the power-down row
+     - BIAS_EN low opens the pull-up string at its top with a 1 um PMOS, holds the sense node at VSS
+       and takes the core's gates to their rails. RF_EN low parks the output mirrors' gate line at VDD
+       and pulls every block's IB line to VSS. The control logic's leakage with its clock stopped comes
+       from its synthesised netlist at each corner and is added to the analog figure.
+     - power_down_current (@PD_TT@ uA at tt) and power_down_current_hot (@PD_HOT@ uA at ff, 1.98 V,
+       85 C), wake_up_time (@WAKE@ us at worst) and wake_up_startup (@IREF@ uA at worst) at every
+       corner, all from the power bench with venmix_ctrl co-simulated, in the sign-off run.
+   * - 23
+     - Low gain cannot reach 0 dBm of IIP3 by steering after M1, because M1's distortion stays.
+     - Blocks a low-gain row
+     - The low-gain IIP3 target is -5 dBm or better. In low gain 20 of the cascode's 24 fingers take
+       M1's signal current to vddl (the note "LNA low-gain step set by the ripple on vddl").
+     - gain_step (@STEP_MIN@ to @STEP_MAX@ dB), input_s11_low_gain (@S11_LOW@ dB at worst),
+       low_gain_iip3 through the model (@IIP3_LOW@ dBm at worst) and low_gain_model_agreement
+       (@LG_AGREE@ dB at worst) at every corner in the sign-off run. The record "Two-tone input sweep
+       in low gain at tt" gives -0.72 dBm at -20 dBm a tone on the transistors.
+   * - 27
+     - The chain's figures hold only for coils that reach Q 8, and the datasheet did not say so. The
+       section's own geometry gives a winding Q of 5.7.
+     - Minor, documentation
+     - Every row keeps the specification's Q of 8. ``make geometric-q`` reruns chain_cg, nf and cmrr at
+       every corner with every coil and winding at its geometry's own loss, beside the same benches at
+       Q 8, and the datasheet states both sets.
+     - The record doc/records/geometric_q.csv, named in the datasheet's section "Coil Q".
    * - 28
      - The LNA's load shunt was sized for the earlier balun. Against the bifilar balun's 63 - j18 ohm
        the LNA's gain to OUT fell from 12.3 to 9.8 dB at tt.
      - Minor, margin
      - The tank MIM is cut to 0.85 pF, so that the load is resistive at 2.45 GHz with the balun across
-       it, and the shunt is raised from 360 to 470 ohm, where the IIP3 stretch and noise figure
-       margins meet (the note "LNA load re-centred on the bifilar balun").
-     - The chain rows at every corner, through signoff sim on commit d7bc9aa: 17.24 dB of conversion
-       gain at ss_cold, 3.68 dB of noise figure at ss_hot and -11.11 dBm of IIP3 at ff_cold_high.
+       it, and the shunt is raised from 360 to 470 ohm, where the IIP3 stretch and noise figure margins
+       meet (the note "LNA load re-centred on the bifilar balun").
+     - The chain rows at every corner. In the sign-off run the conversion gain is @CG_TT@ dB at tt and
+       @CG_MIN@ dB at worst, against 20.36 and 17.08 dB before, the noise figure @NF_MAX@ dB at worst
+       against 3.73 dB, and the model's IIP3 @IIP3_MIN@ dBm at worst against -10.97 dBm.
