@@ -209,10 +209,19 @@ def left_out(name, points, record):
     return f" Failed and left out (see {record}): {', '.join(points)}."
 
 
-def plot_if_gain(records, path):
+IF_SWEEP_PLOTS = {
+    "cg_db": ("Conversion gain (dB)", "Conversion gain against IF frequency", 14, "limit at 20 MHz, 14 dB",
+              "RF -40 dBm at LO + IF"),
+    "irr_db": ("Image rejection (dB)", "Image rejection against IF frequency, ideal I + jQ combination", 35,
+               "own limit at 20 MHz, 35 dB", "RF -40 dBm at LO + IF and then at LO - IF"),
+}
+
+
+def plot_if_sweep(records, path, column):
+    label, title, limit, limit_label, stimulus = IF_SWEEP_PLOTS[column]
     source = os.path.join(records, "if_sweep.csv")
     failures = []
-    table = csv_record(source, ["corner", "if_mhz", "cg_db"], text_columns=("corner",), failures=failures)
+    table = csv_record(source, ["corner", "if_mhz", column], text_columns=("corner",), failures=failures)
     if table is None:
         return f"{source} is not there"
     figure, axes = new_figure()
@@ -220,20 +229,20 @@ def plot_if_gain(records, path):
     for corner in dict.fromkeys(table["corner"]):
         rows = corners == corner
         order = np.argsort(table["if_mhz"][rows])
-        axes.plot(table["if_mhz"][rows][order], table["cg_db"][rows][order], color=COLOURS.get(corner),
+        axes.plot(table["if_mhz"][rows][order], table[column][rows][order], color=COLOURS.get(corner),
                   linewidth=1.2, label=corner)
     if table["if_mhz"].min() > 0 and table["if_mhz"].max() > 20 * table["if_mhz"].min():
         axes.set_xscale("log")
         axes.xaxis.set_major_formatter(ScalarFormatter())
-    axes.axhline(14, color="tab:red", linestyle="--", linewidth=1, label="limit at 20 MHz, 14 dB")
+    axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1, label=limit_label)
     axes.set_xlabel("IF frequency (MHz)")
-    axes.set_ylabel("Conversion gain (dB)")
-    axes.set_title("Conversion gain against IF frequency", fontsize=10)
+    axes.set_ylabel(label)
+    axes.set_title(title, fontsize=10)
     finish(figure, axes, path,
-           "Real-number model at each corner, RF -40 dBm at LO + IF, LO 2.43 GHz, from make if-sweep "
+           f"Real-number model at each corner, {stimulus}, LO 2.43 GHz, from make if-sweep "
            f"(doc/records/if_sweep.md). Parameters from transistor runs at the same corner with "
            f"{record_netlists(source)}."
-           + left_out("if_gain.png", [f"{row['corner']} at {row['if_mhz']} MHz" for row in failures],
+           + left_out(os.path.basename(path), [f"{row['corner']} at {row['if_mhz']} MHz" for row in failures],
                       "doc/records/if_sweep.md"))
     return None
 
@@ -292,7 +301,8 @@ def main(argv=None):
         plot_nf(args.runs, corners, os.path.join(args.out, "nf.png"))
         plot_cmrr(args.runs, corners, os.path.join(args.out, "cmrr.png"))
         skipped = {
-            "if_gain.png": plot_if_gain(args.records, os.path.join(args.out, "if_gain.png")),
+            "if_gain.png": plot_if_sweep(args.records, os.path.join(args.out, "if_gain.png"), "cg_db"),
+            "if_irr.png": plot_if_sweep(args.records, os.path.join(args.out, "if_irr.png"), "irr_db"),
             "two_tone.png": plot_two_tone(args.records, os.path.join(args.out, "two_tone.png")),
         }
     except PlotError as error:

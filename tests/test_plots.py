@@ -41,8 +41,8 @@ def two_tone_rows(pins, iip3=-10.0, gain=5.0):
 
 def write_records(folder):
     folder.mkdir(exist_ok=True)
-    rows = [RUN + "corner,if_mhz,cg_db"] + [f"{corner},{mhz},{24 - 0.01 * mhz}"
-                                      for corner in CORNERS for mhz in (1, 10, 20, 100, 300)]
+    rows = [RUN + "corner,if_mhz,cg_db,irr_db"] + [f"{corner},{mhz},{24 - 0.01 * mhz},{50 - 0.01 * mhz}"
+                                             for corner in CORNERS for mhz in (1, 10, 20, 100, 300)]
     (folder / "if_sweep.csv").write_text("\n".join(rows) + "\n")
     (folder / "two_tone_model.csv").write_text(two_tone_rows(range(-40, -9, 2)))
     (folder / "two_tone_transistor.csv").write_text(two_tone_rows((-40, -35, -30, -25), iip3=-11.0))
@@ -80,7 +80,7 @@ def test_every_picture_is_drawn_small(tmp_path):
     write_runs(tmp_path / "runs")
     status, out = run(tmp_path, write_records(tmp_path / "records"))
     assert status == 0
-    for name in ("s11.png", "nf.png", "cmrr.png", "if_gain.png", "two_tone.png"):
+    for name in ("s11.png", "nf.png", "cmrr.png", "if_gain.png", "if_irr.png", "two_tone.png"):
         path = out / name
         assert path.stat().st_size < 60_000
         assert Image.open(path).size == (640, 400)
