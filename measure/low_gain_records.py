@@ -79,8 +79,8 @@ def note(rows, lna, facts):
         f"We drive the receive chain in low gain with two tones of equal available power at {first:g} and "
         f"{second:g} GHz, LO at {model_records.TWO_TONE_LO_HZ / 1e9:g} GHz, as in the record \"Two-tone input "
         "sweep at tt\". Each level is the chain_cg deck with the two-tone source and LOW_GAIN high. The figures "
-        "are read as in that record, on the I path, the worse IM3 side first. No model level is given, "
-        "because the model has no low-gain mode yet.",
+        "are read as in that record, on the I path, the worse IM3 side first. The model's low-gain IIP3 "
+        "at -20 dBm a tone is a row of the model bench, so it is not repeated here.",
         "",
         "## IIP3 against input level",
         "",
