@@ -9,9 +9,6 @@ VENMIX power-down and wake-up under the control logic
 .param t_en2={t_off + t_pd}
 .param t_end={t_en2 + t_wake}
 .param t_clock=31.25n
-.param bias_cycles=0 rf_cycles=0
-.csparam bias_cycles={bias_cycles}
-.csparam rf_cycles={rf_cycles}
 .csparam t_end={t_end}
 .csparam t_pdstop={t_en2 - 20u}
 
@@ -63,7 +60,7 @@ xrprobe rp 0 0 sky130_fd_pr__res_high_po w=1.41 l=10.0
 
 .control
 set num_threads=1
-shell iverilog -g2012 -Ppower_ctrl.BIAS_CYCLES=$&bias_cycles -Ppower_ctrl.RF_CYCLES=$&rf_cycles -o power_ctrl.vvp $ROOT/benches/power_ctrl.sv $ROOT/rtl/venmix_ctrl.sv
+shell iverilog -g2012 -o power_ctrl.vvp $ROOT/benches/power_ctrl.sv $ROOT/rtl/venmix_ctrl.sv
 
 save time v(en) v(echo) v(bias_en) v(rf_en) v(ready) i(vdd) v(rp) v(xdut.xbias.sr) v(ifoutip) v(ifoutin) v(ifoutqp) v(ifoutqn)
 stop when time > $&t_pdstop

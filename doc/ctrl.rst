@@ -173,7 +173,8 @@ reports and fails on a missing report or an unparsed line.
   propagated. conb_1 (the synchroniser's tied-high input) is padded by one site before every
   legalisation, to avoid the npc.2 violation that it can cause beside some cells.
 
-Figures from ``make ctrl-flow`` (``signoff sim signoff/venmix.toml ctrl_flow``) on commit be3a4cc:
+Figures of the bench ``ctrl_flow`` in ``signoff run signoff/venmix.toml`` on the tree of commit 85b76df,
+at the default counts of 8, 24 and 16:
 
 .. list-table::
    :header-rows: 1
@@ -182,21 +183,22 @@ Figures from ``make ctrl-flow`` (``signoff sim signoff/venmix.toml ctrl_flow``) 
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 0.6747
-     - 2.094
+     - 0.7001
+     - 2.1034
    * - Worst hold slack (ns)
-     - 0.6632
-     - 0.1669
+     - 0.666
+     - 0.1681
 
-The setup figure is set by the 3 ns bound on the power-down drop (EN to LOW_GAIN, 2.13 ns at slow
-and 0.71 ns at fast). The worst register-to-register setup slack is 26.96 ns, and the clears'
-recovery keeps 3.88 ns against their 5 ns bound, both at the slow corner. These path figures were
-read with OpenROAD's report_checks from the same run's 6_final.odb, SDC and SPEF.
+The setup figure is set by the 3 ns bound on the power-down drop. At the first counts (commit
+be3a4cc, ``make ctrl-flow``) that drop, EN to LOW_GAIN, took 2.13 ns at slow and 0.71 ns at fast, the
+worst register-to-register setup slack was 26.96 ns, and the clears' recovery kept 3.88 ns against
+their 5 ns bound, both at the slow corner. Those path figures were read with OpenROAD's report_checks
+from that run's 6_final.odb, SDC and SPEF, and were not read again at the present counts.
 
 DRC violations are 0 after detailed routing and 0 from the KLayout deck on the final GDS, and no pin
-is in antenna violation. The die is 60 um by 60 um with a 50 um core, holding 78 cells (17
-registers, 43 gates, 6 inverters, 9 repair buffers and 3 clock buffers) in 937 um2 with the tap
-cells. The whole run, with the DRC, took 81 s.
+is in antenna violation. The die is 60 um by 60 um with a 50 um core, holding 79 cells in 952 um2
+with the tap cells. At the first counts the flow gave 78 cells (17 registers, 43 gates, 6 inverters,
+9 repair buffers and 3 clock buffers) in 937 um2, and the whole run, with the DRC, took 81 s.
 
 Leakage
 -------

@@ -551,14 +551,18 @@ def reference_two_tone(work, header, netlist):
     }
 
 
+def gain_error_db(model, reference):
+    """The worse path's gain error, because each path's gain is judged."""
+    return max(abs(model[f"cg_model{suffix}_db"] - reference[f"cg_transistor{suffix}_db"])
+               for suffix in PATHS.values())
+
+
 def agreement(model, reference):
-    """The model against the transistors. Each path's gain is judged, so the error is the larger."""
-    errors = {path: abs(model[f"cg_model{suffix}_db"] - reference[f"cg_transistor{suffix}_db"])
-              for path, suffix in PATHS.items()}
+    """The model against the transistors."""
     return {
         "cg_model_db": model["cg_model_db"],
         "cg_model_q_db": model["cg_model_q_db"],
-        "cg_error_db": max(errors.values()),
+        "cg_error_db": gain_error_db(model, reference),
         "iip3_dbm": model["iip3_dbm"],
         "iip3_error_db": abs(model["iip3_dbm"] - reference["iip3_transistor_dbm"]),
         "irr_model_db": model["irr_model_db"],
@@ -567,14 +571,12 @@ def agreement(model, reference):
 
 
 def low_gain_agreement(model, reference):
-    errors = {path: abs(model[f"cg_model{suffix}_db"] - reference[f"cg_transistor{suffix}_db"])
-              for path, suffix in PATHS.items()}
     return {
         "cg_low_model_db": model["cg_model_db"],
         "cg_low_model_q_db": model["cg_model_q_db"],
         "cg_low_transistor_db": reference["cg_transistor_db"],
         "cg_low_transistor_q_db": reference["cg_transistor_q_db"],
-        "cg_low_error_db": max(errors.values()),
+        "cg_low_error_db": gain_error_db(model, reference),
         "iip3_low_dbm": model["iip3_dbm"],
         "iip3_low_lower_dbm": model["iip3_lower_dbm"],
         "iip3_low_upper_dbm": model["iip3_upper_dbm"],

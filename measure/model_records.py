@@ -480,6 +480,22 @@ def read_corner(records, corner):
     return facts, rows
 
 
+def if_table_rows(corners, tables, column, transistor_key, windows=False, digits=2):
+    """One row a point of the IF sweep, a column a corner, then the transistors' 20 MHz figure."""
+    window = " |" if windows else ""
+    rows = []
+    for index, if_mhz in enumerate(IF_MHZ):
+        values = []
+        for corner in corners:
+            row = tables[corner][1][index]
+            values.append("failed" if row["failure"] else f"{row[column]:.{digits}f}")
+        span = f" {if_window_s(if_mhz * 1e6) * 1e9:g} |" if windows else ""
+        rows.append(f"| {if_mhz} |{span} " + " | ".join(values) + " |")
+    transistor = [tables[corner][0].get(transistor_key, "failed") for corner in corners]
+    transistor = [value if value == "failed" else f"{float(value):.{digits}f}" for value in transistor]
+    return rows + [f"| Transistors, 20 MHz |{window} " + " | ".join(transistor) + " |", ""]
+
+
 def if_sweep_note(corners, tables):
     step_ps = model_bench.MODEL_STEP_S * 1e12
     lines = [
@@ -507,27 +523,10 @@ def if_sweep_note(corners, tables):
         "| IF (MHz) | Window (ns) | " + " | ".join(corners) + " |",
         "|---|---|" + "---|" * len(corners),
     ]
-    for index, if_mhz in enumerate(IF_MHZ):
-        gains = []
-        for corner in corners:
-            row = tables[corner][1][index]
-            gains.append("failed" if row["failure"] else f"{row['cg_db']:.2f}")
-        lines.append(f"| {if_mhz} | {if_window_s(if_mhz * 1e6) * 1e9:g} | " + " | ".join(gains) + " |")
-    transistor = [tables[corner][0].get("cg_transistor_db", "failed") for corner in corners]
-    transistor = [value if value == "failed" else f"{float(value):.2f}" for value in transistor]
-    lines += ["| Transistors, 20 MHz | | " + " | ".join(transistor) + " |", ""]
-
+    lines += if_table_rows(corners, tables, "cg_db", "cg_transistor_db", windows=True)
     lines += ["## Image rejection (dB)", "", "| IF (MHz) | " + " | ".join(corners) + " |",
               "|---|" + "---|" * len(corners)]
-    for index, if_mhz in enumerate(IF_MHZ):
-        values = []
-        for corner in corners:
-            row = tables[corner][1][index]
-            values.append("failed" if row["failure"] else f"{row['irr_db']:.1f}")
-        lines.append(f"| {if_mhz} | " + " | ".join(values) + " |")
-    transistor = [tables[corner][0].get("irr_transistor_db", "failed") for corner in corners]
-    transistor = [value if value == "failed" else f"{float(value):.1f}" for value in transistor]
-    lines += ["| Transistors, 20 MHz | " + " | ".join(transistor) + " |", ""]
+    lines += if_table_rows(corners, tables, "irr_db", "irr_transistor_db", digits=1)
 
     failures = [(corner, row) for corner in corners for row in tables[corner][1] if row["failure"]]
     if failures:

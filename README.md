@@ -9,6 +9,11 @@ switching quad. Each path has its own load and source-follower pair, which drive
 block, and one shared replica biases both common-gate pairs. With a 20 MHz IF the image at 2.41 GHz
 is another channel of the band, and the receiver after VENMIX rejects it by combining I and Q.
 
+A small control block, venmix_ctrl, in the kit's sky130_fd_sc_hd cells at VDD, sequences a
+power-down mode and a low-gain mode from EN, GAIN_LOW and the SoC's 32 MHz clock. In power-down every
+bias current stops and the start-up's pull-up string is opened, and in low gain a steering cascode
+beside the LNA's cascode sends most of the signal current to the LNA's supply.
+
 The passive balun replaces the usual active single-to-differential stage. Its two coupled-coil
 sections are sized by a Python script from the scalable transformer model of "Optimum Design of
 Transformer-Type Marchand Balun Using Scalable Integrated Passive Device Technology" (Sections III
@@ -20,7 +25,17 @@ construction, and the script carries each winding's own values into the netlist.
 1.58 mm2 from its geometry. See doc/balun.rst.
 
 ```
- 50 ohm    Lg (off chip, Q 30)                                          +--> core I --> load I --> IF buffer I --> IFOUTIP/IFOUTIN
+                     EN  GAIN_LOW  CLK  RST_N
+                      |     |       |     |
+                   +--v-----v-------v-----v--+
+                   | venmix_ctrl (sc_hd, VDD) |--> READY
+                   +----+--------+--------+--+
+                     BIAS_EN   RF_EN   LOW_GAIN
+                        |        |        |
+ beta multiplier <------+        |        |
+ and its outputs <---------------+        |
+                                          v
+ 50 ohm    Lg (off chip, Q 30)        steering                          +--> core I --> load I --> IF buffer I --> IFOUTIP/IFOUTIN
  source --------/\/\/------+-- RFIN --> LNA --> balun --RFP/RFN--------+                                          (1k || 1pF)
                            |           (Ls, Ld    (two coupled         +--> core Q --> load Q --> IF buffer Q --> IFOUTQP/IFOUTQN
                          Cpad           Q 8)       sections)                                                      (1k || 1pF)
@@ -31,69 +46,114 @@ construction, and the script carries each winding's own values into the netlist.
  beta multiplier with start-up --> LNA, shared common-gate bias (CG, VBP of both cores), LO buffers, IF buffers
 ```
 
+## Pins and modes
+
+| Pin | Direction | Function |
+|---|---|---|
+| RFIN | input | RF input through the off-chip gate coil, AC-coupled on chip |
+| LOINP, LOINN | input | Differential 2.43 GHz LO, 50 ohm a side, AC-coupled |
+| IFOUTIP, IFOUTIN, IFOUTQP, IFOUTQN | output | Differential IF of the I and Q paths, source followers |
+| EN | input | Receiver enable, active high. Low powers down at once, with no clock |
+| GAIN_LOW | input | Gain request, high for low gain, taken while READY is low or as a request between packets |
+| CLK | input | SoC reference clock, 32 MHz. May stop while EN is low |
+| RST_N | input | Reset, active low |
+| READY | output | The chain has settled at the selected gain |
+| VDD, VSS | supply | 1.8 V nominal, and ground |
+
+| Mode | EN | GAIN_LOW | READY | Supply at tt | Conversion gain at tt | IIP3 at tt (model) |
+|---|---|---|---|---|---|---|
+| Power-down | low | any | low | 0.09 uA | | |
+| Waking | high | any | low for 1.06 us | rising | | |
+| High gain | high | low | high | 10.72 mA | 20.53 dB | -9.96 dBm |
+| Low gain | high | high | high | 10.54 mA | 3.11 dB | -0.72 dBm |
+
+The datasheet's pin table gives each pin's level in power-down, and its mode table the noise
+figure and input match in each mode.
+
 ## Results
 
 The datasheet is doc/datasheet.md. Every figure below is from `signoff run signoff/venmix.toml` and
-`signoff run signoff/venmix_core.toml` on the tree of commit 692c0b8 on 2026-12-25, the two runs that
+`signoff run signoff/venmix_core.toml` on the tree of commit 85b76df on 2026-12-25, the two runs that
 `make check` makes, on transistors with kit devices, lumped coil models and estimated pad and wire
 loads. Both mixer cores are the drawn core (doc/mixer_core_layout.rst), extracted with capacitance
 only, and every bench that holds them (all but stability) simulates that extraction. The other blocks
 are schematics. Every gain row judges the worse of the I and Q paths. The IIP3 rows judge the
 real-number SystemVerilog model in model/, whose parameters the model bench fits from transistor runs
-of each block at the same corner, and the model carries the I path. Worst is the worst of six
-corners: tt, ss_hot, ss_cold and ff_cold of the specification, and ss_hot_low and ff_cold_high of
-our own (doc/corners.rst).
+of each block at the same corner, in both paths and both gains. Worst is the worst of six corners:
+tt, ss_hot, ss_cold and ff_cold of the specification, and ss_hot_low and ff_cold_high of our own
+(doc/corners.rst). Rows marked own are the project's, not the specification's.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Conversion gain at typical, worse path (dB) | at least 14 | 20.36 | 20.36 | tt | met, extracted cores |
-| Conversion gain, worse path (dB) | at least 14 | 20.36 | 17.08 | ss_cold | met, extracted cores |
-| Conversion gain, venmix_core (dB) | at least 14 | 20.36 | 17.08 | ss_cold | met, extracted cores |
-| Conversion gain, ten mismatch samples at tt (dB), own row | at least 14 | | 19.32 | sample 4 | met, extracted cores |
-| IF differential DC offset, ten mismatch samples at tt (mV), own row | within 20 either way | | 9.5 | sample 9 | met, extracted cores |
-| Image rejection, ideal IF combination (dB), own row | at least 35 | 54.3 | 49.0 | ss_hot | met, extracted cores |
-| Image rejection, ten mismatch samples at tt (dB), own row | at least 30 | | 32.2 | sample 5 | met, extracted cores |
-| I/Q LO phase error at the quad gates (deg), own row | within 1.5 either way | 0.06 | -0.09 | ss_cold | met, extracted cores loading |
+| Conversion gain at typical, worse path (dB) | at least 14 | 20.53 | 20.53 | tt | met, extracted cores |
+| Conversion gain, worse path (dB) | at least 14 | 20.53 | 17.24 | ss_cold | met, extracted cores |
+| Conversion gain, venmix_core (dB) | at least 14 | @CORE_CG_TT@ | @CORE_CG_MIN@ | ss_cold | met, extracted cores |
+| Conversion gain, ten mismatch samples at tt (dB), own | at least 14 | | @CGMM_MIN@ | @CGMM_WHERE@ | met, extracted cores |
+| IF differential DC offset, ten mismatch samples at tt (mV), own | within 20 either way | | @OFF_WORST@ | @OFF_WHERE@ | met, extracted cores |
+| Image rejection, ideal IF combination (dB), own | at least 35 | 54.3 | 49.0 | ss_hot | met, extracted cores |
+| Image rejection, ten mismatch samples at tt (dB), own | at least 30 | | @IRRMM_MIN@ | @IRRMM_WHERE@ | met, extracted cores |
+| Model image rejection against transistors (dB), own | at most 2 | 0.15 | 0.81 | ss_cold | met, model and extracted cores |
+| I/Q LO phase error at the quad gates (deg), own | within 1.5 either way | 0.06 | -0.09 | ss_cold | met, extracted cores loading |
 | Supply power at typical (mW) | at most 25 | 19.30 | 19.30 | tt | met, extracted cores |
 | Balun-output CMRR, 2.2 to 2.7 GHz (dB) | at least 20 | 37.7 | 30.2 | ss_cold | met, extracted cores loading |
-| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 34.7 | sample 10 | met, extracted cores loading |
+| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 31.4 | sample 1 | met, extracted cores loading |
 | Balun-output CMRR, stretch (dB) | at least 24 | 37.7 | 30.2 | ss_cold | met, extracted cores loading |
-| Input S11, 2.4 to 2.5 GHz (dB) | at most -8 | -16.1 | -11.7 | ss_cold | met, schematic LNA with the pad estimate |
-| Noise figure of LNA and balun (dB) | at most 4.5 | 2.54 | 3.73 | ss_hot | met, .noise on the schematic LNA and balun, extracted cores loading |
-| IIP3, tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz (dBm) | at least -15 | -9.8 | -11.0 | ff_cold_high | met, model |
-| IIP3, stretch (dBm) | at least -12 | -9.8 | -11.0 | ff_cold_high | met, model |
-| Model gain against transistors (dB) | at most 1 | 0.04 | 0.09 | ss_hot_low | met, model and extracted cores |
-| Model IIP3 against the transistor two-tone (dB), own row | at most 1.5 | 0.13 | 0.24 | ss_cold | met, model and extracted cores |
-| Transistor IM3 slope, -36 to -30 dBm a tone (dB/dB), own row | 2.5 to 3.5 | 2.90 | 2.85 | ss_cold | met, extracted cores |
-| LNA mu, 0.1 to 10 GHz | at least 1 | 1.079 | 1.062 | ff_cold_high | met, schematic |
+| Input S11, 2.4 to 2.5 GHz (dB) | at most -8 | -15.8 | -11.6 | ss_cold | met, schematic LNA with the pad estimate |
+| Noise figure of LNA and balun (dB) | at most 4.5 | 2.49 | 3.68 | ss_hot | met, .noise on the schematic LNA and balun, extracted cores loading |
+| IIP3, tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz (dBm) | at least -15 | -9.96 | -11.11 | ff_cold_high | met, model |
+| IIP3, stretch (dBm) | at least -12 | -9.96 | -11.11 | ff_cold_high | met, model |
+| Model gain against transistors, worse path (dB) | at most 1 | 0.04 | 0.09 | ss_hot_low | met, model and extracted cores |
+| Model IIP3 against the transistor two-tone (dB), own | at most 1.5 | 0.12 | 0.23 | ss_cold | met, model and extracted cores |
+| Transistor IM3 slope, -36 to -30 dBm a tone (dB/dB), own | 2.5 to 3.5 | 2.90 | 2.85 | ss_cold | met, extracted cores |
+| LNA mu, 0.1 to 10 GHz | at least 1 | 1.076 | 1.060 | ff_cold_high | met, schematic |
 | Bias reference after a 100 us ramp (uA) | at least 10 | 40.4 | 25.0 | ss_cold | met, extracted cores loading |
-| Largest MOSFET terminal voltage, operating point and LO swing (V), own row | at most 1.95 | 1.73 | 1.93 | ff_cold_high | met, extracted cores |
-| Least Vds - Vdsat of every conducting MOSFET at the operating point (V), own row | at least 0.05 | 0.39 | 0.11 | ss_hot_low | met, extracted cores |
+| Largest MOSFET terminal voltage, operating point and LO swing (V), own | at most 1.95 | 1.73 | 1.93 | ff_cold_high | met, extracted cores |
+| Least Vds - Vdsat of every conducting MOSFET at the operating point (V), own | at least 0.05 | 0.39 | 0.11 | ss_hot_low | met, extracted cores |
+| Gain step, high to low gain, lesser and greater path (dB), own | 15 to 20 | 17.42 | 16.89 | ff_cold_high | met, extracted cores |
+| Input S11 in low gain (dB), own | at most -8 | -15.1 | -10.9 | ss_cold | met, schematic LNA with the pad estimate |
+| IIP3 in low gain, -20 dBm a tone (dBm), own | at least -5 | -0.72 | -1.37 | ss_cold | met, model |
+| Model gain against transistors in low gain (dB), own | at most 1 | 0.04 | 0.09 | ss_hot_low | met, model and extracted cores |
+| Supply current in power-down, control block included (uA), own | at most 1 at tt | 0.087 | | tt | met, extracted cores and synthesised logic |
+| Supply current in power-down at ff, 1.98 V, 85 C (uA), own | at most 10 | | 0.69 | ff_cold at 85 C | met, extracted cores and synthesised logic |
+| Wake-up after 1 ms of power-down, bias and IF common modes within 5 percent (us), own | at most 2 | 0.60 | 0.74 | ss_hot | met, extracted cores, venmix_ctrl co-simulated |
+| Bias reference after the wake-up (uA), own | at least 10 | 40.4 | 25.0 | ss_cold | met, extracted cores |
+| Largest MOSFET terminal voltage in power-down (V), own | at most 1.95 | 1.80 | 1.98 | ff_cold, ff_cold_high | open, pending with three recorded attempts |
+| Control logic testbench failures, own | 0 | 0 | | | met, Icarus |
+| Control logic setup and hold slack, slow and fast Liberty (ns), own | at least 0 | | 0.70 and 0.17 | | met, OpenROAD flow on sky130hd |
+| Control logic DRC and antenna violations, own | 0 | 0 and 0 | | | met |
 
-Both configurations end SIGNOFF PASS. The core's has zero DRC errors in the kit's KLayout deck and
-in Magic's full rules, an LVS match of 8 devices and 10 ports, 399 um2 and 94 fF of wiring. The
-planted faults are caught: the balun secondary grounded at its wrong end by balun_cmrr, the shorted
-LNA degeneration by iip3 through the model, a second-stage polyphase capacitor drawn at the first
-stage's size by lo_phase, and the swapped quad connection by lvs. The noise figure covers the
-source, gate coil, LNA, bias and balun generators with both cores loading the balun, as ngspice's
-.noise gives them. The whole chain's noise figure is only an estimate (doc/datasheet.md), because
-ngspice has no periodic noise analysis.
+venmix ends SIGNOFF OPEN, because one own row is open and pending: in power-down at 1.98 V no
+current flows, so every NMOS gate that a resistor ties to VDD holds the whole supply to its body,
+30 mV over the 1.95 V rating (the note "Device voltage in power-down", with its three attempts).
+venmix_core ends @CORE_VERDICT@. The core's configuration has zero DRC errors in the kit's KLayout
+deck and in Magic's full rules and an LVS match of 8 devices and 10 ports, 399 um2 and 94 fF of
+wiring. The planted faults are caught: the balun secondary grounded at its wrong end by balun_cmrr,
+the shorted LNA degeneration by iip3 through the model and by input_s11, a second-stage polyphase
+capacitor drawn at the first stage's size by lo_phase, READY raised one count early by the control
+logic's testbench, and the swapped quad connection by lvs. The noise figure covers the source, gate
+coil, LNA, bias and balun generators with both cores loading the balun, as ngspice's .noise gives
+them. The whole chain's noise figure is only an estimate (doc/datasheet.md), because ngspice has no
+periodic noise analysis.
 
 The image rejection rows assume ideal combination of I and Q after VENMIX, as the field states it
-for a quadrature downconverter. The estimate from one run's I/Q gain and phase error agrees with the
-image tone applied directly within 0.04 dB at tt (the record "Image rejection read directly"). Under mismatch the
-rejection is set by the common-gate and bleed currents of the two cores, through the pole at the
-quad sources, and keeps 2.2 dB over its row (the note "Quadrature mixer bleed, load and image
-rejection under mismatch"). Every conducting MOSFET but the start-up sense pair stays in saturation
-at every corner. The least margin is a bleed reference unit of the shared common-gate bias at
-ss_hot_low, 108 mV.
+for a quadrature downconverter. The model's Q path takes the LO phase error from its own LO run and
+each core's conversion phase from the mixer's block run, never from the chain run that it is judged
+against, and holds the rejection within 0.1 dB of its 20 MHz value from 1 to 100 MHz of IF (the
+record "Conversion gain and image rejection against IF frequency"). Under mismatch the rejection is
+set by the common-gate and bleed currents of the two cores, through the pole at the quad sources
+(the note "Quadrature mixer bleed, load and image rejection under mismatch"). Every conducting MOSFET
+but the start-up sense pair and the switch at the top of its string stays in saturation at every
+corner. The least margin is a bleed reference unit of the shared common-gate bias at ss_hot_low,
+108 mV.
 
 ## Using it
 
 The project needs ngspice 45, the SKY130A PDK under `$PDK_ROOT` (default /opt/pdk), Python 3 with
 venv, GNU make and patch, a Python with KLayout's klayout module (`$PYTHON_EXE`, default
 /opt/eda/bin/python3) for the core layout, Magic and Netgen, Icarus Verilog (iverilog and vvp) for
-the model, and `signoff`, the project's sign-off tool. Only a run whose last line is
+the model, the control logic's testbench and its co-simulation in ngspice (d_cosim), Yosys and
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) for the control
+logic, and `signoff`, the project's sign-off tool. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Set up, then run the main job (the chain at tt, both paths, after
 `make chain` has drawn the mixer core that the chain holds twice):
 
@@ -119,11 +179,14 @@ records/venmix.toml. The first runs the transistor two-tone sweep at tt with the
 the model's own sweep, and the second the model's gain against IF at every corner. A level or point
 that fails stands in its record with the reason, and the target then exits non-zero.
 `make two-tone-low-gain` runs the transistor two-tone in low gain at tt, with the LNA's own gain and
-cubic term in both modes, for comparison with the model once it has a low-gain mode.
+cubic term in both modes. The if-sweep record also holds the model's image rejection against IF.
 
 `make image-tone` applies the image at 2.41 GHz and reads the rejection directly at tt, against the
 chain's estimate, and `make lo-imbalance` runs the LO and chain benches at tt with the LO pins driven
 1 dB and 5 degrees out of balance. Their figures are written up by hand in doc/records/.
+`make gain-switch` runs the gain select's settling at every corner, which sets the control logic's
+GAIN_CYCLES, and `make geometric-q` reruns chain_cg, nf and cmrr at every corner with every coil at
+its geometry's own loss beside the same benches at Q 8, into doc/records/geometric_q.csv.
 
 The control logic, venmix_ctrl, is described in doc/ctrl.rst. `make ctrl-bench` runs its Icarus
 testbench and `make ctrl-flow` its OpenROAD flow on sky130hd through 6_finish, both as command

@@ -16,14 +16,30 @@ Every image rejection figure here assumes that this combination is ideal: exactl
 equal gain between the two IF paths after VENMIX, so that only VENMIX's own I/Q gain and phase
 error limit the rejection.
 
+VENMIX has a power-down mode and a low-gain mode, sequenced by a small control block, venmix_ctrl,
+in the kit's sky130_fd_sc_hd cells at VDD. With EN low it draws 0.09 uA at tt. After EN rises the
+bias starts first, the RF blocks follow, and READY rises 1.06 us later. In low gain a steering
+cascode beside the LNA's cascode takes most of the signal current to the LNA's supply, which lowers
+the gain by about 17 dB and raises the IIP3 to about -1 dBm, with the input match kept.
+
 The circuits use nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. The coils are lumped
 models with a Q of 8 outside the drawn core, and the mixer core is drawn and extracted and placed
-twice.
+twice. The section "Coil Q" gives the chain's figures with the coils at their geometry's own Q.
 
 ## Block diagram
 
 ```
- 50 ohm    Lg (off chip, Q 30)                                          +--> core I --> load I --> IF buffer I --> IFOUTIP/IFOUTIN
+                     EN  GAIN_LOW  CLK  RST_N
+                      |     |       |     |
+                   +--v-----v-------v-----v--+
+                   | venmix_ctrl (sc_hd, VDD) |--> READY
+                   +----+--------+--------+--+
+                     BIAS_EN   RF_EN   LOW_GAIN
+                        |        |        |
+ beta multiplier <------+        |        |
+ and its outputs <---------------+        |
+                                          v
+ 50 ohm    Lg (off chip, Q 30)        steering                          +--> core I --> load I --> IF buffer I --> IFOUTIP/IFOUTIN
  source --------/\/\/------+-- RFIN --> LNA --> balun --RFP/RFN--------+                                          (1k || 1pF)
                            |           (Ls, Ld    (two coupled         +--> core Q --> load Q --> IF buffer Q --> IFOUTQP/IFOUTQN
                          Cpad           Q 8)       sections)                                                      (1k || 1pF)
@@ -36,18 +52,29 @@ twice.
 
 ## Pins
 
-| Pin | Direction | Function | DC level at tt |
-|---|---|---|---|
-| RFIN | input | RF input, to the off-chip gate coil. AC-coupled on chip by 6 pF of MIM | no DC path |
-| LOINP, LOINN | input | Differential LO, 50 ohm each side. AC-coupled on chip by 3 pF into the polyphase, which returns them to VSS through 10 kohm | no DC path |
-| IFOUTIP, IFOUTIN | output | Differential IF of the I path, source followers, DC-coupled | 0.58 V |
-| IFOUTQP, IFOUTQN | output | Differential IF of the Q path, source followers, DC-coupled | 0.58 V |
-| VDD | supply | 1.8 V nominal | |
-| VSS | ground | Ground and substrate | 0 V |
+| Pin | Direction | Function | DC level at tt, on | In power-down |
+|---|---|---|---|---|
+| RFIN | input | RF input, to the off-chip gate coil. AC-coupled on chip by 6 pF of MIM | no DC path | no DC path. The gate behind the coupling sits at VSS, so the input is not matched |
+| LOINP, LOINN | input | Differential LO, 50 ohm each side. AC-coupled on chip by 3 pF into the polyphase, which returns them to VSS through 10 kohm | no DC path | as on. The LO may keep running |
+| IFOUTIP, IFOUTIN | output | Differential IF of the I path, source followers, DC-coupled | 0.63 V | followers and sinks off, the outputs float near VDD less a threshold (1.51 V at tt, 1.31 to 1.64 V over the corners) |
+| IFOUTQP, IFOUTQN | output | Differential IF of the Q path, source followers, DC-coupled | 0.63 V | as the I path |
+| EN | input, CMOS | Receiver enable, active high. Low clears the control block at once, with no clock | | low |
+| GAIN_LOW | input, CMOS | Gain request, high for low gain. Synchronised to CLK | | any |
+| CLK | input, CMOS | SoC reference clock, 32 MHz. May stop while EN is low | | may stop |
+| RST_N | input, CMOS | Reset, active low, acts as EN does | | any |
+| READY | output, CMOS | High once the chain has settled at the selected gain | | low |
+| VDD | supply | 1.8 V nominal, for the analog blocks and the control block | | |
+| VSS | ground | Ground and substrate | 0 V | 0 V |
+
+The CMOS pins are sky130_fd_sc_hd levels at VDD. EN and RST_N must come from glitch-free registers.
+Inside, the control block drives BIAS_EN, RF_EN and LOW_GAIN into the analog blocks, each through
+a resistive tap at 0.95 of its level, so that no NMOS gate holds the whole 1.98 V to its body. The
+taps draw about 4 uA each from the control block's outputs while they are high and nothing in
+power-down.
 
 For RF above the LO (the wanted channel at LO + IF) the I output leads the Q output by 90 degrees at
-the IF. The image at LO - IF gives Q leading I. The IF DC level is the least instantaneous level of
-a follower output with -40 dBm at the input, so it holds about 15 mV of signal.
+the IF. The image at LO - IF gives Q leading I. The IF DC level is the common mode with the LO at DC
+balance and no RF, from the power bench.
 
 ## Operating conditions
 
@@ -61,9 +88,69 @@ a follower output with -40 dBm at the input, so it holds about 15 mV of signal.
 | RF source | | 50 | | ohm |
 | Gate coil, off chip, Q 30 | | 6.8 | | nH |
 | IF load of each path, differential | | 1 kohm in parallel with 1 pF | | |
+| CLK | | 32 | | MHz |
 
 The figures below assume the pad and routing estimate of 0.25 pF at RFIN (0.2 pF for a pad with
 its ESD diodes and 0.05 pF of routing).
+
+## Modes
+
+| Mode | EN | GAIN_LOW | READY | Supply | Conversion gain, worse path | NF, LNA and balun | IIP3, model | S11, 2.4 to 2.5 GHz |
+|---|---|---|---|---|---|---|---|---|
+| Power-down | low | any | low | 0.09 uA at tt, 0.69 uA at ff, 1.98 V, 85 C | | | | not matched |
+| Waking | rising | any | low | rises to the on current | settling | | | |
+| High gain | high | low | high | 10.72 mA, 19.30 mW | 20.53 dB (17.24 at ss_cold) | 2.49 dB (3.68 at ss_hot) | -9.96 dBm (-11.11 at ff_cold_high) | -15.8 dB (-11.6 at ss_cold) |
+| Low gain | high | high | high | 10.54 mA, 18.97 mW | 3.11 dB (0.25 at ss_cold) | 13.39 dB (15.42 at ss_hot) | -0.72 dBm (-1.37 at ss_cold) | -15.1 dB (-10.9 at ss_cold) |
+
+Each figure is at tt, with the worst of the six corners in brackets, from run A below. The supply is
+read from the chain transient while converting (chain_low, which runs both gains), and in
+power-down from the power bench after 1 ms with EN low and CLK stopped, with the control block's
+leakage added from its netlist synthesised onto the sky130_fd_sc_hd Liberty at or above the corner's
+temperature. The step from high to low gain is 16.89 to 17.93 dB over the corners and the two paths.
+In low gain the LNA's M1 keeps its current and its own distortion, so the IIP3 rises by the step at
+the mixer's share only, and the noise figure follows the lost gain.
+
+Power-down supply at each corner, run A:
+
+| Corner | Analog (uA) | Control block (uA) | Total (uA) |
+|---|---|---|---|
+| tt | 0.0005 | 0.087 | 0.087 |
+| ss_hot | 0.004 | 0.427 | 0.431 |
+| ss_cold | 0.0003 | 0.0001 | 0.0004 |
+| ff_cold | 0.0004 | 0.0005 | 0.0008 |
+| ss_hot_low | 0.004 | 0.427 | 0.431 |
+| ff_cold_high | 0.0004 | 0.0005 | 0.0008 |
+| ff, 1.98 V, 85 C | 0.018 | 0.664 | 0.689 |
+
+The largest analog leakage at ff and 85 C is the LNA's M1 and M2, about 8 nA. With EN low no
+current flows, so at 1.98 V every NMOS gate that a resistor ties to VDD holds the whole supply to its
+body, 30 mV over the 1.95 V rating. That row is open, with three recorded attempts (the note "Device
+voltage in power-down").
+
+## Power-up and gain timing
+
+![power-up timing](plots/ctrl_timing.png)
+
+The picture is the control block's testbench at its default counts (``make ctrl-diagram``). EN is
+synchronised by two flops, so BIAS_EN rises on the third CLK edge after EN. RF_EN follows eight
+cycles later and READY 24 cycles after that. A change of GAIN_LOW while READY is high drops READY,
+moves LOW_GAIN on the next cycle and raises READY 16 cycles later, 20 edges after the change. EN low
+drops every output at once, with no clock.
+
+| Event | Cycles of CLK | Time | Settling it covers, worst corner |
+|---|---|---|---|
+| EN to BIAS_EN | 3 | 94 ns | |
+| BIAS_EN to RF_EN | 8 | 250 ns | bias reference within 5 percent, 45 ns (ss_cold) |
+| RF_EN to READY | 24 | 750 ns | all four IF common modes within 5 percent, 427 ns (ss_hot) |
+| GAIN_LOW change to READY | 20 | 625 ns | steering gates and cascode node within 5 percent, 304 ns (ss_cold) |
+
+With the control block co-simulated in the analog power bench, after 1 ms of power-down the bias
+reference and all four IF common modes are within 5 percent of their final values 0.48 to 0.74 us
+after EN rises, and READY rises at 1.06 us (run A). The start-up fires again at every corner: the
+reference ends at 25.0 to 65.9 uA. The gain settling comes from ``make gain-switch`` (run F). The
+control block is 79 cells in 952 um2 on a 60 by 60 um die, with 0.70 ns of setup and 0.17 ns of hold
+slack over its slow and fast Liberty corners and no DRC or antenna violation (run A, the note
+"Control logic").
 
 ## Electrical characteristics
 
@@ -77,53 +164,74 @@ runs listed below the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, worse path | RF 2.45 GHz at -40 dBm, LO 2.43 GHz | 17.08 | 20.36 | 21.88 | dB | transistors, extracted cores | A |
-| Conversion gain, I path | as above | 17.09 | 20.36 | 21.91 | dB | transistors, extracted cores | A |
-| Conversion gain, Q path | as above | 17.08 | 20.38 | 21.88 | dB | transistors, extracted cores | A |
-| Conversion gain, worse path, ten mismatch samples at tt | as above | 19.32 | | 20.59 | dB | transistors, extracted cores | A |
-| Conversion gain, model, I path | as above | 17.15 | 20.40 | 21.95 | dB | model | A |
-| Model gain against transistors, magnitude | as above | | 0.04 | 0.09 | dB | model and transistors | A |
-| Image rejection, ideal IF combination | as above, from the I/Q gain and phase error | 49.0 | 54.3 | 59.5 | dB | transistors, extracted cores | A |
-| Image rejection, ten mismatch samples at tt | as above | 32.2 | | 46.3 | dB | transistors, extracted cores | A |
-| I/Q gain error, Q over I | as above | -0.044 | 0.020 | 0.020 | dB | transistors, extracted cores | A |
+| Conversion gain, worse path | RF 2.45 GHz at -40 dBm, LO 2.43 GHz, high gain | 17.24 | 20.53 | 22.06 | dB | transistors, extracted cores | A |
+| Conversion gain, I path | as above | 17.26 | 20.53 | 22.09 | dB | transistors, extracted cores | A |
+| Conversion gain, Q path | as above | 17.24 | 20.55 | 22.06 | dB | transistors, extracted cores | A |
+| Conversion gain, worse path, ten mismatch samples at tt | as above | @CGMM_MIN@ | | @CGMM_MAX@ | dB | transistors, extracted cores | A |
+| Conversion gain, model, I path | as above | 17.32 | 20.57 | 22.13 | dB | model | A |
+| Model gain against transistors, worse path, magnitude | as above | | 0.04 | 0.09 | dB | model and transistors | A |
+| Conversion gain, worse path, low gain | as above, low gain | 0.25 | 3.11 | 4.50 | dB | transistors, extracted cores | A |
+| Gain step, high to low gain, either path | as above | 16.89 | 17.42 | 17.93 | dB | transistors, extracted cores | A |
+| Model gain against transistors in low gain, worse path, magnitude | as above, low gain | | 0.04 | 0.09 | dB | model and transistors | A |
+| Image rejection, ideal IF combination | high gain, from the I/Q gain and phase error | 48.97 | 54.31 | 59.46 | dB | transistors, extracted cores | A |
+| Image rejection, ten mismatch samples at tt | as above | @IRRMM_MIN@ | | @IRRMM_MAX@ | dB | transistors, extracted cores | A |
+| Image rejection, model, 20 MHz IF | as above | 48.70 | 54.46 | 58.81 | dB | model | A |
+| Model image rejection against transistors, magnitude | as above | | 0.15 | 0.81 | dB | model and transistors | A |
+| I/Q gain error, Q over I | as above | -0.045 | 0.020 | 0.020 | dB | transistors, extracted cores | A |
 | I/Q phase error, I over Q less 90 degrees | as above | -0.28 | 0.18 | 0.18 | deg | transistors, extracted cores | A |
 | I/Q LO phase error at the quad gates | LO only, both cores loading | -0.091 | 0.061 | 0.061 | deg | transistors, extracted cores loading | A |
 | LO differential peak at the quad gates, lesser path | as above | 0.323 | 0.425 | 0.498 | V | transistors, extracted cores loading | A |
-| Supply power while converting | RF -40 dBm | 10.21 | 19.30 | 25.99 | mW | transistors, extracted cores | A |
-| IIP3, model, I path | tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz, worse side | -10.97 | -9.83 | -8.46 | dBm | model | A |
-| IIP3, transistor two-tone, I path | as above | -10.78 | -9.70 | -8.32 | dBm | transistors, extracted cores | A |
-| Model IIP3 against transistors, magnitude | as above | | 0.13 | 0.24 | dB | model and transistors | A |
+| Supply power while converting | RF -40 dBm, high gain | 10.21 | 19.30 | 25.99 | mW | transistors, extracted cores | A |
+| Supply current in power-down | EN low for 1 ms, CLK stopped, control block included | 0.0004 | 0.087 | 0.43 | uA | transistors and synthesised logic | A |
+| Supply current in power-down at ff, 1.98 V, 85 C | as above | | | 0.69 | uA | transistors and synthesised logic | A |
+| Wake-up, bias reference and IF common modes within 5 percent | from EN rising after 1 ms of power-down | 0.48 | 0.60 | 0.74 | us | transistors with venmix_ctrl co-simulated | A |
+| READY after EN rises | as above | | 1.06 | | us | as above | A |
+| Bias reference after the wake-up | as above | 25.0 | 40.4 | 65.9 | uA | as above | A |
+| IIP3, model, I path | tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz, worse side | -11.11 | -9.96 | -8.57 | dBm | model | A |
+| IIP3, transistor two-tone, I path | as above | -10.92 | -9.84 | -8.43 | dBm | transistors, extracted cores | A |
+| Model IIP3 against transistors, magnitude | as above | | 0.12 | 0.23 | dB | model and transistors | A |
 | IM3 slope, -36 to -30 dBm a tone | as above | 2.85 | 2.90 | 2.99 | dB/dB | transistors, extracted cores | A |
-| Input S11, 2.4 to 2.5 GHz, greatest | pad estimate | | -16.1 | -11.7 | dB | transistors, extracted cores loading | A |
-| Noise figure of LNA and balun, 2.4 to 2.5 GHz, greatest | LO at DC balance | 1.63 | 2.54 | 3.73 | dB | .noise, extracted cores loading | A |
-| Whole-chain noise figure, I path, estimate | 2.4 to 2.5 GHz, greatest | 5.86 | 8.02 | 10.56 | dB | .noise, quads at LO balance, extracted cores, estimate | B |
+| IIP3 in low gain, model, I path | as above at -20 dBm each, low gain | -1.37 | -0.72 | -0.64 | dBm | model | A |
+| Input S11, 2.4 to 2.5 GHz, greatest | pad estimate, high gain | | -15.8 | -11.6 | dB | transistors, extracted cores loading | A |
+| Input S11 in low gain, 2.4 to 2.5 GHz, greatest | as above, low gain | | -15.1 | -10.9 | dB | transistors, extracted cores loading | A |
+| Noise figure of LNA and balun, 2.4 to 2.5 GHz, greatest | LO at DC balance, high gain | 1.59 | 2.49 | 3.68 | dB | .noise, extracted cores loading | A |
+| Noise figure of LNA and balun in low gain | as above, low gain | 11.37 | 13.39 | 15.42 | dB | .noise, extracted cores loading | A |
+| Whole-chain noise figure, I path, estimate | 2.4 to 2.5 GHz, greatest, high gain | @CNF_MIN@ | @CNF_TT@ | @CNF_MAX@ | dB | .noise, quads at LO balance, extracted cores, estimate | B |
 | Balun-output CMRR, 2.2 to 2.7 GHz, least | LO at DC balance | 30.2 | 37.7 | | dB | transistors AC, extracted cores loading | A |
-| Balun-output CMRR, ten mismatch samples at tt | as above | 34.7 | | | dB | transistors AC, extracted cores loading | A |
-| IF differential offset, worse path, ten mismatch samples at tt | RF -40 dBm | -6.7 | | 9.5 | mV | transistors, extracted cores | A |
+| Balun-output CMRR, ten mismatch samples at tt | as above | 31.4 | | | dB | transistors AC, extracted cores loading | A |
+| IF differential offset, worse path, ten mismatch samples at tt | RF -40 dBm | @OFF_MIN@ | | @OFF_MAX@ | mV | transistors, extracted cores | A |
 | IF differential offset, no mismatch | RF -40 dBm | 0.003 | 0.004 | 0.004 | mV | transistors, extracted cores | A |
 | IF pole | single pole fitted at 100 MHz | 286 | 388 | 547 | MHz | transistors AC, extracted cores | A |
-| Gain fall from 1 to 100 MHz IF, I path | RF -40 dBm at LO + IF, LO 2.43 GHz | 0.14 | 0.29 | 0.52 | dB | model | D |
-| LNA mu, 0.1 to 10 GHz, least | | 1.062 | 1.079 | 1.102 | | transistors, LNA alone | A |
+| Gain fall from 1 to 100 MHz IF, I path | RF -40 dBm at LO + IF, LO 2.43 GHz | 0.15 | 0.29 | 0.53 | dB | model | D |
+| LNA mu, 0.1 to 10 GHz, least | high gain | 1.060 | 1.076 | 1.097 | | transistors, LNA alone | A |
 | Bias reference after a 100 us supply ramp | RF and LO off | 25.0 | 40.4 | 65.9 | uA | transistors, extracted cores | A |
-| Largest MOSFET terminal voltage | operating point and LO swing | | 1.73 | 1.93 | V | transistors, extracted cores | A |
-| Least Vds - Vdsat of a conducting MOSFET | operating point, start-up sense pair excepted | 0.11 | 0.39 | | V | transistors, extracted cores | A |
+| Largest MOSFET terminal voltage | operating point and LO swing, high gain | | 1.73 | 1.93 | V | transistors, extracted cores | A |
+| Largest MOSFET terminal voltage in power-down | EN low for 1 ms | 1.62 | 1.80 | 1.98 | V | transistors | A, open |
+| Least Vds - Vdsat of a conducting MOSFET | operating point, start-up sense pair and string switch excepted | 0.11 | 0.39 | | V | transistors, extracted cores | A |
 
 Runs:
 
 - A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` on the tree of
-  commit 692c0b8, 2026-12-25, the two runs that `make check` makes. Both ended SIGNOFF PASS, and
-  `.ci/run` on a clean clone of commit 040f42b gave the same figures.
+  commit 85b76df, 2026-12-25, the two runs that `make check` makes. venmix ended SIGNOFF OPEN, with
+  only the power-down device voltage open and pending, and venmix_core @CORE_VERDICT@.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
-  the tree of commit 692c0b8.
+  the tree of commit @PLOTS_COMMIT@.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
-  tree of commit 692c0b8.
+  tree of commit @TWOTONE_COMMIT@, and `make two-tone-low-gain` on the tree of commit 8710f31.
 - D: `make if-sweep` (`signoff sim records/venmix.toml if_sweep` at every corner), 2026-12-25, on
-  the tree of commit 692c0b8.
-- E: `make image-tone` and `make lo-imbalance`, 2026-12-25, on the tree of commit 692c0b8.
+  the tree of commit 85b76df.
+- E: `make image-tone` and `make lo-imbalance`, 2026-12-25, on the tree of commit 692c0b8, before
+  the LNA's load was re-centred. The I/Q figures of run A equal those of that tree.
+- F: `make gain-switch` (`signoff sim records/venmix.toml gain_switch` at every corner), 2026-12-25,
+  on the tree of commit 85b76df.
+- G: `make geometric-q`, 2026-12-25, on the tree of commit 85b76df.
 
 The model is the real-number SystemVerilog model in model/, run in Icarus at a 5 ps step with the
-parameters that the model bench fits from each block's own runs at the same corner. It carries the
-I path. The mu row holds no core, because the stability bench takes the LNA alone as a two-port.
+parameters that the model bench fits from each block's own runs at the same corner. It carries both
+paths, each with its own gain, IF pole and IF buffer. The I/Q phase comes from the LO bench's phase
+error at the quad gates and from the Q core's conversion phase against its own LO, relative to the I
+core's, read in the mixer's block run. In low gain the LNA's terms come from its own low-gain block
+runs. The mu row holds no core, because the stability bench takes the LNA alone as a two-port.
 
 ## Image rejection
 
@@ -133,13 +241,14 @@ contributes little: a run of the LO bench over ten mismatch samples at tt, made 
 a scratch configuration during the design, gave 0.23 degrees of LO phase sigma. The larger part comes
 from the cores: the common-gate and bleed currents of the two cores differ, and with them
 the pole at each quad's sources, whose phase at 2.45 GHz goes straight into the IF. The worst of the
-ten samples at tt has 0.26 dB and 2.3 degrees of I/Q error and 32.2 dB of rejection (run A). The note
-"Quadrature mixer bleed, load and image rejection under mismatch" gives the sizing that set it.
+ten samples at tt has @IRRMM_WORST_TEXT@ (run A). The note "Quadrature mixer bleed, load and image
+rejection under mismatch" gives the sizing that set it.
 
 | Case | Rejection (dB) | Run |
 |---|---|---|
 | Six corners, least (ss_hot) | 49.0 | A |
-| Ten mismatch samples at tt, least (sample 5) | 32.2 | A |
+| Ten mismatch samples at tt, least | @IRRMM_MIN@ | A |
+| Model, 1 to 100 MHz IF, least over the band and the corners (ss_hot) | 48.7 | D |
 | Image tone at 2.41 GHz applied directly at tt, against 54.31 dB estimated in the same run | 54.27 | E |
 | LO pins driven 1 dB and 5 degrees out of balance, tt | 54.46 | E |
 
@@ -147,6 +256,13 @@ The direct reading includes the LNA and balun's 0.18 dB of gain slope between 2.
 which the estimate does not see (the record "Image rejection read directly"). LO pin imbalance is
 common mode at the polyphase and leaves the LO phase error at 0.07 degrees (the record "LO pins
 driven out of balance").
+
+Across the IF band the model holds the rejection within 0.1 dB of its 20 MHz value from 1 to
+100 MHz at every corner, because both paths have the same IF pole at each corner (the record
+"Conversion gain and image rejection against IF frequency", run D). The model's rejection at 20 MHz
+is within 0.81 dB of the transistor chain's at every corner (run A). A mismatch between the two
+paths' IF poles would tilt the rejection across the band, and no mismatch sample of the model was
+run.
 
 ## Supply current by block
 
@@ -167,11 +283,11 @@ bias, whose replica and bleed reference the block figures leave out.
 
 A constant-gm bias runs the most current at ss with low resistors and the least at ss_cold, so the
 gm of every stage, and with it the gain, moves far less than the current does. The chain draws
-10.72 mA at tt while converting.
+10.72 mA at tt while converting, and 10.54 mA in low gain, where the LNA's M1 sits 0.09 V lower.
 
 ## Linearity
 
-The model's IIP3 stays within 0.24 dB of the transistor two-tone at every corner, at -30 dBm a tone.
+The model's IIP3 stays within 0.23 dB of the transistor two-tone at every corner, at -30 dBm a tone.
 That level lies in the cubic region at every corner, as the IM3 slope of 2.85 to 2.99 dB/dB between
 -36 and -30 dBm a tone shows. The model bench fits each block's cubic term from short single-tone
 runs of that block alone, with the LNA's taken on linear terminations equal to the common-gate input
@@ -179,7 +295,8 @@ and the mixer's referred to an ideal source behind the balun's output impedance,
 distortion current that returns through the balun is counted once.
 
 The IF followers leave saturation first at large inputs. Scaled linearly from the -40 dBm operating
-point of chain_cg in run A (the least follower output less its sink's Vdsat, against half the
+point of chain_cg in the sign-off run on the tree of 692c0b8, before the LNA's load was re-centred
+for 0.17 dB more gain (the least follower output less its sink's Vdsat, against half the
 differential IF swing of the worse path), a single tone takes one follower out of saturation near
 the input levels below. Two equal tones reach the same peak 6 dB lower a tone. Compression ahead of
 the followers raises the real levels a little, so these are estimates.
@@ -196,6 +313,12 @@ the followers raises the real levels a little, so these are estimates.
 The transistor two-tone at tt from -40 to -20 dBm a tone, with the model's curve beside it, is in
 the record "Two-tone input sweep at tt" (run C).
 
+In low gain the LNA's M1 keeps all its current and its own distortion, and the mixer and IF buffer
+see 17 dB less signal. The model gives -0.72 dBm at tt and -1.37 dBm at worst (ss_cold) at -20 dBm a
+tone. The transistor two-tone in low gain at tt gives -0.72 dBm at -20 dBm a tone, with an IM3 slope
+of 2.87 dB/dB, and leaves the cubic region above -20 dBm a tone (the record "Two-tone input sweep in
+low gain at tt", run C).
+
 ## Noise
 
 The noise figure row covers the LNA and balun with both mixer cores loading the balun, from .noise.
@@ -208,6 +331,9 @@ the same cells, so the I path stands for both. The figure is that of one path al
 combination of I and Q adds the wanted signal in amplitude and the two cores' own noise in power,
 which would lower it by up to 3 dB of the cores' share, but no run here simulates the combined output.
 
+In low gain the noise figure of the LNA and balun is 11.4 to 15.4 dB, because 20 of the 24 cascode
+fingers send M1's signal to the supply while M1's noise and the balun's loss stay (run A).
+
 ## Curves
 
 Each picture names its source and run in its footnote.
@@ -215,6 +341,7 @@ Each picture names its source and run in its footnote.
 | Curve | Picture |
 |---|---|
 | Conversion gain against IF frequency, 1 to 100 MHz, every corner (model, run D) | ![gain against IF](plots/if_gain.png) |
+| Image rejection against IF frequency, 1 to 100 MHz, every corner (model, run D) | ![image rejection against IF](plots/if_irr.png) |
 | IF fundamental and IM3 against input power, model with transistor points at tt (run C) | ![two-tone](plots/two_tone.png) |
 | Input S11, every corner (run B) | ![S11](plots/s11.png) |
 | Noise figure of LNA and balun, every corner, and the whole-chain estimate at tt (run B) | ![NF](plots/nf.png) |
@@ -241,17 +368,42 @@ balun"). The LNA's two on-chip coils are lumped models and have no area here.
 ## Using the model
 
 The model's parameters are written by the model bench for the corner that signoff gives it, as
-model_parameters.txt in its run folder. `python -m measure.model_run PARAMETERS` runs the gain and
-the two-tone on a parameter file. The model carries the I path's gain, the balun's imbalance and each
-block's cubic term. It has no Q path, no noise, and no LO harmonics other than those of its smooth
-limiter, so it gives no image rejection.
+model_parameters.txt in its run folder, and model_parameters_low.txt for low gain.
+`python -m measure.model_run PARAMETERS` runs the gain and the two-tone on a parameter file. The model
+carries both paths' gains, IF poles and cubic terms, the balun's imbalance, the LO phase error and
+the Q core's conversion phase, so it gives the image rejection against IF. It has no noise, no
+mismatch and no LO harmonics other than those of its smooth limiter.
+
+## Coil Q
+
+Every row takes the specification's coils, lumped models with a Q of 8. The balun's windings and the
+LNA's coils as drawn from their own geometry reach less: the section's windings have a line Q of 5.7
+at 2.45 GHz. ``make geometric-q`` reruns chain_cg, nf and cmrr at every corner with every coil and
+winding at its geometry's own loss, the MIMs and the equaliser as sized at Q 8, beside the same
+benches at Q 8 (run G, doc/records/geometric_q.csv).
+
+| Figure | Q 8, tt | Geometric Q, tt | Q 8, worst | Geometric Q, worst |
+|---|---|---|---|---|
+| Conversion gain, worse path (dB) | 20.53 | 19.16 | 17.24 (ss_cold) | 15.75 (ss_cold) |
+| Noise figure of LNA and balun (dB) | 2.49 | 2.77 | 3.68 (ss_hot) | 4.08 (ss_hot) |
+| Balun-output CMRR, least from 2.2 to 2.7 GHz (dB) | 37.7 | 33.3 | 30.2 (ss_cold) | 27.9 (ss_cold) |
+
+At the geometric Q the chain loses 1.3 to 1.5 dB of gain and gains 0.2 to 0.4 dB of noise figure,
+and every one of these figures still meets its limit.
 
 ## Not covered
 
 - The image rejection assumes ideal combination of I and Q after VENMIX. An error of the receiver's
   own combination adds to VENMIX's I/Q error.
-- The model has no Q path, so the image rejection across the IF band is not given.
-- There is no power-down and no low-gain mode. VENMIX draws its supply current whenever VDD is up.
+- The model's image rejection across the IF band has no mismatch, so it does not show a tilt from
+  unequal IF poles of the two paths.
+- In power-down at 1.98 V the NMOS gates that resistors tie to VDD hold the whole supply to their
+  bodies, 30 mV over the 1.95 V rating. The own row for it stays open with three recorded attempts.
+  The device voltages through the EN and LOW_GAIN transitions are not judged. The device voltage and
+  saturation rows judge high gain; low gain was checked once at ff_cold, ff_cold_high and ss_hot_low
+  with a scratch copy of the stress bench (1.926 V and 0.108 V at worst), which is not in CI.
+- The control block's timing is signed off at ss, 1.60 V, 100 C and ff, 1.95 V, -40 C, the kit's
+  nearest Liberty corners. No Liberty exists at 1.98 V.
 - The differential IF offset reaches 9.5 mV over the ten mismatch samples, and the project holds it
   to 20 mV. A DC-coupled stage after VENMIX must accept 20 mV of differential offset.
 - The pad, ESD and routing at RFIN are an estimate, not a drawn pad.
