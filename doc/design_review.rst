@@ -312,7 +312,7 @@ Modes and the balun's review
 Findings 22 and 23 come from the review of the plan for the power-down and low-gain modes, and 27 and
 28 from the review of the bifilar balun. The modes work carries their fixes. No limit was eased. The
 sign-off run named below is ``signoff run signoff/venmix.toml`` and ``signoff run
-signoff/venmix_core.toml`` on the tree of commit @COMMIT@, 2026-12-25.
+signoff/venmix_core.toml`` on the tree of commit 85b76df, 2026-12-25.
 
 .. list-table::
    :header-rows: 1
@@ -332,17 +332,17 @@ signoff/venmix_core.toml`` on the tree of commit @COMMIT@, 2026-12-25.
        and takes the core's gates to their rails. RF_EN low parks the output mirrors' gate line at VDD
        and pulls every block's IB line to VSS. The control logic's leakage with its clock stopped comes
        from its synthesised netlist at each corner and is added to the analog figure.
-     - power_down_current (@PD_TT@ uA at tt) and power_down_current_hot (@PD_HOT@ uA at ff, 1.98 V,
-       85 C), wake_up_time (@WAKE@ us at worst) and wake_up_startup (@IREF@ uA at worst) at every
+     - power_down_current (0.087 uA at tt) and power_down_current_hot (0.69 uA at ff, 1.98 V,
+       85 C), wake_up_time (0.74 us at worst) and wake_up_startup (25.0 uA at worst) at every
        corner, all from the power bench with venmix_ctrl co-simulated, in the sign-off run.
    * - 23
      - Low gain cannot reach 0 dBm of IIP3 by steering after M1, because M1's distortion stays.
      - Blocks a low-gain row
      - The low-gain IIP3 target is -5 dBm or better. In low gain 20 of the cascode's 24 fingers take
        M1's signal current to vddl (the note "LNA low-gain step set by the ripple on vddl").
-     - gain_step (@STEP_MIN@ to @STEP_MAX@ dB), input_s11_low_gain (@S11_LOW@ dB at worst),
-       low_gain_iip3 through the model (@IIP3_LOW@ dBm at worst) and low_gain_model_agreement
-       (@LG_AGREE@ dB at worst) at every corner in the sign-off run. The record "Two-tone input sweep
+     - gain_step (16.89 to 17.93 dB), input_s11_low_gain (-10.9 dB at worst),
+       low_gain_iip3 through the model (-1.37 dBm at worst) and low_gain_model_agreement
+       (0.09 dB at worst) at every corner in the sign-off run. The record "Two-tone input sweep
        in low gain at tt" gives -0.72 dBm at -20 dBm a tone on the transistors.
    * - 27
      - The chain's figures hold only for coils that reach Q 8, and the datasheet did not say so. The
@@ -351,7 +351,8 @@ signoff/venmix_core.toml`` on the tree of commit @COMMIT@, 2026-12-25.
      - Every row keeps the specification's Q of 8. ``make geometric-q`` reruns chain_cg, nf and cmrr at
        every corner with every coil and winding at its geometry's own loss, beside the same benches at
        Q 8, and the datasheet states both sets.
-     - The record doc/records/geometric_q.csv, named in the datasheet's section "Coil Q".
+     - The geometric-Q record of ``make geometric-q`` on the tree of commit 85b76df, stated in the
+       datasheet's section "Coil Q".
    * - 28
      - The LNA's load shunt was sized for the earlier balun. Against the bifilar balun's 63 - j18 ohm
        the LNA's gain to OUT fell from 12.3 to 9.8 dB at tt.
@@ -359,6 +360,6 @@ signoff/venmix_core.toml`` on the tree of commit @COMMIT@, 2026-12-25.
      - The tank MIM is cut to 0.85 pF, so that the load is resistive at 2.45 GHz with the balun across
        it, and the shunt is raised from 360 to 470 ohm, where the IIP3 stretch and noise figure margins
        meet (the note "LNA load re-centred on the bifilar balun").
-     - The chain rows at every corner. In the sign-off run the conversion gain is @CG_TT@ dB at tt and
-       @CG_MIN@ dB at worst, against 20.36 and 17.08 dB before, the noise figure @NF_MAX@ dB at worst
-       against 3.73 dB, and the model's IIP3 @IIP3_MIN@ dBm at worst against -10.97 dBm.
+     - The chain rows at every corner. In the sign-off run the conversion gain is 20.53 dB at tt and
+       17.24 dB at worst, against 20.36 and 17.08 dB before, the noise figure 3.68 dB at worst
+       against 3.73 dB, and the model's IIP3 -11.11 dBm at worst against -10.97 dBm.

@@ -196,7 +196,7 @@ runs listed below the table.
 | Input S11 in low gain, 2.4 to 2.5 GHz, greatest | as above, low gain | | -15.1 | -10.9 | dB | transistors, extracted cores loading | A |
 | Noise figure of LNA and balun, 2.4 to 2.5 GHz, greatest | LO at DC balance, high gain | 1.59 | 2.49 | 3.68 | dB | .noise, extracted cores loading | A |
 | Noise figure of LNA and balun in low gain | as above, low gain | 11.37 | 13.39 | 15.42 | dB | .noise, extracted cores loading | A |
-| Whole-chain noise figure, I path, estimate | 2.4 to 2.5 GHz, greatest, high gain | @CNF_MIN@ | @CNF_TT@ | @CNF_MAX@ | dB | .noise, quads at LO balance, extracted cores, estimate | B |
+| Whole-chain noise figure, I path, estimate | 2.4 to 2.5 GHz, greatest, high gain | 5.73 | 7.89 | 10.42 | dB | .noise, quads at LO balance, extracted cores, estimate | B |
 | Balun-output CMRR, 2.2 to 2.7 GHz, least | LO at DC balance | 30.2 | 37.7 | | dB | transistors AC, extracted cores loading | A |
 | Balun-output CMRR, ten mismatch samples at tt | as above | 31.4 | | | dB | transistors AC, extracted cores loading | A |
 | IF differential offset, worse path, ten mismatch samples at tt | RF -40 dBm | @OFF_MIN@ | | @OFF_MAX@ | mV | transistors, extracted cores | A |
@@ -215,9 +215,9 @@ Runs:
   commit 85b76df, 2026-12-25, the two runs that `make check` makes. venmix ended SIGNOFF OPEN, with
   only the power-down device voltage open and pending, and venmix_core @CORE_VERDICT@.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
-  the tree of commit @PLOTS_COMMIT@.
+  the tree of commit 0c34ba0, whose circuits and benches are those of 85b76df.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
-  tree of commit @TWOTONE_COMMIT@, and `make two-tone-low-gain` on the tree of commit 8710f31.
+  tree of commit 0c34ba0, and `make two-tone-low-gain` on the tree of commit 8710f31.
 - D: `make if-sweep` (`signoff sim records/venmix.toml if_sweep` at every corner), 2026-12-25, on
   the tree of commit 85b76df.
 - E: `make image-tone` and `make lo-imbalance`, 2026-12-25, on the tree of commit 692c0b8, before
@@ -380,7 +380,7 @@ Every row takes the specification's coils, lumped models with a Q of 8. The balu
 LNA's coils as drawn from their own geometry reach less: the section's windings have a line Q of 5.7
 at 2.45 GHz. ``make geometric-q`` reruns chain_cg, nf and cmrr at every corner with every coil and
 winding at its geometry's own loss, the MIMs and the equaliser as sized at Q 8, beside the same
-benches at Q 8 (run G, doc/records/geometric_q.csv).
+benches at Q 8 (run G).
 
 | Figure | Q 8, tt | Geometric Q, tt | Q 8, worst | Geometric Q, worst |
 |---|---|---|---|---|

@@ -8,9 +8,9 @@ The records give the fundamental and IM3 as peak amplitudes of the differential 
 
 ## Comparison at the model bench's level
 
-At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -9.70 dBm and the model -9.83 dBm, 0.13 dB apart.
+At -30 dBm a tone, the level of the model bench, the transistors give an IIP3 of -9.84 dBm and the model -9.96 dBm, 0.12 dB apart.
 
-The characterised chain has a3/a1 = -127.7 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -14.6 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
+The characterised chain has a3/a1 = -131.5 per V2, referred to the available voltage, and the model holds that cubic to first order. Its two-tone fundamental therefore falls to zero near -14.7 dBm a tone. Model levels from a few dB below that lie past the cubic's useful range, and their fundamental, IM3 and IIP3 describe the polynomial, not the chain.
 
 ## IIP3 against input level
 
@@ -18,19 +18,19 @@ The IM3 slope is taken from the level below in the same column, in dB per dB, on
 
 | Level (dBm) | Transistors, lower | Transistors, upper | Transistor IM3 slope | Model | Model IM3 slope |
 |---|---|---|---|---|---|
-| -40 | -9.91 | -10.03 |  | -9.82 |  |
-| -38 |  |  |  | -9.82 | 2.99 |
-| -36 |  |  |  | -9.82 | 2.99 |
-| -35 | -9.83 | -9.89 | 2.93 |  |  |
-| -34 |  |  |  | -9.82 | 2.98 |
-| -32 |  |  |  | -9.82 | 2.97 |
-| -30 | -9.66 | -9.70 | 2.90 | -9.83 | 2.96 |
-| -28 |  |  |  | -9.83 | 2.93 |
-| -26 |  |  |  | -9.84 | 2.90 |
-| -25 | -9.39 | -9.42 | 2.80 |  |  |
-| -24 |  |  |  | -9.86 | 2.84 |
-| -22 |  |  |  | -9.90 | 2.76 |
-| -20 | -8.49 | -8.62 | 2.43 | -9.99 | 2.64 |
+| -40 | -10.07 | -10.17 |  | -9.95 |  |
+| -38 |  |  |  | -9.95 | 2.99 |
+| -36 |  |  |  | -9.95 | 2.99 |
+| -35 | -9.99 | -10.03 | 2.93 |  |  |
+| -34 |  |  |  | -9.95 | 2.98 |
+| -32 |  |  |  | -9.95 | 2.97 |
+| -30 | -9.81 | -9.84 | 2.89 | -9.96 | 2.96 |
+| -28 |  |  |  | -9.96 | 2.93 |
+| -26 |  |  |  | -9.98 | 2.90 |
+| -25 | -9.53 | -9.55 | 2.79 |  |  |
+| -24 |  |  |  | -10.00 | 2.84 |
+| -22 |  |  |  | -10.05 | 2.76 |
+| -20 | -8.60 | -8.74 | 2.42 | -10.16 | 2.64 |
 
 ## Run
 
