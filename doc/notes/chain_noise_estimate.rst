@@ -61,6 +61,9 @@ and leaves out the switch generators of both quads. From ``make plots`` on 2026-
 commit 692c0b8, with both cores extracted, the estimate at tt is 6.57 dB to the I quad's input and
 8.02 dB for the whole I path, and 5.86 dB (ff_cold) to 10.56 dB (ss_hot) over the corners. The LNA
 and balun still give 2.54 dB.
+After the LNA's load was re-centred on the bifilar balun, ``make plots`` on the tree of commit
+0c34ba0 gave 7.89 dB for the whole I path at tt and 5.73 dB (ff_cold) to 10.42 dB (ss_hot) over the
+corners, with 2.49 dB from the LNA and balun.
 
 The rise of about 2 dB at tt against the single path follows from the split. Each core carries half
 the RF current, while its common-gate pair and bleed at half the current keep half their noise
