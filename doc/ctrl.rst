@@ -237,3 +237,20 @@ above the corner's temperature (tt_100C_1v80 for tt at 27 C, ff_100C_1v95 for ff
 ff_n40C_1v95 at -40 C, and the ss_n40C_1v60 and ss_100C_1v60 files for ss), so the logic is never
 taken at a kinder temperature than the corner's. The synthesised netlist leaves out the flow's repair
 and clock buffers, about 13 percent of the leakage at ff.
+
+In the analog benches
+---------------------
+
+The power bench co-simulates venmix_ctrl in Icarus through ngspice's d_cosim, with one input vector
+(CLK, RST_N, EN, GAIN_LOW) and one output vector (BIAS_EN, RF_EN, LOW_GAIN, READY, and EN echoed to
+check the bit order). We chose the co-simulation over PWL enables because the wake-up row then
+follows the RTL's own counts, and a change of a count or of the sequencing reaches the analog row
+without a number copied by hand. The deck compiles the RTL before its first analysis, and the clock
+stops for the 1 ms of power-down, as the SoC may stop it.
+
+The benches that judge the chain at its operating point (chain_cg, chain_low, s11, nf, cmrr, lo,
+stress, startup, stability and the model bench) hold the enables at the levels that the logic holds
+once READY is high, through sources of their own, so that the supply current stays the receiver's.
+chain_low, s11 and nf also run with LOW_GAIN high. The gain-switch record steps LOW_GAIN with a
+1 ns edge, as the logic's register would, because it measures the analog settling that sets
+GAIN_CYCLES.
