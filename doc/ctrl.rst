@@ -249,8 +249,9 @@ without a number copied by hand. The deck compiles the RTL before its first anal
 stops for the 1 ms of power-down, as the SoC may stop it.
 
 The benches that judge the chain at its operating point (chain_cg, chain_low, s11, nf, cmrr, lo,
-stress, startup, stability and the model bench) hold the enables at the levels that the logic holds
-once READY is high, through sources of their own, so that the supply current stays the receiver's.
+stress, startup and the model bench) hold the enables at the levels that the logic holds once READY
+is high, through sources of their own, so that the supply current stays the receiver's. The
+stability bench, which holds the LNA and the bias alone, ties them to the bias block's own supply.
 chain_low, s11 and nf also run with LOW_GAIN high. The gain-switch record steps LOW_GAIN with a
 1 ns edge, as the logic's register would, because it measures the analog settling that sets
 GAIN_CYCLES.
