@@ -164,7 +164,10 @@ reports and fails on a missing report or an unparsed line.
   supply's lowest point (1.62 V, 85 C). The kit has no fast Liberty above 1.95 V, so ff at 1.95 V and
   -40 C stands for 1.98 V. We estimate that the 30 mV shortens delays by a few percent, which on the
   0.39 ns hold paths is well inside the flow's hold margin of 0.1 ns. No run at 1.98 V was made.
-- The clock is 31.25 ns with 0.2 ns of setup and 0.05 ns of hold uncertainty.
+- The clock is 31.25 ns with 0.2 ns of setup and 0.05 ns of hold uncertainty, and every cell and
+  wire is derated 5 percent late for setup and 5 percent early for hold, at both corners. Without the
+  derate the same tree gave 0.70 ns of setup and 0.17 ns of hold slack (``signoff run`` on commit
+  85b76df).
 - EN, RST_N and GAIN_LOW are asynchronous. They keep a 5 ns bound from the pin to every register with
   no hold or removal check, in place of a clocked budget.
 - The clears are timed through to Q, and EN or RST_N to every output is bounded at 3 ns. Paths through
@@ -173,8 +176,8 @@ reports and fails on a missing report or an unparsed line.
   propagated. conb_1 (the synchroniser's tied-high input) is padded by one site before every
   legalisation, to avoid the npc.2 violation that it can cause beside some cells.
 
-Figures of the bench ``ctrl_flow`` in ``signoff run signoff/venmix.toml`` on the tree of commit 85b76df,
-at the default counts of 8, 24 and 16:
+Figures from ``make ctrl-flow`` on the tree of commit @FLOWCOMMIT@, at the default counts of 8, 24
+and 16, with the 5 percent derate:
 
 .. list-table::
    :header-rows: 1
@@ -183,11 +186,11 @@ at the default counts of 8, 24 and 16:
      - slow
      - fast
    * - Worst setup slack (ns)
-     - 0.7001
-     - 2.1034
+     - 0.5568
+     - 2.0555
    * - Worst hold slack (ns)
-     - 0.666
-     - 0.1681
+     - 0.6295
+     - 0.1563
 
 The setup figure is set by the 3 ns bound on the power-down drop. At the first counts (commit
 be3a4cc, ``make ctrl-flow``) that drop, EN to LOW_GAIN, took 2.13 ns at slow and 0.71 ns at fast, the

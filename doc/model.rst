@@ -96,9 +96,11 @@ bench runs the model for each path's gain and the image rejection (RF -40 dBm at
 2.43 GHz) and iip3_dbm (two tones at 2.46 and 2.47 GHz, -30 dBm each, LO 2.44 GHz), and in low gain
 for the gain and iip3_low_dbm (-20 dBm a tone, with the LNA's low-gain fit 10 log10(5) dB above
 it). It prints cg_error_db (the worse path), iip3_error_db, irr_error_db and cg_low_error_db against
-the reference. It fails when any simulation fails and when a record is missing or garbled. At tt it
-took 248 s of wall time with ``signoff sim`` on a loaded machine, before the low-gain reference was
-added (the note "Model image rejection from the LO phase alone").
+the reference. It fails when any simulation fails and when a record is missing or garbled. High gain
+and low gain are two command benches, model and model_low (``--low-gain``), so that a fault on a
+high-gain row reruns only the high-gain references. Both characterise every block. Run side by side
+at tt with ``signoff sim``, model took 239 s of wall time and model_low 148 s, on the tree of commit
+@SPLITCOMMIT@.
 
 Accuracy
 --------

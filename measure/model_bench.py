@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -583,7 +584,34 @@ def low_gain_agreement(model, reference):
     }
 
 
+def high_gain_figures(work, header, netlist, image, parameters):
+    """The model in high gain against the chain's gain, image rejection and two-tone."""
+    parameter_file = work / "model_parameters.txt"
+    model_run.write_parameters(parameter_file, parameters)
+    model = model_run.model_figures(image, str(parameter_file), str(work / "model"), MODEL_STEP_S, TWO_TONE_DBM)
+    reference = reference_gain(work, header, netlist)
+    reference |= reference_two_tone(work, header, netlist)
+    return {"two_tone_dbm": TWO_TONE_DBM, **reference, **agreement(model, reference)}
+
+
+def low_gain_figures(work, header, netlist, image, low_parameters):
+    """The model in low gain against the chain in low gain."""
+    (work / "model_low").mkdir(exist_ok=True)
+    low_file = work / "model_parameters_low.txt"
+    model_run.write_parameters(low_file, low_parameters)
+    low_model = model_run.model_figures(image, str(low_file), str(work / "model_low"), MODEL_STEP_S,
+                                        LOW_TWO_TONE_DBM)
+    low_reference = reference_gain(work, header, netlist, low=True)
+    return {"low_two_tone_dbm": LOW_TWO_TONE_DBM, **low_gain_agreement(low_model, low_reference)}
+
+
+# The two gains are two benches, so that a fault on a high-gain row reruns only the
+# high-gain references. Both characterise every block, because the low-gain parameters
+# are the high-gain ones with the LNA's own low-gain terms.
 def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model_bench")
+    parser.add_argument("--low-gain", action="store_true", help="judge the model in low gain instead of high gain")
+    args = parser.parse_args(argv)
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
         header = os.environ["SIGNOFF_HEADER"]
@@ -594,22 +622,13 @@ def main(argv=None):
     try:
         parameters, low_parameters, figures = characterise(work, header, netlist)
         image = model_run.compile_model(work / "model")
-        parameter_file = work / "model_parameters.txt"
-        model_run.write_parameters(parameter_file, parameters)
-        model = model_run.model_figures(image, str(parameter_file), str(work / "model"), MODEL_STEP_S, TWO_TONE_DBM)
-        (work / "model_low").mkdir(exist_ok=True)
-        low_file = work / "model_parameters_low.txt"
-        model_run.write_parameters(low_file, low_parameters)
-        low_model = model_run.model_figures(image, str(low_file), str(work / "model_low"), MODEL_STEP_S,
-                                            LOW_TWO_TONE_DBM)
-        reference = reference_gain(work, header, netlist)
-        reference |= reference_two_tone(work, header, netlist)
-        low_reference = reference_gain(work, header, netlist, low=True)
+        if args.low_gain:
+            figures = low_gain_figures(work, header, netlist, image, low_parameters) | figures
+        else:
+            figures = high_gain_figures(work, header, netlist, image, parameters) | figures
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
-    figures = {"two_tone_dbm": TWO_TONE_DBM, "low_two_tone_dbm": LOW_TWO_TONE_DBM, **reference,
-               **agreement(model, reference), **low_gain_agreement(low_model, low_reference), **figures}
     low_lna = {f"lna_low_{name[4:]}": low_parameters[name] for name in ("lna_a1", "lna_a3")}
     for name, value in {**figures, **parameters, **low_lna}.items():
         print(f"{name} = {value:.6g}")

@@ -252,12 +252,12 @@ def fake_simulator(chain_gain, failing=None, q_phase_deg=0.0):
     return run
 
 
-def bench_figures(tmp_path, monkeypatch, capsys, chain_gain, failing=None, q_phase_deg=0.0):
+def bench_figures(tmp_path, monkeypatch, capsys, chain_gain, failing=None, q_phase_deg=0.0, argv=()):
     monkeypatch.setattr(model_bench, "run_ngspice", fake_simulator(chain_gain, failing, q_phase_deg))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    status = model_bench.main([])
+    status = model_bench.main(list(argv))
     printed = capsys.readouterr().out
     return status, dict((line.split(" = ")[0], float(line.split(" = ")[1])) for line in printed.splitlines())
 
@@ -285,9 +285,11 @@ def test_image_rejection_error_follows_the_reference(tmp_path, monkeypatch, caps
 
 
 def test_low_gain_error_follows_its_own_reference(tmp_path, monkeypatch, capsys):
-    status, figures = bench_figures(tmp_path, monkeypatch, capsys, CHAIN_GAIN)
-    assert status == 0
-    assert figures["cg_transistor_db"] - figures["cg_low_transistor_db"] == pytest.approx(20.0, abs=1e-4)
+    status, high = bench_figures(tmp_path / "high", monkeypatch, capsys, CHAIN_GAIN)
+    assert status == 0 and "cg_low_error_db" not in high
+    status, figures = bench_figures(tmp_path / "low", monkeypatch, capsys, CHAIN_GAIN, argv=["--low-gain"])
+    assert status == 0 and "cg_error_db" not in figures
+    assert high["cg_transistor_db"] - figures["cg_low_transistor_db"] == pytest.approx(20.0, abs=1e-4)
     assert figures["cg_low_error_db"] == pytest.approx(
         abs(figures["cg_low_model_db"] - figures["cg_low_transistor_db"]), abs=1e-4)
 

@@ -11,6 +11,11 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
     set_propagated_clock [get_clocks clk]
 }
 
+# DERATE
+# Every cell and wire 5 percent slow for setup and 5 percent fast for hold, at both corners
+set_timing_derate -late 1.05
+set_timing_derate -early 0.95
+
 # PORTS
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.02 [all_outputs]

@@ -87,11 +87,11 @@ tt, ss_hot, ss_cold and ff_cold of the specification, and ss_hot_low and ff_cold
 |---|---|---|---|---|---|
 | Conversion gain at typical, worse path (dB) | at least 14 | 20.53 | 20.53 | tt | met, extracted cores |
 | Conversion gain, worse path (dB) | at least 14 | 20.53 | 17.24 | ss_cold | met, extracted cores |
-| Conversion gain, venmix_core (dB) | at least 14 | @CORE_CG_TT@ | @CORE_CG_MIN@ | ss_cold | met, extracted cores |
-| Conversion gain, ten mismatch samples at tt (dB), own | at least 14 | | @CGMM_MIN@ | @CGMM_WHERE@ | met, extracted cores |
-| IF differential DC offset, ten mismatch samples at tt (mV), own | within 20 either way | | @OFF_WORST@ | @OFF_WHERE@ | met, extracted cores |
+| Conversion gain, venmix_core (dB) | at least 14 | 20.53 | 17.24 | ss_cold | met, extracted cores |
+| Conversion gain, ten mismatch samples at tt (dB), own | at least 14 | | 19.77 | sample 2 | met, extracted cores |
+| IF differential DC offset, ten mismatch samples at tt (mV), own | within 20 either way | | 14.6 | sample 7 | met, extracted cores |
 | Image rejection, ideal IF combination (dB), own | at least 35 | 54.3 | 49.0 | ss_hot | met, extracted cores |
-| Image rejection, ten mismatch samples at tt (dB), own | at least 30 | | @IRRMM_MIN@ | @IRRMM_WHERE@ | met, extracted cores |
+| Image rejection, ten mismatch samples at tt (dB), own | at least 30 | | 30.75 | sample 9 | met, extracted cores |
 | Model image rejection against transistors (dB), own | at most 2 | 0.15 | 0.81 | ss_cold | met, model and extracted cores |
 | I/Q LO phase error at the quad gates (deg), own | within 1.5 either way | 0.06 | -0.09 | ss_cold | met, extracted cores loading |
 | Supply power at typical (mW) | at most 25 | 19.30 | 19.30 | tt | met, extracted cores |
@@ -119,16 +119,16 @@ tt, ss_hot, ss_cold and ff_cold of the specification, and ss_hot_low and ff_cold
 | Bias reference after the wake-up (uA), own | at least 10 | 40.4 | 25.0 | ss_cold | met, extracted cores |
 | Largest MOSFET terminal voltage in power-down (V), own | at most 1.95 | 1.80 | 1.98 | ff_cold, ff_cold_high | open, pending with three recorded attempts |
 | Control logic testbench failures, own | 0 | 0 | | | met, Icarus |
-| Control logic setup and hold slack, slow and fast Liberty (ns), own | at least 0 | | 0.70 and 0.17 | | met, OpenROAD flow on sky130hd |
+| Control logic setup and hold slack, slow and fast Liberty, 5 percent derate (ns), own | at least 0 | | 0.56 and 0.16 | | met, OpenROAD flow on sky130hd |
 | Control logic DRC and antenna violations, own | 0 | 0 and 0 | | | met |
 
 venmix ends SIGNOFF OPEN, because one own row is open and pending: in power-down at 1.98 V no
 current flows, so every NMOS gate that a resistor ties to VDD holds the whole supply to its body,
 30 mV over the 1.95 V rating (the note "Device voltage in power-down", with its three attempts).
-venmix_core ends @CORE_VERDICT@. The core's configuration has zero DRC errors in the kit's KLayout
+venmix_core ends SIGNOFF PASS. The core's configuration has zero DRC errors in the kit's KLayout
 deck and in Magic's full rules and an LVS match of 8 devices and 10 ports, 399 um2 and 94 fF of
 wiring. The planted faults are caught: the balun secondary grounded at its wrong end by balun_cmrr,
-the shorted LNA degeneration by iip3 through the model and by input_s11, a second-stage polyphase
+the shorted LNA degeneration by iip3 through the model (at ff_cold, -16.3 dBm against -15), a second-stage polyphase
 capacitor drawn at the first stage's size by lo_phase, READY raised one count early by the control
 logic's testbench, and the swapped quad connection by lvs. The noise figure covers the source, gate
 coil, LNA, bias and balun generators with both cores loading the balun, as ngspice's .noise gives
@@ -141,7 +141,9 @@ each core's conversion phase from the mixer's block run, never from the chain ru
 against, and holds the rejection within 0.1 dB of its 20 MHz value from 1 to 100 MHz of IF (the
 record "Conversion gain and image rejection against IF frequency"). Under mismatch the rejection is
 set by the common-gate and bleed currents of the two cores, through the pole at the quad sources
-(the note "Quadrature mixer bleed, load and image rejection under mismatch"). Every conducting MOSFET
+(the note "Quadrature mixer bleed, load and image rejection under mismatch"), and its worst sample
+keeps only 0.75 dB over the row. The devices that the modes added draw the kit's mismatch in a new
+order, so the ten samples are not those of the quadrature issue's run, whose worst was 32.16 dB. Every conducting MOSFET
 but the start-up sense pair and the switch at the top of its string stays in saturation at every
 corner. The least margin is a bleed reference unit of the shared common-gate bias at ss_hot_low,
 108 mV.

@@ -148,9 +148,9 @@ With the control block co-simulated in the analog power bench, after 1 ms of pow
 reference and all four IF common modes are within 5 percent of their final values 0.48 to 0.74 us
 after EN rises, and READY rises at 1.06 us (run A). The start-up fires again at every corner: the
 reference ends at 25.0 to 65.9 uA. The gain settling comes from ``make gain-switch`` (run F). The
-control block is 79 cells in 952 um2 on a 60 by 60 um die, with 0.70 ns of setup and 0.17 ns of hold
-slack over its slow and fast Liberty corners and no DRC or antenna violation (run A, the note
-"Control logic").
+control block is 79 cells in 952 um2 on a 60 by 60 um die, with 0.56 ns of setup and 0.16 ns of hold
+slack over its slow and fast Liberty corners with a 5 percent derate, and no DRC or antenna
+violation (run A, the note "Control logic").
 
 ## Electrical characteristics
 
@@ -167,14 +167,14 @@ runs listed below the table.
 | Conversion gain, worse path | RF 2.45 GHz at -40 dBm, LO 2.43 GHz, high gain | 17.24 | 20.53 | 22.06 | dB | transistors, extracted cores | A |
 | Conversion gain, I path | as above | 17.26 | 20.53 | 22.09 | dB | transistors, extracted cores | A |
 | Conversion gain, Q path | as above | 17.24 | 20.55 | 22.06 | dB | transistors, extracted cores | A |
-| Conversion gain, worse path, ten mismatch samples at tt | as above | @CGMM_MIN@ | | @CGMM_MAX@ | dB | transistors, extracted cores | A |
+| Conversion gain, worse path, ten mismatch samples at tt | as above | 19.77 | | 20.72 | dB | transistors, extracted cores | A |
 | Conversion gain, model, I path | as above | 17.32 | 20.57 | 22.13 | dB | model | A |
 | Model gain against transistors, worse path, magnitude | as above | | 0.04 | 0.09 | dB | model and transistors | A |
 | Conversion gain, worse path, low gain | as above, low gain | 0.25 | 3.11 | 4.50 | dB | transistors, extracted cores | A |
 | Gain step, high to low gain, either path | as above | 16.89 | 17.42 | 17.93 | dB | transistors, extracted cores | A |
 | Model gain against transistors in low gain, worse path, magnitude | as above, low gain | | 0.04 | 0.09 | dB | model and transistors | A |
 | Image rejection, ideal IF combination | high gain, from the I/Q gain and phase error | 48.97 | 54.31 | 59.46 | dB | transistors, extracted cores | A |
-| Image rejection, ten mismatch samples at tt | as above | @IRRMM_MIN@ | | @IRRMM_MAX@ | dB | transistors, extracted cores | A |
+| Image rejection, ten mismatch samples at tt | as above | 30.75 | | 59.79 | dB | transistors, extracted cores | A |
 | Image rejection, model, 20 MHz IF | as above | 48.70 | 54.46 | 58.81 | dB | model | A |
 | Model image rejection against transistors, magnitude | as above | | 0.15 | 0.81 | dB | model and transistors | A |
 | I/Q gain error, Q over I | as above | -0.045 | 0.020 | 0.020 | dB | transistors, extracted cores | A |
@@ -199,7 +199,7 @@ runs listed below the table.
 | Whole-chain noise figure, I path, estimate | 2.4 to 2.5 GHz, greatest, high gain | 5.73 | 7.89 | 10.42 | dB | .noise, quads at LO balance, extracted cores, estimate | B |
 | Balun-output CMRR, 2.2 to 2.7 GHz, least | LO at DC balance | 30.2 | 37.7 | | dB | transistors AC, extracted cores loading | A |
 | Balun-output CMRR, ten mismatch samples at tt | as above | 31.4 | | | dB | transistors AC, extracted cores loading | A |
-| IF differential offset, worse path, ten mismatch samples at tt | RF -40 dBm | @OFF_MIN@ | | @OFF_MAX@ | mV | transistors, extracted cores | A |
+| IF differential offset, worse path, ten mismatch samples at tt | RF -40 dBm | -11.2 | | 14.6 | mV | transistors, extracted cores | A |
 | IF differential offset, no mismatch | RF -40 dBm | 0.003 | 0.004 | 0.004 | mV | transistors, extracted cores | A |
 | IF pole | single pole fitted at 100 MHz | 286 | 388 | 547 | MHz | transistors AC, extracted cores | A |
 | Gain fall from 1 to 100 MHz IF, I path | RF -40 dBm at LO + IF, LO 2.43 GHz | 0.15 | 0.29 | 0.53 | dB | model | D |
@@ -213,7 +213,7 @@ Runs:
 
 - A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` on the tree of
   commit 85b76df, 2026-12-25, the two runs that `make check` makes. venmix ended SIGNOFF OPEN, with
-  only the power-down device voltage open and pending, and venmix_core @CORE_VERDICT@.
+  only the power-down device voltage open and pending, and venmix_core SIGNOFF PASS.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
   the tree of commit 0c34ba0, whose circuits and benches are those of 85b76df.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
@@ -241,13 +241,13 @@ contributes little: a run of the LO bench over ten mismatch samples at tt, made 
 a scratch configuration during the design, gave 0.23 degrees of LO phase sigma. The larger part comes
 from the cores: the common-gate and bleed currents of the two cores differ, and with them
 the pole at each quad's sources, whose phase at 2.45 GHz goes straight into the IF. The worst of the
-ten samples at tt has @IRRMM_WORST_TEXT@ (run A). The note "Quadrature mixer bleed, load and image
+ten samples at tt has 0.27 dB and 2.8 degrees of I/Q error and 30.75 dB of rejection (run A). The note "Quadrature mixer bleed, load and image
 rejection under mismatch" gives the sizing that set it.
 
 | Case | Rejection (dB) | Run |
 |---|---|---|
 | Six corners, least (ss_hot) | 49.0 | A |
-| Ten mismatch samples at tt, least | @IRRMM_MIN@ | A |
+| Ten mismatch samples at tt, least | 30.75 | A |
 | Model, 1 to 100 MHz IF, least over the band and the corners (ss_hot) | 48.7 | D |
 | Image tone at 2.41 GHz applied directly at tt, against 54.31 dB estimated in the same run | 54.27 | E |
 | LO pins driven 1 dB and 5 degrees out of balance, tt | 54.46 | E |
@@ -404,7 +404,7 @@ and every one of these figures still meets its limit.
   with a scratch copy of the stress bench (1.926 V and 0.108 V at worst), which is not in CI.
 - The control block's timing is signed off at ss, 1.60 V, 100 C and ff, 1.95 V, -40 C, the kit's
   nearest Liberty corners. No Liberty exists at 1.98 V.
-- The differential IF offset reaches 9.5 mV over the ten mismatch samples, and the project holds it
+- The differential IF offset reaches 14.6 mV over the ten mismatch samples, and the project holds it
   to 20 mV. A DC-coupled stage after VENMIX must accept 20 mV of differential offset.
 - The pad, ESD and routing at RFIN are an estimate, not a drawn pad.
 - Only the mixer core is drawn. The LNA, balun, polyphase, buffers and biases are schematics with
