@@ -176,7 +176,7 @@ reports and fails on a missing report or an unparsed line.
   propagated. conb_1 (the synchroniser's tied-high input) is padded by one site before every
   legalisation, to avoid the npc.2 violation that it can cause beside some cells.
 
-Figures from ``make ctrl-flow`` on the tree of commit @FLOWCOMMIT@, at the default counts of 8, 24
+Figures from ``make ctrl-flow`` on the tree of commit 508f2d7, at the default counts of 8, 24
 and 16, with the 5 percent derate:
 
 .. list-table::

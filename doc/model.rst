@@ -100,7 +100,7 @@ the reference. It fails when any simulation fails and when a record is missing o
 and low gain are two command benches, model and model_low (``--low-gain``), so that a fault on a
 high-gain row reruns only the high-gain references. Both characterise every block. Run side by side
 at tt with ``signoff sim``, model took 239 s of wall time and model_low 148 s, on the tree of commit
-@SPLITCOMMIT@.
+508f2d7.
 
 Accuracy
 --------
