@@ -81,7 +81,9 @@ are schematics. Every gain row judges the worse of the I and Q paths. The IIP3 r
 real-number SystemVerilog model in model/, whose parameters the model bench fits from transistor runs
 of each block at the same corner, in both paths and both gains. Worst is the worst of six corners:
 tt, ss_hot, ss_cold and ff_cold of the specification, and ss_hot_low and ff_cold_high of our own
-(doc/corners.rst). Rows marked own are the project's, not the specification's.
+(doc/corners.rst). Rows marked own are the project's, not the specification's. The control logic's
+slack is from `make ctrl-flow` on commit 508f2d7, with the 5 percent derate, which `.ci/run` on a
+clean clone of e3d8e4d repeated (the section "CI").
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
@@ -218,10 +220,13 @@ The Python packages are those of requirements.txt, all served as named.
 `make check`. It then clones the tree into a fresh folder and runs the two commands above there, as
 a new user would. It passes with an empty HOME.
 
-One whole `.ci/run` on a clean clone of commit 040f42b took 1153 s of wall time, with 67 min 31 s of
-CPU, on 8 cores on 2026-12-25, with an empty HOME and a read-only copy of shared/ beside it. pytest
-took 41 s (263 passed), the spec checks of venmix 266 s and its three planted faults 664 s, and
-venmix_core's spec checks 86 s. The benches run side by side, and the faults are the longest part,
-because each reruns its row at every corner and the IIP3 fault reruns the model bench. Both
-configurations ended SIGNOFF PASS, every figure equal to the sign-off run that the results table
-quotes, and the fresh clone's `make chain` gave 20.36 dB on the worse path.
+One whole `.ci/run` on a clean clone of commit e3d8e4d took 1505 s of wall time, with 101 min 54 s
+of CPU, on 8 cores on 2026-12-25, with an empty HOME and a read-only copy of shared/ beside it,
+against the 30 minutes that the specification aims at. pytest took 67 s (357 passed), the spec
+checks of venmix 526 s and its four planted faults 719 s, and venmix_core's spec checks 94 s. The
+benches run side by side, and the faults are the longest part, because each reruns its row at every
+corner and the IIP3 fault reruns the high-gain model bench, which is why the model's low gain is a
+bench of its own. venmix ended SIGNOFF OPEN with only the pending power-down device voltage open,
+and venmix_core SIGNOFF PASS. Every figure equalled the sign-off run that the results table quotes,
+apart from the control logic's slack, which that run took before the 5 percent derate was added,
+and the fresh clone's `make chain` gave 20.53 dB on the worse path.

@@ -213,7 +213,9 @@ Runs:
 
 - A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` on the tree of
   commit 85b76df, 2026-12-25, the two runs that `make check` makes. venmix ended SIGNOFF OPEN, with
-  only the power-down device voltage open and pending, and venmix_core SIGNOFF PASS.
+  only the power-down device voltage open and pending, and venmix_core SIGNOFF PASS. `.ci/run` on a
+  clean clone of commit e3d8e4d gave the same figures, apart from the control logic's slack, which
+  it took with the 5 percent derate added after 85b76df (0.56 ns of setup and 0.16 ns of hold).
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
   the tree of commit 0c34ba0, whose circuits and benches are those of 85b76df.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
