@@ -150,7 +150,7 @@ after EN rises, and READY rises at 1.06 us (run A). The start-up fires again at 
 reference ends at 25.0 to 65.9 uA. The gain settling comes from ``make gain-switch`` (run F). The
 control block is 79 cells in 952 um2 on a 60 by 60 um die, with 0.56 ns of setup and 0.16 ns of hold
 slack over its slow and fast Liberty corners with a 5 percent derate, and no DRC or antenna
-violation (run A, the note "Control logic").
+violation (`make ctrl-flow` on commit 508f2d7, the note "Control logic").
 
 ## Electrical characteristics
 
