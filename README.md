@@ -67,8 +67,9 @@ construction, and the script carries each winding's own values into the netlist.
 | High gain | high | low | high | 10.72 mA | 20.53 dB | -9.96 dBm |
 | Low gain | high | high | high | 10.54 mA | 3.11 dB | -0.72 dBm |
 
-The datasheet's pin table gives each pin's level in power-down, and its mode table the noise
-figure and input match in each mode.
+The mode figures are from the sign-off run that the section "Results" names, the supply read from
+the chain transient (chain_low) and the power bench. The datasheet's pin table gives each pin's
+level in power-down, and its mode table the noise figure and input match in each mode.
 
 ## Results
 

@@ -56,7 +56,7 @@ twice. The section "Coil Q" gives the chain's figures with the coils at their ge
 |---|---|---|---|---|
 | RFIN | input | RF input, to the off-chip gate coil. AC-coupled on chip by 6 pF of MIM | no DC path | no DC path. The gate behind the coupling sits at VSS, so the input is not matched |
 | LOINP, LOINN | input | Differential LO, 50 ohm each side. AC-coupled on chip by 3 pF into the polyphase, which returns them to VSS through 10 kohm | no DC path | as on. The LO may keep running |
-| IFOUTIP, IFOUTIN | output | Differential IF of the I path, source followers, DC-coupled | 0.63 V | followers and sinks off, the outputs float near VDD less a threshold (1.51 V at tt, 1.31 to 1.64 V over the corners) |
+| IFOUTIP, IFOUTIN | output | Differential IF of the I path, source followers, DC-coupled | 0.63 V | followers and sinks off, the outputs float near VDD less a threshold (1.51 V at tt, 1.31 to 1.64 V over the corners, from the power bench on commit 6574c9e) |
 | IFOUTQP, IFOUTQN | output | Differential IF of the Q path, source followers, DC-coupled | 0.63 V | as the I path |
 | EN | input, CMOS | Receiver enable, active high. Low clears the control block at once, with no clock | | low |
 | GAIN_LOW | input, CMOS | Gain request, high for low gain. Synchronised to CLK | | any |
@@ -122,7 +122,8 @@ Power-down supply at each corner, run A:
 | ff_cold_high | 0.0004 | 0.0005 | 0.0008 |
 | ff, 1.98 V, 85 C | 0.018 | 0.664 | 0.689 |
 
-The largest analog leakage at ff and 85 C is the LNA's M1 and M2, about 8 nA. With EN low no
+The largest analog leakage at ff and 85 C is the LNA's M1 and M2, about 8 nA (``signoff sim
+signoff/venmix.toml power`` on commit 9974be6). With EN low no
 current flows, so at 1.98 V every NMOS gate that a resistor ties to VDD holds the whole supply to its
 body, 30 mV over the 1.95 V rating. That row is open, with three recorded attempts (the note "Device
 voltage in power-down").
@@ -137,7 +138,7 @@ cycles later and READY 24 cycles after that. A change of GAIN_LOW while READY is
 moves LOW_GAIN on the next cycle and raises READY 16 cycles later, 20 edges after the change. EN low
 drops every output at once, with no clock.
 
-| Event | Cycles of CLK | Time | Settling it covers, worst corner |
+| Event | Cycles of CLK | Time | Settling it covers, worst corner (runs A and F) |
 |---|---|---|---|
 | EN to BIAS_EN | 3 | 94 ns | |
 | BIAS_EN to RF_EN | 8 | 250 ns | bias reference within 5 percent, 45 ns (ss_cold) |
