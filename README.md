@@ -146,7 +146,8 @@ record "Conversion gain and image rejection against IF frequency"). Under mismat
 set by the common-gate and bleed currents of the two cores, through the pole at the quad sources
 (the note "Quadrature mixer bleed, load and image rejection under mismatch"), and its worst sample
 keeps only 0.75 dB over the row. The devices that the modes added draw the kit's mismatch in a new
-order, so the ten samples are not those of the quadrature issue's run, whose worst was 32.16 dB. Every conducting MOSFET
+order, so the ten samples are not those of the sign-off run on the tree of 692c0b8, whose worst was
+32.16 dB. Every conducting MOSFET
 but the start-up sense pair and the switch at the top of its string stays in saturation at every
 corner. The least margin is a bleed reference unit of the shared common-gate bias at ss_hot_low,
 108 mV.
