@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
@@ -62,6 +64,10 @@ DRIVE_TOLERANCE_DB = 1.0
 MODEL_STEP_S = 5e-12
 IF_BAND_TOP_HZ = 100e6
 SIMULATION_LIMIT_S = 600
+
+# Independent simulations run side by side, one ngspice thread each. Six covers the
+# two-tone levels, the chain reference and the first block runs at once.
+PARALLEL_RUNS = 6
 
 
 class SimulationError(MeasurementError):
@@ -457,56 +463,95 @@ def chain_cubic(parameters):
 
 
 # CHARACTERISATION
-def lna_runs(work, header, netlist, terminated, levels, low=False):
-    """The LNA's phasors on the linear terminations at the linear and fit levels."""
-    lna = {}
+@contextmanager
+def runner(pool=None):
+    """A pool for side-by-side simulations, or the one that the caller already holds."""
+    if pool is not None:
+        yield pool
+        return
+    with ThreadPoolExecutor(max_workers=max(1, min(PARALLEL_RUNS, os.cpu_count() or 1))) as own:
+        try:
+            yield own
+        except BaseException:
+            own.shutdown(wait=True, cancel_futures=True)
+            raise
+
+
+def lna_run(folder, deck):
+    run_ngspice(folder, deck)
+    return lna_phasors(folder)
+
+
+def lna_runs(pool, work, header, netlist, terminated, levels, low=False):
+    """Futures of the LNA's phasors on the linear terminations at the linear and fit levels."""
+    runs = {}
     for label, level in zip(("linear", "fit"), levels):
         folder = work / f"lna{'_low' if low else ''}_{label}"
-        run_ngspice(folder, model_deck("lna_terminated.sp", header, netlist, terminated, ("pdbm", level), low))
-        lna[label] = lna_phasors(folder)
-    return lna
+        deck = model_deck("lna_terminated.sp", header, netlist, terminated, ("pdbm", level), low)
+        runs[label] = pool.submit(lna_run, folder, deck)
+    return runs
 
 
-def characterise(work, header, netlist):
+def results(futures):
+    return {label: future.result() for label, future in futures.items()}
+
+
+def if_run(folder, deck):
+    run_ngspice(folder, deck)
+    return if_response(folder)
+
+
+def lo_run(folder, deck):
+    run_ngspice(folder, deck)
+    return lo_phase_deg(folder)
+
+
+def mixer_run(folder, deck):
+    run_ngspice(folder, deck)
+    return mixer_phasors(folder)
+
+
+def characterise(work, header, netlist, pool=None):
     """Block runs at this corner and the model parameters that they give, in high gain and in low gain.
     No chain run is read."""
-    # BALUN GAINS AND COMMON-GATE INPUT, LO AT DC BALANCE
-    log = run_ngspice(work / "balun_ac", model_deck("balun_ac.sp", header, netlist, probed_subckt()))
-    gain, admittance = balun_figures(log)
+    with runner(pool) as pool:
+        # BLOCKS THAT NEED NOTHING ELSE
+        balun_ac = pool.submit(run_ngspice, work / "balun_ac", model_deck("balun_ac.sp", header, netlist,
+                                                                          probed_subckt()))
+        balun_zout = pool.submit(run_ngspice, work / "balun_zout", model_deck("balun_zout.sp", header, netlist,
+                                                                              unloaded_subckt()))
+        if_ac = pool.submit(if_run, work / "if_ac", model_deck("if_ac.sp", header, netlist, probed_subckt()))
+        lo = pool.submit(lo_run, work / "lo", model_deck(LO_DECK, header, netlist, ""))
 
-    # LNA ON LINEAR TERMINATIONS
-    omega = 2.0 * math.pi * RF_HZ
-    terminations = {side: (1.0 / value.real, max(value.imag / omega, 0.0)) for side, value in admittance.items()}
-    terminated = terminated_subckt(terminations)
-    lna = lna_runs(work, header, netlist, terminated, (LINEAR_DBM, FIT_DBM))
-    lna_low = lna_runs(work, header, netlist, terminated, (LINEAR_DBM, LOW_FIT_DBM), low=True)
+        # LNA ON LINEAR TERMINATIONS
+        # The terminations are the common-gate input that the balun's AC run gives.
+        gain, admittance = balun_figures(balun_ac.result())
+        omega = 2.0 * math.pi * RF_HZ
+        terminations = {side: (1.0 / value.real, max(value.imag / omega, 0.0)) for side, value in admittance.items()}
+        terminated = terminated_subckt(terminations)
+        lna_futures = lna_runs(pool, work, header, netlist, terminated, (LINEAR_DBM, FIT_DBM))
+        lna_low_futures = lna_runs(pool, work, header, netlist, terminated, (LINEAR_DBM, LOW_FIT_DBM), low=True)
 
-    # BALUN OUTPUT IMPEDANCE, CORES REMOVED
-    log = run_ngspice(work / "balun_zout", model_deck("balun_zout.sp", header, netlist, unloaded_subckt()))
-    impedance, resistance = output_impedance(log)
-    sources = {side: source_elements(impedance[side], resistance[side], omega) for side in SIDES}
+        # MIXER FROM THE IDEAL SOURCE
+        # The drive puts the input that the LNA and balun parameters predict across the cores,
+        # from behind the balun's output impedance with the cores removed.
+        impedance, resistance = output_impedance(balun_zout.result())
+        sources = {side: source_elements(impedance[side], resistance[side], omega) for side in SIDES}
+        lna = results(lna_futures)
+        balun = abs(gain["p"] - gain["n"])
+        driven = driven_subckt(sources)
+        mixer_futures = {}
+        for label, level in (("linear", LINEAR_DBM), ("fit", FIT_DBM)):
+            target = model_run.available_amplitude(level) * abs(lna[label][1]) / abs(lna[label][0]) * balun
+            emf = drive_emf(target, impedance, admittance)
+            deck = model_deck("mixer_driven.sp", header, netlist, driven, ("emf", emf))
+            mixer_futures[label] = pool.submit(mixer_run, work / f"mixer_{label}", deck)
 
-    # IF RESPONSE
-    if_dir = work / "if_ac"
-    run_ngspice(if_dir, model_deck("if_ac.sp", header, netlist, probed_subckt()))
-    frequency, responses = if_response(if_dir)
+        frequency, responses = if_ac.result()
+        lo_phase = lo.result()
+        lna_low = results(lna_low_futures)
+        mixer = results(mixer_futures)
 
-    # LO PATH
-    lo_dir = work / "lo"
-    run_ngspice(lo_dir, model_deck(LO_DECK, header, netlist, ""))
-    lo_phase = lo_phase_deg(lo_dir)
-
-    # MIXER FROM THE IDEAL SOURCE
-    # The drive puts the input that the LNA and balun parameters predict across the cores.
-    balun = abs(gain["p"] - gain["n"])
-    mixer = {}
-    driven = driven_subckt(sources)
-    for label, level in (("linear", LINEAR_DBM), ("fit", FIT_DBM)):
-        target = model_run.available_amplitude(level) * abs(lna[label][1]) / abs(lna[label][0]) * balun
-        folder = work / f"mixer_{label}"
-        emf = drive_emf(target, impedance, admittance)
-        run_ngspice(folder, model_deck("mixer_driven.sp", header, netlist, driven, ("emf", emf)))
-        mixer[label] = mixer_phasors(folder)
     miss_db = 20.0 * math.log10(abs(mixer["linear"]["rf"]) / target_linear(lna, balun))
     if abs(miss_db) > DRIVE_TOLERANCE_DB:
         raise MeasurementError(f"the mixer drive missed its target by {miss_db:.2f} dB")
@@ -522,11 +567,19 @@ def characterise(work, header, netlist):
 
 
 # REFERENCE
-def reference_gain(work, header, netlist, low=False):
-    """Each path's conversion gain and the image rejection from one chain_cg run, the reference
-    that gives no parameter."""
+def chain_run(folder, deck):
+    run_ngspice(folder, deck)
+    return folder
+
+
+def reference_gain_runs(pool, work, header, netlist, low=False):
+    """The future of the one chain_cg run that is the reference and gives no parameter."""
     folder = work / ("chain_low_linear" if low else "chain_linear")
-    run_ngspice(folder, chain_deck(header, netlist, low=low))
+    return pool.submit(chain_run, folder, chain_deck(header, netlist, low=low))
+
+
+def reference_gain_figures(folder):
+    """Each path's conversion gain and the image rejection from the reference chain run."""
     records = {path: chain_record(folder, path) for path in PATHS}
     reference = {f"cg_transistor{suffix}_db": chain_gain_db(records[path]) for path, suffix in PATHS.items()}
     phasors = [tone_phasor(records[path]["time"], records[path]["vif"], IF_HZ) for path in PATHS]
@@ -534,13 +587,24 @@ def reference_gain(work, header, netlist, low=False):
     return reference
 
 
-def reference_two_tone(work, header, netlist):
+def reference_gain(work, header, netlist, low=False, pool=None):
+    with runner(pool) as pool:
+        folder = reference_gain_runs(pool, work, header, netlist, low).result()
+    return reference_gain_figures(folder)
+
+
+TWO_TONE_LEVELS = (("two_tone", TWO_TONE_DBM), ("two_tone_slope", SLOPE_DBM))
+
+
+def reference_two_tone_runs(pool, work, header, netlist):
+    """Futures of the transistor two-tone at the stated level and 6 dB below it."""
+    return {label: pool.submit(chain_run, work / label, chain_deck(header, netlist, pdbm=level, two_tone=True))
+            for label, level in TWO_TONE_LEVELS}
+
+
+def reference_two_tone_figures(folders):
     """Transistor IIP3 at the stated level, and the IM3 slope from a level 6 dB below it."""
-    records = {}
-    for label, level in (("two_tone", TWO_TONE_DBM), ("two_tone_slope", SLOPE_DBM)):
-        folder = work / label
-        run_ngspice(folder, chain_deck(header, netlist, pdbm=level, two_tone=True))
-        records[label] = chain_record(folder)
+    records = {label: chain_record(folder) for label, folder in folders.items()}
     transistor = two_tone_iip3(records["two_tone"])
     side = "lower" if transistor["iip3_lower_dbm"] <= transistor["iip3_upper_dbm"] else "upper"
     slope = (im3_dbv(records["two_tone"], side) - im3_dbv(records["two_tone_slope"], side)) / (TWO_TONE_DBM - SLOPE_DBM)
@@ -550,6 +614,12 @@ def reference_two_tone(work, header, netlist):
         "iip3_transistor_upper_dbm": transistor["iip3_upper_dbm"],
         "im3_slope": slope,
     }
+
+
+def reference_two_tone(work, header, netlist, pool=None):
+    with runner(pool) as pool:
+        folders = results(reference_two_tone_runs(pool, work, header, netlist))
+    return reference_two_tone_figures(folders)
 
 
 def gain_error_db(model, reference):
@@ -584,24 +654,24 @@ def low_gain_agreement(model, reference):
     }
 
 
-def high_gain_figures(work, header, netlist, image, parameters):
+def high_gain_figures(work, image, parameters, references):
     """The model in high gain against the chain's gain, image rejection and two-tone."""
     parameter_file = work / "model_parameters.txt"
     model_run.write_parameters(parameter_file, parameters)
     model = model_run.model_figures(image, str(parameter_file), str(work / "model"), MODEL_STEP_S, TWO_TONE_DBM)
-    reference = reference_gain(work, header, netlist)
-    reference |= reference_two_tone(work, header, netlist)
+    reference = reference_gain_figures(references["gain"].result())
+    reference |= reference_two_tone_figures(results(references["two_tone"]))
     return {"two_tone_dbm": TWO_TONE_DBM, **reference, **agreement(model, reference)}
 
 
-def low_gain_figures(work, header, netlist, image, low_parameters):
+def low_gain_figures(work, image, low_parameters, references):
     """The model in low gain against the chain in low gain."""
     (work / "model_low").mkdir(exist_ok=True)
     low_file = work / "model_parameters_low.txt"
     model_run.write_parameters(low_file, low_parameters)
     low_model = model_run.model_figures(image, str(low_file), str(work / "model_low"), MODEL_STEP_S,
                                         LOW_TWO_TONE_DBM)
-    low_reference = reference_gain(work, header, netlist, low=True)
+    low_reference = reference_gain_figures(references["gain"].result())
     return {"low_two_tone_dbm": LOW_TWO_TONE_DBM, **low_gain_agreement(low_model, low_reference)}
 
 
@@ -620,12 +690,17 @@ def main(argv=None):
         print(f"model: {error.args[0]} is not set", file=sys.stderr)
         return 1
     try:
-        parameters, low_parameters, figures = characterise(work, header, netlist)
-        image = model_run.compile_model(work / "model")
-        if args.low_gain:
-            figures = low_gain_figures(work, header, netlist, image, low_parameters) | figures
-        else:
-            figures = high_gain_figures(work, header, netlist, image, parameters) | figures
+        with runner() as pool:
+            # The reference chain runs are the longest, so they start first.
+            references = {"gain": reference_gain_runs(pool, work, header, netlist, low=args.low_gain)}
+            if not args.low_gain:
+                references["two_tone"] = reference_two_tone_runs(pool, work, header, netlist)
+            image = pool.submit(model_run.compile_model, work / "model")
+            parameters, low_parameters, figures = characterise(work, header, netlist, pool)
+            if args.low_gain:
+                figures = low_gain_figures(work, image.result(), low_parameters, references) | figures
+            else:
+                figures = high_gain_figures(work, image.result(), parameters, references) | figures
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

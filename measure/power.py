@@ -14,6 +14,7 @@ SETTLED = 0.05        # band around the final value
 AVERAGE_S = 5e-6      # supply average ahead of the second wake
 FINAL_S = 1e-6        # the final value must hold over this span at the record's end
 FINAL_DRIFT = 0.005   # and move no more than this share of itself there
+AWAKE_GUARD_S = 20e-9 # the awake values end this long before EN falls
 ECHO_S = 5e-9         # the EN echo follows EN within this
 SHOWN_LEAKERS = 8
 RATING_V = 1.95
@@ -87,9 +88,30 @@ def bias_settle(time, reference, final, bias, rf):
     """
     phase = time < rf
     if abs(reference[phase][-1] - final) > SETTLED * abs(final):
-        print("power: the bias reference had not settled when RF_EN rose")
-        return rf
+        raise MeasurementError("the bias reference had not settled when RF_EN rose")
     return settle_time(time[phase], reference[phase], final, bias)
+
+
+def awake_value(time, signal, stop, name):
+    """Mean over the last FINAL_S before stop, which must have stopped moving."""
+    window = (time >= stop - FINAL_S) & (time < stop)
+    if time[0] > stop - FINAL_S or np.count_nonzero(window) < 2:
+        raise MeasurementError(f"too few points to read {name} awake")
+    values = signal[window]
+    value = float(np.mean(values))
+    if value == 0 or np.ptp(values) > FINAL_DRIFT * abs(value):
+        raise MeasurementError(f"{name} is still moving before EN falls")
+    return value
+
+
+def check_wake(awake, asleep, final, name):
+    """A wake-up shows a block returning only if power-down moved it out of the band around
+    its awake value and the wake brought it back inside."""
+    if abs(asleep - awake) <= SETTLED * abs(awake):
+        raise MeasurementError(f"{name} stays within {SETTLED:.0%} of its awake value in power-down, "
+                               "so its settling shows nothing")
+    if abs(final - awake) > SETTLED * abs(awake):
+        raise MeasurementError(f"{name} ends at {final:.4g}, not within {SETTLED:.0%} of its awake value {awake:.4g}")
 
 
 def mean_over(time, signal, start, stop):
@@ -118,19 +140,34 @@ def wake_figures(columns):
     # POWER-DOWN
     supply = mean_over(time, columns["supply"], wake - AVERAGE_S, wake)
 
+    # AWAKE VALUES
+    # The end of the first wake, just before EN falls, sets the values that the second
+    # wake must return to.
+    sleep = edges(time, columns["v(en)"], rising=False)[0] - AWAKE_GUARD_S
+    awake = {name: awake_value(time, columns[name], sleep, name) for name in ("iref", "cm_i", "cm_q", "supply")}
+
     # WAKE-UP
-    finals = {name: final_value(time, columns[name], name) for name in ("iref", "cm_i", "cm_q")}
-    settled = {name: settle_time(time, columns[name], final, wake) for name, final in finals.items()}
+    finals = {name: final_value(time, columns[name], name) for name in ("iref", "cm_i", "cm_q", "supply")}
+    asleep = {name: float(columns[name][np.flatnonzero(time < wake)[-1]]) for name in finals}
+    for name in finals:
+        check_wake(awake[name], asleep[name], finals[name], name)
+    settled = {name: settle_time(time, columns[name], finals[name], wake) for name in ("iref", "cm_i", "cm_q")}
     if finals["iref"] <= 0:
         raise MeasurementError("the bias reference ends at or below zero")
+    rf_settle = max(settled["cm_i"], settled["cm_q"]) - rf
+    if rf_settle < 0:
+        raise MeasurementError(f"the IF common modes settle {-rf_settle * 1e6:.3f} us before RF_EN rises")
+    wake_s = max(settled.values()) - wake
     return {
         "pd_analog_ua": supply * 1e6,
-        "wake_us": (max(settled.values()) - wake) * 1e6,
+        "wake_us": wake_s * 1e6,
         "iref_wake_ua": finals["iref"] * 1e6,
         "ready_us": (ready - wake) * 1e6,
+        "ready_after_wake_us": (ready - wake - wake_s) * 1e6,
         "bias_settle_us": (bias_settle(time, columns["iref"], finals["iref"], bias, rf) - bias) * 1e6,
-        "rf_settle_us": (max(settled["cm_i"], settled["cm_q"]) - rf) * 1e6,
+        "rf_settle_us": rf_settle * 1e6,
         "if_common_v": min(finals["cm_i"], finals["cm_q"]),
+        "supply_awake_ma": awake["supply"] * 1e3,
     }
 
 
@@ -161,16 +198,25 @@ def logic_liberty(process, temp):
     raise MeasurementError(f"no sky130_fd_sc_hd Liberty at or above {temp:g} C for process {process}")
 
 
+# The kit has no sky130_fd_sc_hd Liberty at sf or fs, so the logic there takes the leakier of
+# its ss and ff Liberty at the same temperature.
+SKEWED = {"sf": ("ss", "ff"), "fs": ("ss", "ff")}
+
+
 def logic_leakage_ua(folder):
     """The control logic's leakage at this run's corner, from its synthesised netlist."""
     try:
         process, temp = os.environ["SIGNOFF_PROCESS"], float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         raise MeasurementError(f"the corner's process and temperature are not given: {error}") from error
-    liberty = logic_liberty(process, temp)
-    value = ctrl_leakage.leakage_ua(liberty, ctrl_leakage.nominal_voltage(liberty), os.path.join(folder, "ctrl_leakage"))
-    print(f"power: control logic leakage {value:.6g} uA from {os.path.basename(liberty)}")
-    return value
+    values = {}
+    for standin in SKEWED.get(process, (process,)):
+        liberty = logic_liberty(standin, temp)
+        work = os.path.join(folder, f"ctrl_leakage_{standin}" if process in SKEWED else "ctrl_leakage")
+        values[liberty] = ctrl_leakage.leakage_ua(liberty, ctrl_leakage.nominal_voltage(liberty), work)
+    liberty = max(values, key=lambda name: (values[name], name))
+    print(f"power: control logic leakage {values[liberty]:.6g} uA from {os.path.basename(liberty)}")
+    return values[liberty]
 
 
 def power_figures(wave, log, logic_ua=None):

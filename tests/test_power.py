@@ -119,3 +119,63 @@ def test_settle_time_interpolates():
     time = np.linspace(0.0, 1.0, 11)
     signal = np.array([0.0, 0.5, 0.8, 0.9, 0.94, 0.96, 1.0, 1.0, 1.0, 1.0, 1.0])
     assert power.settle_time(time, signal, 1.0, 0.0) == pytest.approx(0.45)
+
+
+def test_ready_after_wake():
+    figures = power.power_figures(WAVE, LOG, logic_ua=0.0)
+    assert figures["ready_after_wake_us"] == pytest.approx(50 * CYCLE_US - 18 * CYCLE_US - RF_US, abs=2e-3)
+    assert figures["supply_awake_ma"] == pytest.approx(0.01)
+
+
+def test_common_modes_held_at_power_down_level_fail():
+    columns = read_columns(WAVE)
+    second = columns["time"] >= 14e-6
+    for name in ("cm_i", "cm_q"):
+        columns[name][second] = 1.5
+    with pytest.raises(MeasurementError, match="awake value"):
+        power.wake_figures(columns)
+
+
+def test_common_modes_held_throughout_fail():
+    columns = read_columns(WAVE)
+    columns["cm_q"][:] = 0.63
+    with pytest.raises(MeasurementError, match="in power-down"):
+        power.wake_figures(columns)
+
+
+def test_supply_that_does_not_return_fails():
+    columns = read_columns(WAVE)
+    columns["supply"][columns["time"] >= 14.5e-6] *= 0.9
+    with pytest.raises(MeasurementError, match="supply"):
+        power.wake_figures(columns)
+
+
+def test_negative_rf_settling_fails():
+    columns = read_columns(WAVE)
+    time = columns["time"]
+    early = time >= 14.1e-6
+    for name in ("cm_i", "cm_q"):
+        columns[name][early] = 0.63
+    with pytest.raises(MeasurementError, match="before RF_EN"):
+        power.wake_figures(columns)
+
+
+def test_bias_not_settled_by_rf_enable_fails():
+    columns = read_columns(WAVE)
+    time = columns["time"]
+    slow = (time >= 14e-6) & (time < 14.6e-6)
+    columns["iref"][slow] = 20e-6
+    with pytest.raises(MeasurementError, match="had not settled"):
+        power.wake_figures(columns)
+
+
+@pytest.mark.parametrize("process", ["sf", "fs"])
+@pytest.mark.parametrize("leakier", ["ss", "ff"])
+def test_skewed_corner_takes_the_leakier_logic(tmp_path, monkeypatch, process, leakier):
+    leakage = {"ss": 0.2, "ff": 0.7} if leakier == "ff" else {"ss": 0.9, "ff": 0.3}
+    monkeypatch.setenv("SIGNOFF_PROCESS", process)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setattr(power.ctrl_leakage, "nominal_voltage", lambda liberty: 1.8)
+    monkeypatch.setattr(power.ctrl_leakage, "leakage_ua",
+                        lambda liberty, vdd, folder: leakage["ss" if "__ss_" in liberty else "ff"])
+    assert power.logic_leakage_ua(str(tmp_path)) == pytest.approx(leakage[leakier])
