@@ -10,7 +10,7 @@ LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-BENCHES := chain_cg chain_low cmrr s11 nf stability startup stress lo
+BENCHES := chain_cg chain_low cmrr s11 nf stability startup stress lo power gain_ready
 CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1

@@ -20,8 +20,12 @@ xifq ifoutqp ifoutqn venmix_if_load
 .control
 set num_threads=1
 
-* OPERATING POINT
+* HIGH GAIN OPERATING POINT
+* Each state's device table follows its own marker, which the post script splits on.
 op
+let supply_v = v(vdd)
+set supply = $&supply_v
+echo "STATE high_gain"
 show m : vgs vds vbs vdsat id
 
 * BLOCK CURRENTS
@@ -56,6 +60,39 @@ tran 5p 150n 0 5p
 set wr_singlescale
 set wr_vecnames
 wrdata stress_wave.txt v(xdut.ifpi) v(xdut.ifni) v(xdut.lopi) v(xdut.loni) v(xdut.xcorei.xp) v(xdut.xcorei.xn)
++ v(xdut.ifpq) v(xdut.ifnq) v(xdut.lopq) v(xdut.lonq) v(xdut.xcoreq.xp) v(xdut.xcoreq.xn)
++ v(xdut.xlobufi.gp) v(xdut.xlobufi.gn) v(xdut.xlobufi.tail)
++ v(xdut.xlobufq.gp) v(xdut.xlobufq.gn) v(xdut.xlobufq.tail)
++ v(xdut.lna_out) v(xdut.xlna.vddl) v(xdut.xlna.x) v(xdut.xlna.g) v(xdut.xlna.s1)
+
+* LOW GAIN
+* The LNA steers its signal current to vddl, so its devices and the bias see new
+* operating points. 60 ns covers three IF periods of the LO and RF swing.
+* A second transient starts from the first one's reactive state, which kicked
+* lna_out to 3 V, so every state after the first begins with reset.
+reset
+alter v.xen.vgain dc = $supply
+op
+echo "STATE low_gain"
+show m : vgs vds vbs vdsat id
+tran 5p 60n 0 5p
+wrdata stress_low_wave.txt v(xdut.ifpi) v(xdut.ifni) v(xdut.lopi) v(xdut.loni) v(xdut.xcorei.xp) v(xdut.xcorei.xn)
++ v(xdut.ifpq) v(xdut.ifnq) v(xdut.lopq) v(xdut.lonq) v(xdut.xcoreq.xp) v(xdut.xcoreq.xn)
++ v(xdut.xlobufi.gp) v(xdut.xlobufi.gn) v(xdut.xlobufi.tail)
++ v(xdut.xlobufq.gp) v(xdut.xlobufq.gn) v(xdut.xlobufq.tail)
++ v(xdut.lna_out) v(xdut.xlna.vddl) v(xdut.xlna.x) v(xdut.xlna.g) v(xdut.xlna.s1)
+
+* POWER-DOWN WITH THE LO RUNNING
+* The synthesiser may keep the LO running while the receiver sleeps, so the LO
+* pins stay driven at 0.32 V a side with every enable low.
+reset
+alter v.xen.vbias dc = 0
+alter v.xen.vrf dc = 0
+op
+echo "STATE power_down"
+show m : vgs vds vbs vdsat id
+tran 5p 30n 0 5p
+wrdata stress_pd_wave.txt v(xdut.ifpi) v(xdut.ifni) v(xdut.lopi) v(xdut.loni) v(xdut.xcorei.xp) v(xdut.xcorei.xn)
 + v(xdut.ifpq) v(xdut.ifnq) v(xdut.lopq) v(xdut.lonq) v(xdut.xcoreq.xp) v(xdut.xcoreq.xn)
 + v(xdut.xlobufi.gp) v(xdut.xlobufi.gn) v(xdut.xlobufi.tail)
 + v(xdut.xlobufq.gp) v(xdut.xlobufq.gn) v(xdut.xlobufq.tail)

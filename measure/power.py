@@ -224,7 +224,7 @@ def power_figures(wave, log, logic_ua=None):
     with open(log) as handle:
         devices = power_down_table(handle.read().splitlines())
     name, pair, value = worst_device(devices)
-    figures["pd_device_vmax_v"] = value
+    figures["pd_settled_device_vmax_v"] = value
     print(f"power: largest device voltage in power-down {value:.4f} V on {name} across {pair}")
     print(f"power: {len(over_rating(devices))} of {len(devices)} devices hold more than {RATING_V} V in power-down")
     for name, current in leakers(devices):

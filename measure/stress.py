@@ -38,6 +38,15 @@ TERMINALS = "dgsb"
 PAIRS = ("gs", "ds", "bs", "gd", "gb", "db")
 RECORD_S = (0.0, 150e-9)
 
+# STATES
+# Each state's marker line, the transient record it writes and that record's span
+STATES = {
+    "high_gain": ("stress_wave.txt", RECORD_S),
+    "low_gain": ("stress_low_wave.txt", (0.0, 60e-9)),
+    "power_down": ("stress_pd_wave.txt", (0.0, 30e-9)),
+}
+MARKER = "STATE "
+
 
 def read_show_tables(lines):
     """Each device's vgs, vds and vbs from the tables of `show m : vgs vds vbs`.
@@ -76,6 +85,30 @@ def read_show_tables(lines):
     if not devices:
         raise MeasurementError("no device table found")
     return devices
+
+
+def split_states(lines, states=STATES):
+    """The log's lines after each state's marker, up to the next marker.
+
+    Every state must appear exactly once, in the bench's order.
+    """
+    sections = {}
+    current = None
+    for number, line in enumerate(lines, start=1):
+        stripped = line.strip().strip('"')
+        if stripped.startswith(MARKER):
+            current = stripped[len(MARKER):].strip()
+            if current not in states:
+                raise MeasurementError(f"line {number}: unknown state {current}")
+            if current in sections:
+                raise MeasurementError(f"line {number}: state {current} appears twice")
+            sections[current] = []
+            continue
+        if current is not None:
+            sections[current].append(line)
+    if list(sections) != list(states):
+        raise MeasurementError(f"states {list(sections)} found, {list(states)} expected")
+    return sections
 
 
 def terminal_voltages(values):
@@ -143,40 +176,64 @@ def worst_swing(swings):
     return worst
 
 
+def judge_state(folder, lines, wave, record):
+    devices = read_show_tables(lines)
+    swings = device_swings(read_columns(os.path.join(folder, wave)), record=record)
+    return devices, swings
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--log", default="run.log")
-    parser.add_argument("--wave", default="stress_wave.txt")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, args.log)
+    results = {}
     try:
         with open(path) as handle:
-            devices = read_show_tables(handle.read().splitlines())
-        swings = device_swings(read_columns(os.path.join(folder, args.wave)))
+            sections = split_states(handle.read().splitlines())
+        for state, (wave, record) in STATES.items():
+            results[state] = judge_state(folder, sections[state], wave, record)
     except OSError as error:
-        print(f"stress: cannot read {path}: {error}", file=sys.stderr)
+        print(f"stress: cannot read {error.filename}: {error}", file=sys.stderr)
         return 1
     except MeasurementError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1
-    operating = worst_device(devices)
-    swing = worst_swing(swings)
-    try:
-        margins = saturation_margins(devices)
-    except MeasurementError as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
-    saturation = least_margin(margins)
-    print(f"device_vmax_op_v = {operating[2]:.4f}")
-    print(f"device_vmax_swing_v = {swing[2]:.4f}")
-    print(f"device_vmax_v = {max(operating[2], swing[2]):.4f}")
-    print(f"sat_margin_min_v = {saturation[1]:.4f}")
-    print(f"stress: operating point, {len(devices)} devices, worst {operating[0]} across {operating[1]}")
-    print(f"stress: saturation, {len(margins)} conducting devices, least margin {saturation[0]}")
-    print(f"stress: swing, {len(swings)} devices, worst {swing[0]} across {swing[1]}")
+
+    awake_operating, awake_swing, saturation = [], [], []
+    for state in ("high_gain", "low_gain"):
+        devices, swings = results[state]
+        try:
+            margins = saturation_margins(devices)
+        except MeasurementError as error:
+            print(f"stress: {state}: {error}", file=sys.stderr)
+            return 1
+        operating, swing, least = worst_device(devices), worst_swing(swings), least_margin(margins)
+        awake_operating.append(operating[2])
+        awake_swing.append(swing[2])
+        saturation.append(least[1])
+        print(f"stress: {state}, operating point, {len(devices)} devices, worst {operating[0]} across {operating[1]}, {operating[2]:.4f} V")
+        print(f"stress: {state}, saturation, {len(margins)} conducting devices, least margin {least[0]}, {least[1]:.4f} V")
+        print(f"stress: {state}, swing, {len(swings)} devices, worst {swing[0]} across {swing[1]}, {swing[2]:.4f} V")
+        for name, (pair, value) in swings.items():
+            print(f"stress: {state}, swing of {name}, {value:.4f} V across {pair}")
+    print(f"device_vmax_op_v = {max(awake_operating):.4f}")
+    print(f"device_vmax_swing_v = {max(awake_swing):.4f}")
+    print(f"device_vmax_v = {max(awake_operating + awake_swing):.4f}")
+    print(f"sat_margin_high_gain_v = {saturation[0]:.4f}")
+    print(f"sat_margin_low_gain_v = {saturation[1]:.4f}")
+    print(f"sat_margin_min_v = {min(saturation):.4f}")
+
+    devices, swings = results["power_down"]
+    operating, swing = worst_device(devices), worst_swing(swings)
+    print(f"stress: power_down, operating point, {len(devices)} devices, worst {operating[0]} across {operating[1]}, {operating[2]:.4f} V")
+    print(f"stress: power_down, swing, {len(swings)} devices, worst {swing[0]} across {swing[1]}, {swing[2]:.4f} V")
     for name, (pair, value) in swings.items():
-        print(f"stress: swing of {name}, {value:.4f} V across {pair}")
+        print(f"stress: power_down, swing of {name}, {value:.4f} V across {pair}")
+    print(f"pd_device_vmax_op_v = {operating[2]:.4f}")
+    print(f"pd_device_vmax_swing_v = {swing[2]:.4f}")
+    print(f"pd_device_vmax_v = {max(operating[2], swing[2]):.4f}")
     return 0
 
 

@@ -36,7 +36,7 @@ def test_figures_from_case():
     assert figures["rf_settle_us"] == pytest.approx(RF_US, abs=2e-3)
     assert figures["wake_us"] == pytest.approx(18 * CYCLE_US + RF_US, abs=2e-3)
     assert figures["iref_wake_ua"] == pytest.approx(40.0)
-    assert figures["pd_device_vmax_v"] == pytest.approx(1.98)
+    assert figures["pd_settled_device_vmax_v"] == pytest.approx(1.98)
     assert figures["pd_supply_ua"] == figures["pd_analog_ua"]
 
 

@@ -168,10 +168,10 @@ def test_swing_short_record_fails():
         stress.worst_swing(stress.device_swings(columns, devices))
 
 
-def write_wave(path, lo_peak):
+def write_wave(path, lo_peak, stop=150e-9):
     """Every swung net at 1 V except the Q path's LOP, which swings from 1 V up to lo_peak."""
     nodes = sorted({node for nets in stress.SWUNG.values() for node in nets if node != stress.GROUND})
-    time = np.linspace(0.0, 150e-9, 1501)
+    time = np.linspace(0.0, stop, int(round(stop / 1e-10)) + 1)
     lines = [" ".join(["time"] + [f"v({node})" for node in nodes])]
     for instant in time:
         lop = 1.0 + (lo_peak - 1.0) * abs(np.sin(2 * np.pi * 2.43e9 * instant))
@@ -184,11 +184,20 @@ def figures(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
 
 
+def write_run(folder, high=TABLE, low=MARGINS, down=TABLE, peaks=(1.5, 1.5, 1.5), states=None):
+    """A stress run folder: the log with each state's table after its marker, and each state's wave."""
+    tables = {"high_gain": high, "low_gain": low, "power_down": down}
+    names = list(tables) if states is None else states
+    log = "".join(f'"STATE {name}"\n{tables[name]}' for name in names)
+    (folder / "run.log").write_text(log)
+    for (name, (wave, record)), peak in zip(stress.STATES.items(), peaks):
+        write_wave(folder / wave, peak, record[1])
+
+
 @pytest.mark.parametrize("lo_peak, expected", [(2.3, 2.3), (1.5, 2.1)])
 def test_main_takes_the_larger_of_operating_point_and_swing(tmp_path, monkeypatch, capsys, lo_peak, expected):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text(TABLE)
-    write_wave(tmp_path / "stress_wave.txt", lo_peak)
+    write_run(tmp_path, peaks=(lo_peak, 1.5, 1.5))
     assert stress.main([]) == 0
     printed = figures(capsys.readouterr().out)
     assert printed["device_vmax_op_v"] == pytest.approx(2.1, abs=1e-4)
@@ -196,11 +205,58 @@ def test_main_takes_the_larger_of_operating_point_and_swing(tmp_path, monkeypatc
     assert printed["device_vmax_v"] == pytest.approx(expected, abs=2e-3)
 
 
+def test_low_gain_swing_counts_for_the_awake_figure(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, peaks=(1.5, 2.25, 1.5))
+    assert stress.main([]) == 0
+    assert figures(capsys.readouterr().out)["device_vmax_v"] == pytest.approx(2.25, abs=2e-3)
+
+
+def test_saturation_is_the_least_of_both_gains(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path)
+    assert stress.main([]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["sat_margin_high_gain_v"] == pytest.approx(0.75)
+    assert printed["sat_margin_low_gain_v"] == pytest.approx(0.15)
+    assert printed["sat_margin_min_v"] == pytest.approx(0.15)
+
+
+def test_power_down_swing_sets_its_own_figure(tmp_path, monkeypatch, capsys):
+    # An LO running in power-down lifts a node over the supply, and only the power-down figure sees it.
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, peaks=(1.5, 1.5, 2.4))
+    assert stress.main([]) == 0
+    printed = figures(capsys.readouterr().out)
+    assert printed["pd_device_vmax_swing_v"] == pytest.approx(2.4, abs=2e-3)
+    assert printed["pd_device_vmax_v"] == pytest.approx(2.4, abs=2e-3)
+    assert printed["device_vmax_v"] == pytest.approx(2.1, abs=2e-3)
+
+
+@pytest.mark.parametrize("states", [
+    ["high_gain", "low_gain"],
+    ["high_gain", "power_down", "low_gain"],
+    ["high_gain", "low_gain", "low_gain", "power_down"],
+])
+def test_missing_or_repeated_state_fails(tmp_path, monkeypatch, states):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, states=states)
+    assert stress.main([]) == 1
+
+
+def test_short_power_down_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path)
+    write_wave(tmp_path / "stress_pd_wave.txt", 1.5, 20e-9)
+    assert stress.main([]) == 1
+
+
 def test_main_fails_on_a_missing_or_garbled_wave(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.log").write_text(TABLE)
+    write_run(tmp_path)
+    (tmp_path / "stress_low_wave.txt").unlink()
     assert stress.main([]) == 1
-    write_wave(tmp_path / "stress_wave.txt", 1.9)
+    write_run(tmp_path)
     text = (tmp_path / "stress_wave.txt").read_text().splitlines()
     text[7] = text[7].replace("e+00", "e+0x", 1)
     (tmp_path / "stress_wave.txt").write_text("\n".join(text) + "\n")
