@@ -37,9 +37,10 @@ generated: setup
 	python -m balun.design --check
 
 # LAYOUT
-# The drawn mixer core, never committed
+# The drawn blocks, never committed
 layout:
 	$(LAYOUT_PYTHON) layout/venmix_mixer_core.py build/gds/venmix_mixer_core.gds
+	$(LAYOUT_PYTHON) layout/venmix_lopoly.py build/gds/venmix_lopoly.gds
 
 # TESTS AND SIGN-OFF
 test: setup
