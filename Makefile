@@ -41,6 +41,7 @@ generated: setup
 layout:
 	$(LAYOUT_PYTHON) layout/venmix_mixer_core.py build/gds/venmix_mixer_core.gds
 	$(LAYOUT_PYTHON) layout/venmix_lopoly.py build/gds/venmix_lopoly.gds
+	$(LAYOUT_PYTHON) layout/venmix_lobuf.py build/gds/venmix_lobuf.gds
 
 # TESTS AND SIGN-OFF
 test: setup

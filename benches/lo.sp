@@ -23,11 +23,10 @@ xifq ifoutqp ifoutqn venmix_if_load
 set num_threads=1
 
 * LO TAILS AT THE OPERATING POINT
+* An extracted buffer has its tail in unit fingers under Magic's names, so the
+* post script finds the tail devices by their nets in the run's own netlist.
 op
-let tail_margin_i = @m.xdut.xlobufi.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlobufi.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-let tail_margin_q = @m.xdut.xlobufq.xtail.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xlobufq.xtail.msky130_fd_pr__nfet_01v8[vdsat]
-echo "lo_tail_margin_i_v = $&tail_margin_i"
-echo "lo_tail_margin_q_v = $&tail_margin_q"
+show m : vgs vds vbs vdsat id
 
 * LO RECORD
 * Twelve LO periods on a grid of 80 points a period, of which the last eight are

@@ -20,7 +20,7 @@ xpad rfin 0 venmix_pad
 
 * LNA AND BIAS
 xlna rfin out iblna 0 vddlna 0 venmix_lna
-xbias iblna ibmix ibloi ibloq ibifi ibifq vddbias vddbias vddbias 0 venmix_bias
+xbias iblna ibmix ibloi ibloq ibifi ibifq vddbias vddbias rf_enb vddbias 0 venmix_bias
 
 * OTHER BIAS LOADS
 * Diode-connected stand-ins for the common-gate, LO buffer and IF buffer replicas.

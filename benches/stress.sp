@@ -35,7 +35,7 @@ show m : vgs vds vbs vdsat id
 * shared common-gate bias, whose devices the block figures leave out.
 let lna_block_ma = 1e3*@m.xdut.xlna.xm1.msky130_fd_pr__nfet_01v8[id]
 let core_block_ma = 1e3*(abs(i(l.xdut.xbalun.xsecta.lsec)) + abs(i(l.xdut.xbalun.xsectb.lsec)))
-let lobuf_block_ma = 1e3*(@m.xdut.xlobufi.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xlobufi.xgb.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xlobufq.xtail.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xlobufq.xgb.msky130_fd_pr__nfet_01v8[id])
+let lobuf_block_ma = -1e3*i(vdd) - lna_block_ma - core_block_ma - 1e3*(@m.xdut.xifbufi.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xifbufi.xsn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xifbufq.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xifbufq.xsn.msky130_fd_pr__nfet_01v8[id] + abs(@m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xp2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xplna.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpmix.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xploi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xploq.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpifi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpifq.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xcgbias.xbd.msky130_fd_pr__pfet_01v8[id]))
 let ifbuf_block_ma = 1e3*(@m.xdut.xifbufi.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xifbufi.xsn.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xifbufq.xsp.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xifbufq.xsn.msky130_fd_pr__nfet_01v8[id])
 let bias_block_ma = 1e3*(abs(@m.xdut.xbias.xp1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xp2.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xplna.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpmix.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xploi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xploq.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpifi.msky130_fd_pr__pfet_01v8[id]) + abs(@m.xdut.xbias.xpifq.msky130_fd_pr__pfet_01v8[id]))
 let supply_idle_ma = -1e3*i(vdd)

@@ -6,10 +6,13 @@ import sys
 import numpy as np
 
 from measure.post import report
-from measure.stress import PAIRS, SWUNG, TERMINALS, node_voltage
+from measure.stress import PAIRS, SWUNG, TERMINALS, node_voltage, read_show_tables, subckt_devices
 from measure.waveform import MeasurementError, read_columns, tone_phasor
 
 LEAST_PERIODS = 4
+BUFFER = "venmix_lobuf"
+TAIL_NETS = {"tail", "vss"}
+CONDUCTING_A = 1e-6
 
 # QUAD GATES
 # Differential LO of each path, positive and negative net
@@ -95,13 +98,60 @@ def lo_figures(columns, frequency):
     }
 
 
+# LO TAILS
+def tail_devices(devices):
+    """The devices between the tail and VSS, whole or in fingers, which the pair and dummies are not."""
+    tails = sorted(name for name, (drain, _, source, _) in devices.items() if {drain, source} == TAIL_NETS)
+    if not tails:
+        raise MeasurementError("no device joins the tail to VSS")
+    return tails
+
+
+def tail_margin(table, tails, instance):
+    """Least Vds - Vdsat over the tail devices of one buffer instance in the device table."""
+    prefix = f"m.xdut.{instance}."
+    found = {}
+    for name, values in table.items():
+        if not name.startswith(prefix):
+            continue
+        device, dot, _ = name[len(prefix):].partition(".")
+        if not dot:
+            raise MeasurementError(f"device name {name} is cut short")
+        if device in tails:
+            found[device] = values
+    missing = sorted(set(tails) - set(found))
+    if missing:
+        raise MeasurementError(f"tail devices {', '.join(missing)} of {instance} are not in the device table")
+    for device, values in found.items():
+        if values["id"] < CONDUCTING_A:
+            raise MeasurementError(f"tail device {device} of {instance} carries {values['id']:.3g} A")
+    return min(abs(values["vds"]) - abs(values["vdsat"]) for values in found.values())
+
+
+def tail_figures(log_lines, netlist_lines):
+    table = read_show_tables(log_lines)
+    tails = tail_devices(subckt_devices(netlist_lines, BUFFER))
+    return {f"lo_tail_margin_{path}_v": tail_margin(table, tails, f"xlobuf{path}") for path in PATHS}
+
+
+def read_lines(path):
+    with open(path) as handle:
+        return handle.read().splitlines()
+
+
+def figures(folder, wave, frequency):
+    results = tail_figures(read_lines(os.path.join(folder, "run.log")), read_lines(os.path.join(folder, "cells.spice")))
+    results.update(lo_figures(read_columns(os.path.join(folder, wave)), frequency))
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--wave", default="lo_wave.txt")
     parser.add_argument("--frequency", type=float, default=2.43e9)
     args = parser.parse_args(argv)
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), args.wave)
-    return report("lo", lambda: lo_figures(read_columns(path), args.frequency))
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    return report("lo", lambda: figures(folder, args.wave, args.frequency))
 
 
 if __name__ == "__main__":

@@ -32,6 +32,10 @@ SWUNG.update({
 # near VSS once the core runs, and the switch at the string's top passes the same current
 # fully on, so all three are left out of the saturation margin.
 TRIODE = ("m.xdut.xbias.xns1.", "m.xdut.xbias.xns2.", "m.xdut.xbias.xsut.")
+
+# Each LO buffer's supply header is a switch, fully on while the receiver runs. An
+# extracted buffer has it in fingers under Magic's names, so it is found by its nets.
+HEADER = ("venmix_lobuf", ("xlobufi", "xlobufq"), {"vdd", "vddsw"})
 CONDUCTING_A = 1e-6  # below this a device is off, and its saturation means nothing
 
 TERMINALS = "dgsb"
@@ -111,6 +115,32 @@ def split_states(lines, states=STATES):
     return sections
 
 
+def subckt_devices(lines, name):
+    """Drain, gate, source and body of every MOSFET in one subcircuit, by instance name, in lower case."""
+    cards, inside, found = [], False, False
+    for line in lines:
+        text = line.split("$")[0].strip().lower()
+        if text.startswith("+") and cards:
+            cards[-1] += " " + text[1:]
+            continue
+        cards.append(text)
+    devices = {}
+    for card in cards:
+        fields = card.split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+            found = found or inside
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x") and len(fields) > 5 and "fet" in fields[5]:
+            devices[fields[0]] = tuple(fields[1:5])
+    if not found:
+        raise MeasurementError(f"no subcircuit {name} in the netlist")
+    return devices
+
+
 def terminal_voltages(values):
     gate, drain, body = values["vgs"], values["vds"], values["vbs"]
     return {"gs": gate, "ds": drain, "bs": body, "gd": gate - drain, "gb": gate - body, "db": drain - body}
@@ -124,6 +154,16 @@ def worst_device(devices):
         if worst is None or abs(pairs[pair]) > worst[2]:
             worst = (name, pair, abs(pairs[pair]))
     return worst
+
+
+def header_prefixes(netlist_lines, header=HEADER):
+    """Device-name prefixes of every finger of the LO buffers' supply headers."""
+    cell, instances, nets = header
+    fingers = sorted(name for name, (drain, _, source, _) in subckt_devices(netlist_lines, cell).items()
+                     if {drain, source} == nets)
+    if not fingers:
+        raise MeasurementError(f"no device of {cell} joins {' and '.join(sorted(nets))}")
+    return tuple(f"m.xdut.{instance}.{finger}." for instance in instances for finger in fingers)
 
 
 def saturation_margins(devices, triode=TRIODE, conducting=CONDUCTING_A):
@@ -185,11 +225,14 @@ def judge_state(folder, lines, wave, record):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--log", default="run.log")
+    parser.add_argument("--netlist", default="cells.spice")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     path = os.path.join(folder, args.log)
     results = {}
     try:
+        with open(os.path.join(folder, args.netlist)) as handle:
+            triode = TRIODE + header_prefixes(handle.read().splitlines())
         with open(path) as handle:
             sections = split_states(handle.read().splitlines())
         for state, (wave, record) in STATES.items():
@@ -205,7 +248,7 @@ def main(argv=None):
     for state in ("high_gain", "low_gain"):
         devices, swings = results[state]
         try:
-            margins = saturation_margins(devices)
+            margins = saturation_margins(devices, triode)
         except MeasurementError as error:
             print(f"stress: {state}: {error}", file=sys.stderr)
             return 1

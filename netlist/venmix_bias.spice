@@ -1,4 +1,4 @@
-.subckt venmix_bias IB_LNA IB_MIX IB_LOI IB_LOQ IB_IFI IB_IFQ BIAS_EN RF_EN VDD VSS
+.subckt venmix_bias IB_LNA IB_MIX IB_LOI IB_LOQ IB_IFI IB_IFQ BIAS_EN RF_EN RF_ENB VDD VSS
 
 * NMOS PAIR
 xn1 ng ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ long L for matching, unit of the K=4 ratio

@@ -184,8 +184,17 @@ def figures(output):
     return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
 
 
-def write_run(folder, high=TABLE, low=MARGINS, down=TABLE, peaks=(1.5, 1.5, 1.5), states=None):
-    """A stress run folder: the log with each state's table after its marker, and each state's wave."""
+CELLS = """
+.subckt venmix_lobuf LOINP LOINN LOP LON IB ENB VDD VSS
+xhead vddsw ENB VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.2 nf=30
+xtail tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.5 nf=20
+.ends venmix_lobuf
+"""
+
+
+def write_run(folder, high=TABLE, low=MARGINS, down=TABLE, peaks=(1.5, 1.5, 1.5), states=None, cells=CELLS):
+    """A stress run folder: the log with each state's table after its marker, each state's wave and the netlist."""
+    (folder / "cells.spice").write_text(cells)
     tables = {"high_gain": high, "low_gain": low, "power_down": down}
     names = list(tables) if states is None else states
     log = "".join(f'"STATE {name}"\n{tables[name]}' for name in names)
@@ -260,4 +269,42 @@ def test_main_fails_on_a_missing_or_garbled_wave(tmp_path, monkeypatch):
     text = (tmp_path / "stress_wave.txt").read_text().splitlines()
     text[7] = text[7].replace("e+00", "e+0x", 1)
     (tmp_path / "stress_wave.txt").write_text("\n".join(text) + "\n")
+    assert stress.main([]) == 1
+
+
+# SUPPLY HEADER
+HEADER_ON = MARGINS.replace("m.xdut.xc.msky130", "m.xdut.xlobufq.xhead.m").replace(
+    "        vds                  0.9                  0.7\n", "        vds                  0.9                 0.02\n")
+
+
+def test_header_in_triode_is_left_out_by_its_nets(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, low=HEADER_ON)
+    assert stress.main([]) == 0
+    assert figures(capsys.readouterr().out)["sat_margin_low_gain_v"] == pytest.approx(0.15)
+
+
+def test_extracted_header_fingers_are_found_by_their_nets(tmp_path, monkeypatch, capsys):
+    extracted = CELLS.replace("xhead vddsw ENB VDD VDD", "X7 VDD ENB vddsw VDD").replace("xtail", "X3")
+    renamed = HEADER_ON.replace("m.xdut.xlobufq.xhead.m", "m.xdut.xlobufq.x7.msk")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, low=renamed, cells=extracted)
+    assert stress.main([]) == 0
+    assert figures(capsys.readouterr().out)["sat_margin_low_gain_v"] == pytest.approx(0.15)
+
+
+def test_a_header_under_another_name_is_judged(tmp_path, monkeypatch, capsys):
+    # The same switch figures on a device that the netlist does not put between VDD and vddsw
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, low=HEADER_ON.replace("xlobufq.xhead", "xlobufq.xload"))
+    assert stress.main([]) == 0
+    assert figures(capsys.readouterr().out)["sat_margin_low_gain_v"] == pytest.approx(-0.18)
+
+
+def test_missing_header_or_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_run(tmp_path, cells=CELLS.replace("vddsw ENB", "vddlo ENB"))
+    assert stress.main([]) == 1
+    write_run(tmp_path)
+    (tmp_path / "cells.spice").unlink()
     assert stress.main([]) == 1
