@@ -63,25 +63,18 @@ In low gain the 24 fingers carry M1's current at a higher Vgs, so x falls by abo
 drops from 0.80 to 0.71 V at tt, and its current from 3.50 to 3.32 mA. The step and the low-gain
 figures include this.
 
-Open
-----
+Select inverter in low gain
+---------------------------
 
-LOW_GAIN swings to VDD, and the select inverter's input devices hold it. In low gain at ff_cold and
-ff_cold_high, xhgn sees 1.98 V from gate to body and xhgp 1.98 V from gate to drain, over the
-1.95 V of the own row device_voltage, which the stress bench reads in high gain only. Figures
-from the stress deck with ``low_gain=1`` on a scratch configuration, tree of commit d7bc9aa. Every
-LNA device stays saturated in low gain, M1 with 0.28 V of margin at ss_hot_low.
+LOW_GAIN swings to VDD, and at first the select inverter's input devices took it directly: in low
+gain at ff_cold and ff_cold_high, xhgn saw 1.98 V from gate to body and xhgp 1.98 V from gate to
+drain, over the 1.95 V of the own row device_voltage, which the stress bench then read in high gain
+only (the stress deck with ``low_gain=1`` on a scratch configuration, tree of commit d7bc9aa).
 
-We see no receiver built of 1.8 V devices alone that can take a 0 to 1.98 V input with no static
-current and keep every terminal pair at 1.95 V or less. An NMOS gate or drain on LOW_GAIN holds the
-full swing to its body, and a PMOS gated by LOW_GAIN can pull up only in high gain. The choices are:
-
-- A divider from LOW_GAIN (about 80 kohm over 920 kohm of res_high_po), which draws 2 uA from the
-  control logic in low gain and nothing in power-down.
-- A 5 V input device, which the stress check does not tell apart from a 1.8 V one, and whose
-  negative thermal noise when fully on would enter the low-gain noise figure.
-- A LOW_GAIN level below VDD, or its complement as well, from the control logic, which changes the
-  pins.
-
-The enables into the bias block meet the same limit once they drive devices, so the choice is left
-to the whole chip.
+The inverter now takes LOW_GAIN from a tap at 0.95 of its level, as the bias enables do, and the
+stress bench judges low gain as one of its states, so the device voltage and saturation rows cover
+both gains at every corner. ``signoff sim signoff/venmix.toml stress --corner
+tt,ff_cold_high,ss_hot_low`` on the tree of commit 5e4a8ba gives 1.880 V on xhgn and 1.912 V on
+xhgp, xlgn and xlgp at ff_cold_high in low gain. The largest voltage in low gain is 1.926 V on an IF
+follower, the same as in high gain, and the least saturation margin is 0.108 V at ss_hot_low in
+both gains.

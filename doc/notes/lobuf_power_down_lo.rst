@@ -89,8 +89,8 @@ From the same scratch deck with the new netlists, at every corner:
 From ``signoff sim signoff/venmix.toml stress --corner ff_cold_high,tt``, the largest device
 voltage in power-down is 1.9805 V at ff_cold_high (1.8007 V at tt), on a quad switch from gate
 to drain, so the LO now adds 0.5 mV to the supply where it added 159 mV. The header is a switch and runs in
-triode while the receiver runs, as the start-up string's switch does, so the saturation margin
-must leave it out. Without it, the least margin of the chain is unchanged at every corner
+triode while the receiver runs, as the start-up string's switch does, so the stress bench
+leaves it out of the saturation margin, finding its fingers by their nets in the run's netlist. Without it, the least margin of the chain is unchanged at every corner
 (0.108 V at ss_hot_low, on the common-gate bias).
 
 The LO common mode falls by the header's drop, from 1.499 to 1.478 V at tt and from 1.218 to

@@ -34,3 +34,17 @@ device table that the bench prints after 1 ms of power-down.
 The row stays in signoff/pending with its best figure, 1.980 V. It is met at the 1.62 V and
 1.8 V corners. The device table is an operating point after the power-down has settled, so the
 transitions on EN are not judged by it.
+
+With the LO running
+-------------------
+
+The synthesiser may keep the LO running while the receiver sleeps, so the row now reads the
+stress bench's power-down state: every enable low, the LO at 0.32 V a side, the device table at
+the operating point and 30 ns of LO swing on the quads, the LO pairs and the LNA. With the LO
+buffers as they were, the LO took their gates to 2.139 V at ff_cold_high, 159 mV over the supply
+(the note "LO buffer gates above the supply in power-down"). The buffers now park their gates and
+loads at VSS in power-down. ``signoff sim signoff/venmix.toml stress --corner
+tt,ff_cold_high,ss_hot_low`` on the tree of commit 5e4a8ba gives 1.981 V at ff_cold_high, on a
+quad switch from gate to drain, where the LO that is left on the quad gates adds 0.5 mV to the
+supply. The operating point alone gives 1.980 V. The row stays open with this figure, for the
+reason above.

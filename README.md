@@ -156,12 +156,12 @@ corner. The least margin is a bleed reference unit of the shared common-gate bia
 
 The project needs ngspice 45, the SKY130A PDK under `$PDK_ROOT` (default /opt/pdk), Python 3 with
 venv, GNU make and patch, a Python with KLayout's klayout module (`$PYTHON_EXE`, default
-/opt/eda/bin/python3) for the core layout, Magic and Netgen, Icarus Verilog (iverilog and vvp) for
+/opt/eda/bin/python3) for the drawn blocks, Magic and Netgen, Icarus Verilog (iverilog and vvp) for
 the model, the control logic's testbench and its co-simulation in ngspice (d_cosim), Yosys and
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) for the control
 logic, and `signoff`, the project's sign-off tool. Only a run whose last line is
 `SIGNOFF PASS` is signed off. Set up, then run the main job (the chain at tt, both paths, after
-`make chain` has drawn the mixer core that the chain holds twice):
+`make chain` has drawn the mixer core, the LO polyphase and the LO buffer that the chain holds):
 
 ```
 make setup
@@ -169,8 +169,8 @@ make chain
 ```
 
 The test command, which CI runs, is `make check`. It regenerates the balun netlists from the script
-and fails if they differ from the committed ones, runs the Python tests, draws the mixer core into
-build/gds/ (`make layout`), runs `signoff run` on every configuration in signoff/, and then prints
+and fails if they differ from the committed ones, runs the Python tests, draws the mixer core, the
+LO polyphase and the LO buffer into build/gds/ (`make layout`), runs `signoff run` on every configuration in signoff/, and then prints
 signoff/pending, the list of what is still open. `make crossings` runs every bench once at the crossings of the
 specification's ranges, outside CI.
 
@@ -206,11 +206,11 @@ benches of signoff/venmix.toml. `make ctrl-leakage` prints its leakage at tt and
 | balun/ | The balun script |
 | rtl/ | venmix_ctrl, the control logic |
 | flow/ | The control logic's OpenROAD flow configuration and constraints |
-| layout/ | The klayout.db script that draws the mixer core (placed twice, for I and Q), and the script that renders its picture |
+| layout/ | The klayout.db scripts that draw the mixer core and the LO buffer (each placed twice, for I and Q) and the LO polyphase, and the script that renders their pictures |
 | model/ | The real-number SystemVerilog model, one module a block, and its testbench (doc/model.rst) |
 | measure/ | Figures that the benches hand to Python: chain gain, power and image rejection by DFT, the low-gain step, the LO phase and swing, the direct image reading, noise figure from the generators, the whole-chain noise estimate, mu, device voltages and saturation margins, power-down current and wake-up times, the gain select's settling, the control logic's bench, flow and leakage, the model bench and its fits, the IIP3 extractor, the Icarus driver and the model records |
 | records/ | venmix-records, which adds the benches of the model records, the low-gain two-tone, the gain select's settling and the image tone to venmix |
-| signoff/ | The models configuration venmix, the drawn core's analog configuration venmix_core, the locked limits and the pending list |
+| signoff/ | The models configuration venmix, the analog configurations of the drawn blocks (venmix_core, venmix_lopoly, venmix_lobuf), the locked limits and the pending list |
 | tests/ | pytest tests, with tests/cases/ (inputs written here), tests/fixtures/ (figures typed in from the reference) and tests/faults/ (planted faults) |
 | doc/ | The datasheet, design notes, the design review, the corner results, the model, the datasheet plot script with its pictures, and the model records in doc/records/ |
 
