@@ -16,7 +16,7 @@ PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 
-.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone two-tone-low-gain if-sweep image-tone lo-imbalance gain-switch geometric-q ctrl-bench ctrl-flow ctrl-diagram ctrl-leakage clean
+.PHONY: setup chain balun generated layout test signoff pending check crossings plots two-tone two-tone-low-gain if-sweep image-tone lo-imbalance irr-mismatch gain-switch geometric-q ctrl-bench ctrl-flow ctrl-diagram ctrl-leakage clean
 
 setup: $(VENV)/.done
 
@@ -95,6 +95,15 @@ image-tone: setup layout
 
 lo-imbalance: setup layout
 	signoff sim records/venmix.toml lo chain_cg --corner tt --at lo_gain_db=1 --at lo_phase_deg=5 -j 2 --out build/signoff/records-lo-imbalance
+
+# IMAGE REJECTION UNDER MISMATCH OUTSIDE CI
+# Thirty samples on seeds apart from CI's ten. The record is written even when a sample
+# misses the row, and the target then exits non-zero.
+irr-mismatch: setup layout
+	@status=0; \
+	signoff sim signoff/venmix.toml chain_cg --corner tt --samples 30 --seed 3 -j 1 --out build/signoff/records-irr-mismatch || status=1; \
+	python -m measure.irr_mismatch build/signoff/records-irr-mismatch --samples 30 --seed 3 --commit $$(git rev-parse --short HEAD) || status=1; \
+	exit $$status
 
 # GAIN SELECT SETTLING OUTSIDE CI
 gain-switch: setup
