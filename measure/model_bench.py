@@ -63,7 +63,6 @@ DRIVE_TOLERANCE_DB = 1.0
 
 MODEL_STEP_S = 5e-12
 IF_BAND_TOP_HZ = 100e6
-SIMULATION_LIMIT_S = 600
 
 # Independent simulations run side by side, one ngspice thread each. Six covers the
 # two-tone levels, the chain reference and the first block runs at once.
@@ -78,11 +77,12 @@ class SimulationError(MeasurementError):
 def run_ngspice(folder, deck):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(deck)
+    # No time limit of its own: the bench's time-out in the configuration bounds every run,
+    # and a whole run under load took longer than a fixed 600 s for one two-tone level.
     try:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=SIMULATION_LIMIT_S)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"{folder.name}: ngspice did not finish: {error}") from error
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise SimulationError(f"{folder.name}: ngspice did not start: {error}") from error
     log = result.stdout + result.stderr
     (folder / "run.log").write_text(log)
     if result.returncode != 0:
