@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 BENCHES := chain_cg chain_low cmrr s11 nf stability startup stress lo power gain_ready
-CROSSINGS := ss_cold_low ff_hot_low_supply sf fs
+CROSSINGS := ss_cold_low,ff_hot_low_supply,sf,fs
 PLOT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
 PLOT_JOBS ?= 1
 RECORD_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_low,ff_cold_high
@@ -59,11 +59,14 @@ pending:
 check: generated test signoff
 
 # CROSSINGS OUTSIDE CI
+# One call for every bench and crossing, so that the run folder keeps them all. Mismatch
+# samples are left out, since CI runs them at tt.
 crossings: setup layout
 	@mkdir -p build
-	@status=0; for corner in $(CROSSINGS); do for bench in $(BENCHES); do \
-		signoff sim crossings/venmix.toml $$bench --corner $$corner || status=1; \
-	done; done 2>&1 | tee build/crossings.log; exit $$status
+	@status=0; \
+	signoff sim crossings/venmix.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j $(PLOT_JOBS) \
+		--out build/signoff/records-crossings > build/crossings.log 2>&1 || status=1; \
+	cat build/crossings.log; exit $$status
 
 # DATASHEET PLOTS
 # Each bench runs at every corner in one call, because a call empties its run folder.

@@ -221,8 +221,12 @@ Device voltages
 
 The kit rates its 1.8 V devices to 1.95 V across any two terminals. The stress bench takes every
 MOSFET's vgs, vds and vbs at the operating point, and the node voltages of both switching quads, both
-LO buffers' CML pairs and the LNA's two devices through the chain_cg stimulus (0 to 150 ns). The
-project's own row device_voltage holds the larger of the two to 1.95 V at every CI corner.
+LO buffers' CML pairs and the LNA's two devices through the chain_cg stimulus, in three states: high
+gain (0 to 150 ns), low gain (0 to 60 ns) and power-down with the LO still running at 0.32 V a side
+(0 to 30 ns). The project's own row device_voltage holds the larger of the operating point and the
+swing, over both gains, to 1.95 V at every CI corner, and power_down_device_voltage does the same in
+power-down. The rows cover the analog devices. The control block's cells run from VDD, and the kit
+characterises them only up to 1.95 V.
 
 The worst is 1.926 V at ff_cold_high, from drain to body of an IF follower at the operating point,
 whose drains sit behind a small supply drop for that reason. The drop was scaled with the follower

@@ -98,9 +98,17 @@ for the gain and iip3_low_dbm (-20 dBm a tone, with the LNA's low-gain fit 10 lo
 it). It prints cg_error_db (the worse path), iip3_error_db, irr_error_db and cg_low_error_db against
 the reference. It fails when any simulation fails and when a record is missing or garbled. High gain
 and low gain are two command benches, model and model_low (``--low-gain``), so that a fault on a
-high-gain row reruns only the high-gain references. Both characterise every block. Run side by side
-at tt with ``signoff sim``, model took 239 s of wall time and model_low 148 s, on the tree of commit
-508f2d7.
+high-gain row reruns only the high-gain references. Both characterise every block.
+
+Within a bench the simulations that do not depend on each other run side by side, at most six at
+once and one ngspice thread each: the transistor chain references (the gain and the two-tone levels
+at -30 and -36 dBm), the balun, LNA, mixer, LO and IF block runs, and the model's compile. The
+model's own runs follow the fits that they take. At tt on an idle machine, with the mixer core alone
+extracted, the model bench took 1 min 17 s against 4 min 52 s with every simulation one after
+another, and gave the same figures. With the LO path extracted as well, the chain references are the
+longest runs, and in a whole sign-off run on 8 shared cores the longest model bench took 437 s.
+Earlier the bench ran everything one after another, about nine minutes at a corner against a
+ten-minute time-out, and two clean-clone CI runs on another machine timed out in every model run.
 
 Accuracy
 --------

@@ -172,7 +172,7 @@ The test command, which CI runs, is `make check`. It regenerates the balun netli
 and fails if they differ from the committed ones, runs the Python tests, draws the mixer core, the
 LO polyphase and the LO buffer into build/gds/ (`make layout`), runs `signoff run` on every configuration in signoff/, and then prints
 signoff/pending, the list of what is still open. `make crossings` runs every bench once at the crossings of the
-specification's ranges, outside CI.
+specification's ranges, outside CI and without mismatch samples.
 
 `make plots` runs the s11, nf, cmrr and chain_noise benches at every corner,
 then draws the datasheet curves into doc/plots/ with doc/plots.py. The chain_noise bench gives
@@ -190,6 +190,9 @@ cubic term in both modes. The if-sweep record also holds the model's image rejec
 `make image-tone` applies the image at 2.41 GHz and reads the rejection directly at tt, against the
 chain's estimate, and `make lo-imbalance` runs the LO and chain benches at tt with the LO pins driven
 1 dB and 5 degrees out of balance. Their figures are written up by hand in doc/records/.
+`make irr-mismatch` runs chain_cg over 30 mismatch samples at tt, on seeds apart from CI's ten, and
+writes doc/records/irr_mismatch.md with the mean and spread of the I/Q gain and phase errors, the
+worst sample and the estimated fraction of parts under the 30 dB row.
 `make gain-switch` runs the gain select's settling at every corner, which sets the control logic's
 GAIN_CYCLES, and `make geometric-q` reruns chain_cg, nf and cmrr at every corner with every coil at
 its geometry's own loss beside the same benches at Q 8, into doc/records/geometric_q.csv.
@@ -208,7 +211,7 @@ benches of signoff/venmix.toml. `make ctrl-leakage` prints its leakage at tt and
 | flow/ | The control logic's OpenROAD flow configuration and constraints |
 | layout/ | The klayout.db scripts that draw the mixer core and the LO buffer (each placed twice, for I and Q) and the LO polyphase, and the script that renders their pictures |
 | model/ | The real-number SystemVerilog model, one module a block, and its testbench (doc/model.rst) |
-| measure/ | Figures that the benches hand to Python: chain gain, power and image rejection by DFT, the low-gain step, the LO phase and swing, the direct image reading, noise figure from the generators, the whole-chain noise estimate, mu, device voltages and saturation margins, power-down current and wake-up times, the gain select's settling, the control logic's bench, flow and leakage, the model bench and its fits, the IIP3 extractor, the Icarus driver and the model records |
+| measure/ | Figures that the benches hand to Python: chain gain, power and image rejection by DFT, the low-gain step, the LO phase and swing, the direct image reading, noise figure from the generators, the whole-chain noise estimate, mu, device voltages and saturation margins, power-down current and wake-up times, the gain select's settling, the control logic's bench, flow and leakage, the model bench and its fits, the IIP3 extractor, the Icarus driver, the model records and the record of the I/Q error under mismatch |
 | records/ | venmix-records, which adds the benches of the model records, the low-gain two-tone, the gain select's settling and the image tone to venmix |
 | signoff/ | The models configuration venmix, the analog configurations of the drawn blocks (venmix_core, venmix_lopoly, venmix_lobuf), the locked limits and the pending list |
 | tests/ | pytest tests, with tests/cases/ (inputs written here), tests/fixtures/ (figures typed in from the reference) and tests/faults/ (planted faults) |
