@@ -27,7 +27,7 @@ $(VENV)/.done: requirements.txt
 
 # MAIN JOB
 chain: setup layout
-	signoff sim signoff/venmix.toml chain_cg --corner tt
+	signoff sim signoff/venmix.toml chain_cg --corner tt --samples 0
 
 # GENERATED NETLISTS
 balun: setup

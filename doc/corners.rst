@@ -97,14 +97,20 @@ across each load, and the IF sinks stay saturated. The bias at ss_cold runs at 2
 tt, because colder devices and high resistors both lower a constant-gm current, so the LNA and mixers
 run at 55 to 60 percent of their typical currents there and the worse path still gives 17.08 dB.
 
+The LO buffers' supply headers, added with the drawn LO path, lower the LO common mode by their drop
+(21 mV at tt and 38 mV at ss_hot_low), and in the sign-off run of commit 7595d23 the LO tails keep
+0.50 V of margin at tt and 0.12 V at ss_hot_low, and the worse path gives 16.87 dB at ss_cold.
+
 Saturation
 ----------
 
 The stress bench reads Vds and Vdsat of every MOSFET at the operating point, and the project's own
 row saturation_margin holds the least Vds - Vdsat of every conducting device (at least 1 uA) to
-50 mV at every corner. Only the start-up sense pair is left out, because it sinks the pull-up
-string's few microamps with its drain held near VSS by design. The same run gave these least margins,
-180 conducting devices a corner with the cores extracted finger by finger:
+50 mV at every corner, in high gain and in low gain. The start-up sense pair is left out, because it
+sinks the pull-up string's few microamps with its drain held near VSS by design, and so are the
+switch at the top of that string and the LO buffers' supply headers, which are switches fully on.
+The sign-off run of commit 7595d23 gave these least margins, the same in both gains, with 255
+conducting devices a corner and the drawn blocks extracted finger by finger:
 
 .. list-table::
    :header-rows: 1
@@ -140,9 +146,12 @@ Crossings
 ---------
 
 ``make crossings`` runs every bench once at the crossings of the specification's ranges, outside CI,
-through crossings/venmix.toml. The run of 2026-12-25 on the tree of commit 692c0b8, with both mixer
-cores extracted, met every row at every crossing. cg_db is the worse path, and the CMRR column is the
-least of the nominal run and its ten mismatch samples.
+through crossings/venmix.toml, without mismatch samples. The run of 2026-12-26 on the tree of commit
+7595d23, with the mixer cores, the polyphase and the LO buffers extracted, met every row at every
+crossing (build/crossings.log). cg_db is the worse path. The wake-up and READY columns come from the
+power and gain_ready benches with venmix_ctrl co-simulated, and the device voltage and saturation
+margin from the stress bench over both gains. The power bench also ran each crossing at 85 C for the
+hot power-down row, and at sf and fs the logic's leakage is the leakier of the ss and ff Liberty.
 
 .. list-table::
    :header-rows: 1
@@ -158,63 +167,78 @@ least of the nominal run and its ten mismatch samples.
      - mu_min
      - iref_ua
      - device_vmax_v
-     - IF sink margin (V)
      - Saturation margin (V)
+     - Wake-up (us)
+     - READY after wake-up (us)
+     - READY after gain change (us)
+     - Gain step (dB)
    * - ss, 1.62 V, -40 C, low R and C
-     - 19.10
-     - 16.05
-     - 53.8
-     - -0.09
-     - 31.4
-     - -14.8
-     - 1.99
-     - 1.104
+     - 18.99
+     - 15.98
+     - 57.7
+     - -0.00
+     - 32.5
+     - -14.9
+     - 1.94
+     - 1.098
      - 40.7
      - 1.56
-     - 0.35
      - 0.16
+     - 0.51
+     - 0.55
+     - 0.26
+     - 17.62
    * - ff, 1.62 V, 85 C, low R and C
-     - 20.63
-     - 24.72
-     - 57.9
-     - -0.00
-     - 32.2
-     - -15.1
-     - 2.53
-     - 1.100
+     - 20.36
+     - 24.67
+     - 68.2
+     - 0.04
+     - 32.8
+     - -15.2
+     - 2.48
+     - 1.096
      - 62.6
-     - 1.52
-     - 0.23
+     - 1.54
      - 0.19
+     - 0.59
+     - 0.47
+     - 0.32
+     - 17.77
    * - sf, 1.8 V, 27 C
-     - 20.44
+     - 20.24
      - 19.04
-     - 54.5
-     - 0.06
-     - 34.9
-     - -15.7
-     - 2.54
-     - 1.078
+     - 53.0
+     - 0.07
+     - 37.8
+     - -15.4
+     - 2.49
+     - 1.075
      - 40.2
      - 1.73
-     - 0.47
      - 0.34
+     - 0.53
+     - 0.53
+     - 0.30
+     - 17.36
    * - fs, 1.8 V, 27 C
-     - 20.23
-     - 19.58
-     - 54.1
-     - 0.06
-     - 34.5
-     - -16.3
-     - 2.53
-     - 1.080
+     - 20.05
+     - 19.49
+     - 52.7
+     - 0.07
+     - 37.5
+     - -16.2
+     - 2.49
+     - 1.076
      - 40.6
      - 1.73
-     - 0.47
      - 0.44
+     - 0.69
+     - 0.37
+     - 0.34
+     - 17.49
 
-The power row binds at tt only. It is printed here because ss_hot_low (25.99 mW) and the ff crossing
-at 1.62 V and 85 C (24.72 mW) come closest to 25 mW.
+The power row binds at tt only. It is printed here because ss_hot_low (25.89 mW) and the ff crossing
+at 1.62 V and 85 C (24.67 mW) come closest to 25 mW.
 
 Device voltages
 ---------------
@@ -230,6 +254,9 @@ characterises them only up to 1.95 V.
 
 The worst is 1.926 V at ff_cold_high, from drain to body of an IF follower at the operating point,
 whose drains sit behind a small supply drop for that reason. The drop was scaled with the follower
-current, or the drain would have reached 1.952 V there. Under the LO swing the worst is 1.923 V at the
-same corner, from the off side of LON (a CML drain and the quad gates) to the body. The note on the LO
-swing over the device rating gives the cause and fix of the single path's 2.060 V.
+current, or the drain would have reached 1.952 V there. Under the swing the worst is 1.913 V at the
+same corner in low gain, from gate to body of the LNA's cascode, and 1.910 V in high gain, from its
+drain to body (the stress bench in the sign-off run of commit 7595d23, with the LO path drawn). The
+note on the LO swing over the device rating gives the cause and fix of the single path's 2.060 V. In
+power-down the worst is 1.981 V at ff_cold and ff_cold_high, 0.5 mV over the supply, which the note
+"Device voltage in power-down" explains.

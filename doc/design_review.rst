@@ -363,3 +363,106 @@ signoff/venmix_core.toml`` on the tree of commit 85b76df, 2026-12-25.
      - The chain rows at every corner. In the sign-off run the conversion gain is 20.53 dB at tt and
        17.24 dB at worst, against 20.36 and 17.08 dB before, the noise figure 3.68 dB at worst
        against 3.73 dB, and the model's IIP3 -11.11 dBm at worst against -10.97 dBm.
+
+Quadrature path and modes
+-------------------------
+
+Findings 29 to 34 come from the review of the landed quadrature path, modes and control logic, which
+ran three short benches, an independent check of the mode toggling at six corners, and two
+clean-clone CI runs on another machine of the same kind. The LO path's drawing carries their fixes
+with it. No limit was eased. The sign-off run named below is the `signoff run` of every configuration in ``.ci/run`` on a
+clean clone of commit 7595d23, 2026-12-26, with the mixer core, the polyphase and the LO buffer
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 29
+     - The wake-up row passed with the RF blocks asleep. A signal that never left the band around its
+       own final value counted as settled at EN, so with the IF common modes held at their power-down
+       level the wake-up read 0.18 us and the RF settling -0.56 us, with no error. A bias that had not
+       settled by RF_EN printed a message and returned RF_EN's time.
+     - Risks wake_up_time
+     - The awake values are taken in the same deck over the 1 us that ends 20 ns before EN falls. The
+       wake-up figures fail when the bias reference, an IF common mode or the supply current stays
+       within 5 percent of its awake value through the power-down or ends outside 5 percent of it,
+       when the RF settling is negative, and when the bias has not settled by RF_EN.
+     - tests/test_power.py, whose cases with the common modes held at their power-down level, the
+       supply not returning, a negative RF settling and an unsettled bias must fail. wake_up_time at
+       every corner (0.74 us at worst, ss_hot, in the sign-off run).
+   * - 30
+     - Nothing held READY against the analog settling. With RF_CYCLES at 8, READY rose 0.59 us after
+       EN while the IF common modes settled at 0.74 us at ss_hot, and every row passed.
+     - Risks the READY promise
+     - Two own rows read the co-simulated control logic at every corner. ready_after_wake is READY's
+       time after EN less the wake-up settling, from the power bench. ready_after_gain_change is the
+       lesser margin of READY over the IF settling after a change to low gain and back, from the
+       gain_ready bench (EN, then GAIN_LOW high at 1.8 us and low at 2.8 us, 3.8 us in all).
+     - ready_after_wake (0.32 us of margin at worst, ss_hot) and ready_after_gain_change (0.19 us at
+       worst, ss_cold) in the sign-off run. The planted faults
+       that cut RF_CYCLES to 8 and GAIN_CYCLES to 4 fail them (-0.177 and -0.142 us at ss_hot on the
+       patched tree).
+   * - 31
+     - The power-down device voltage was taken with the LO stopped. With the LO running in power-down
+       the LO buffers' gates sat at VDD plus the swing, 2.139 V at ff_cold_high. The device voltage
+       row left out low gain and the control block's cells.
+     - Risks device life, documentation
+     - Each LO buffer takes RF_EN's complement. In power-down a PMOS header opens its load supply, and
+       the load supply and the gate-bias line are pulled to VSS, so the pair's gates swing about VSS,
+       and a small NMOS shorts LOP to LON (the note "LO buffer gates above the supply in
+       power-down"). The stress bench judges high gain, low gain and power-down with the LO running at
+       0.32 V a side, and the power-down device row reads its power-down state. The README and the
+       datasheet state that the device rows cover the analog devices and at which supplies the
+       control block's cells are characterised.
+     - device_voltage and saturation_margin over both gains, and power_down_device_voltage with the
+       LO running, at every corner (1.93 V, 0.108 V and 1.981 V at worst in the sign-off run). The power-down row stays open at 1.981 V, 0.5 mV over
+       the 1.98 V supply, for the reason in the note "Device voltage in power-down".
+   * - 32
+     - The corner crossings and the low-gain two-tone record predated the modes, and the power bench
+       could not run at sf or fs, which have no Liberty for the logic's leakage.
+     - Documentation
+     - At sf and fs the logic's leakage comes from the leakier of the ss and ff Liberty at the same
+       temperature. ``make crossings`` runs the power and gain_ready benches too. The crossings and
+       the low-gain two-tone record are rerun, and the low-gain note's open part is closed with the
+       stress bench's low-gain state.
+     - ``make crossings`` on the tree of commit 7595d23 met every row at the four crossings, the power
+       and gain_ready benches included (the corner notes' section "Crossings"). The low-gain note's
+       open part is closed with the stress bench's low-gain state (1.880 to 1.912 V on the gain select
+       inverter at ff_cold_high). The low-gain two-tone
+       record was not rerun: ``make two-tone-low-gain`` on the tree of commit 7595d23 ran past its
+       bench's 20 minute time-out while CI and the crossings shared the machine, so the committed
+       record still predates the model's low gain, and that part stays open.
+   * - 33
+     - The image rejection under mismatch rested on the draw. The worst of ten samples moved from
+       32.16 to 30.75 dB between two sign-off runs of unchanged cores, and a fresh draw of ten gave
+       28.8 dB.
+     - Risks image_rejection_mismatch
+     - Not fixed. The error was split by device group (the note "I/Q error under mismatch"): the
+       common-gate pairs set almost all of the gain error and half of the phase variance, and the LO
+       buffers' transistors the other half. Three lengths of the common-gate pair with its replica and
+       bleed reference were tried: 0.3 um gave 38.7 dB at worst over the ten samples at 1.2 dB of gain,
+       but took the bleed reference to -16 mV of saturation margin at ss_hot_low; 0.2 and 0.25 um left
+       47.6 and 6.9 mV; 0.3 um with a shorter bleed left the pair itself at 41.0 and 38.6 mV. The core
+       is unchanged, and the 33 dB aim is missed. The pair needs headroom at ss_hot_low first.
+     - image_rejection_mismatch, 31.12 dB at worst over ten samples with the LO path drawn, in the
+       sign-off run. The record "Image rejection under mismatch outside CI" (``make irr-mismatch``, 30
+       samples on other seeds): 0.130 dB and 1.34 degrees of spread, 30.68 dB at worst, and an
+       estimated 1.8 percent of parts under 30 dB.
+   * - 34
+     - The model bench ran at its time-out. It ran its block and two-tone simulations one after
+       another, about nine minutes at a corner against ten, and two clean-clone CI runs ended SIGNOFF
+       FAIL with every model run timed out.
+     - Risks CI on a loaded machine
+     - The model bench runs its independent simulations side by side, at most six at once and one
+       ngspice thread each: the two transistor two-tone levels, the block runs and the model's own
+       compile. At tt on an idle machine it takes 1 min 17 s against 4 min 52 s one after another,
+       with the same figures. Every bench's time-out is about three times its longest run in a
+       whole sign-off run on shared cores, written beside it.
+     - CI on a clean clone of commit 7595d23: 3042 s with two other runs beside it, every model
+       bench finished, and venmix ended SIGNOFF OPEN with only the pending row open.

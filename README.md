@@ -62,10 +62,10 @@ construction, and the script carries each winding's own values into the netlist.
 
 | Mode | EN | GAIN_LOW | READY | Supply at tt | Conversion gain at tt | IIP3 at tt (model) |
 |---|---|---|---|---|---|---|
-| Power-down | low | any | low | 0.09 uA | | |
+| Power-down | low | any | low | 0.088 uA | | |
 | Waking | high | any | low for 1.06 us | rising | | |
-| High gain | high | low | high | 10.72 mA | 20.53 dB | -9.96 dBm |
-| Low gain | high | high | high | 10.54 mA | 3.11 dB | -0.72 dBm |
+| High gain | high | low | high | 10.70 mA | 20.17 dB | -10.37 dBm |
+| Low gain | high | high | high | 10.51 mA | 2.75 dB | -0.78 dBm |
 
 The mode figures are from the sign-off run that the section "Results" names, the supply read from
 the chain transient (chain_low) and the power bench. The datasheet's pin table gives each pin's
@@ -73,84 +73,97 @@ level in power-down, and its mode table the noise figure and input match in each
 
 ## Results
 
-The datasheet is doc/datasheet.md. Every figure below is from `signoff run signoff/venmix.toml` and
-`signoff run signoff/venmix_core.toml` on the tree of commit 85b76df on 2026-12-25, the two runs that
-`make check` makes, on transistors with kit devices, lumped coil models and estimated pad and wire
-loads. Both mixer cores are the drawn core (doc/mixer_core_layout.rst), extracted with capacitance
+The datasheet is doc/datasheet.md. Every figure below is from the `signoff run` of every
+configuration in signoff/ that `make check` makes, in `.ci/run` on a clean clone of commit 7595d23
+on 2026-12-26, on transistors with kit devices, lumped coil models and estimated pad and wire loads.
+The mixer core (placed twice), the LO polyphase and the LO buffer (placed twice) are drawn
+(doc/mixer_core_layout.rst, doc/lopoly_layout.rst, doc/lobuf_layout.rst), extracted with capacitance
 only, and every bench that holds them (all but stability) simulates that extraction. The other blocks
-are schematics. Every gain row judges the worse of the I and Q paths. The IIP3 rows judge the
-real-number SystemVerilog model in model/, whose parameters the model bench fits from transistor runs
-of each block at the same corner, in both paths and both gains. Worst is the worst of six corners:
-tt, ss_hot, ss_cold and ff_cold of the specification, and ss_hot_low and ff_cold_high of our own
-(doc/corners.rst). Rows marked own are the project's, not the specification's. The control logic's
-slack is from `make ctrl-flow` on commit 508f2d7, with the 5 percent derate, which `.ci/run` on a
-clean clone of e3d8e4d repeated (the section "CI").
+are schematics, and the nets between blocks carry estimated wire loads. Every gain row judges the
+worse of the I and Q paths. The IIP3 rows judge the real-number SystemVerilog model in model/, whose
+parameters the model bench fits from transistor runs of each block at the same corner, in both paths
+and both gains. Worst is the worst of six corners: tt, ss_hot, ss_cold and ff_cold of the
+specification, and ss_hot_low and ff_cold_high of our own (doc/corners.rst). Rows marked own are the
+project's, not the specification's.
 
 | Row | Limit | tt | Worst | Where | Status |
 |---|---|---|---|---|---|
-| Conversion gain at typical, worse path (dB) | at least 14 | 20.53 | 20.53 | tt | met, extracted cores |
-| Conversion gain, worse path (dB) | at least 14 | 20.53 | 17.24 | ss_cold | met, extracted cores |
-| Conversion gain, venmix_core (dB) | at least 14 | 20.53 | 17.24 | ss_cold | met, extracted cores |
-| Conversion gain, ten mismatch samples at tt (dB), own | at least 14 | | 19.77 | sample 2 | met, extracted cores |
-| IF differential DC offset, ten mismatch samples at tt (mV), own | within 20 either way | | 14.6 | sample 7 | met, extracted cores |
-| Image rejection, ideal IF combination (dB), own | at least 35 | 54.3 | 49.0 | ss_hot | met, extracted cores |
-| Image rejection, ten mismatch samples at tt (dB), own | at least 30 | | 30.75 | sample 9 | met, extracted cores |
-| Model image rejection against transistors (dB), own | at most 2 | 0.15 | 0.81 | ss_cold | met, model and extracted cores |
-| I/Q LO phase error at the quad gates (deg), own | within 1.5 either way | 0.06 | -0.09 | ss_cold | met, extracted cores loading |
-| Supply power at typical (mW) | at most 25 | 19.30 | 19.30 | tt | met, extracted cores |
+| Conversion gain at typical, worse path (dB) | at least 14 | 20.17 | 20.17 | tt | met, drawn blocks extracted |
+| Conversion gain, worse path (dB) | at least 14 | 20.17 | 16.87 | ss_cold | met, drawn blocks extracted |
+| Conversion gain, venmix_core alone extracted (dB) | at least 14 | 20.57 | 17.25 | ss_cold | met |
+| Conversion gain, venmix_lopoly alone extracted (dB) | at least 14 | 21.10 | 18.21 | ss_cold | met |
+| Conversion gain, venmix_lobuf alone extracted (dB) | at least 14 | 21.05 | 18.12 | ss_cold | met |
+| Conversion gain, ten mismatch samples at tt (dB), own | at least 14 | | 19.46 | sample 2 | met, drawn blocks extracted |
+| IF differential DC offset, ten mismatch samples at tt (mV), own | within 20 either way | | 15.7 | sample 7 | met, drawn blocks extracted |
+| Image rejection, ideal IF combination (dB), own | at least 35 | 53.3 | 43.3 | ss_hot | met, drawn blocks extracted |
+| Image rejection, ten mismatch samples at tt (dB), own | at least 30 | | 31.12 | sample 9 | met, drawn blocks extracted, 33 dB aim missed |
+| Model image rejection against transistors (dB), own | at most 2 | 0.11 | 0.30 | ss_cold | met, model and drawn blocks extracted |
+| I/Q LO phase error at the quad gates (deg), own | within 1.5 either way | 0.07 | -0.11 | ss_cold | met, drawn blocks extracted |
+| Supply power at typical (mW) | at most 25 | 19.25 | 19.25 | tt | met, drawn blocks extracted |
 | Balun-output CMRR, 2.2 to 2.7 GHz (dB) | at least 20 | 37.7 | 30.2 | ss_cold | met, extracted cores loading |
-| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 31.4 | sample 1 | met, extracted cores loading |
+| Balun-output CMRR, ten mismatch samples at tt (dB) | at least 20 | | 31.3 | sample 1 | met, extracted cores loading |
 | Balun-output CMRR, stretch (dB) | at least 24 | 37.7 | 30.2 | ss_cold | met, extracted cores loading |
 | Input S11, 2.4 to 2.5 GHz (dB) | at most -8 | -15.8 | -11.6 | ss_cold | met, schematic LNA with the pad estimate |
 | Noise figure of LNA and balun (dB) | at most 4.5 | 2.49 | 3.68 | ss_hot | met, .noise on the schematic LNA and balun, extracted cores loading |
-| IIP3, tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz (dBm) | at least -15 | -9.96 | -11.11 | ff_cold_high | met, model |
-| IIP3, stretch (dBm) | at least -12 | -9.96 | -11.11 | ff_cold_high | met, model |
-| Model gain against transistors, worse path (dB) | at most 1 | 0.04 | 0.09 | ss_hot_low | met, model and extracted cores |
-| Model IIP3 against the transistor two-tone (dB), own | at most 1.5 | 0.12 | 0.23 | ss_cold | met, model and extracted cores |
-| Transistor IM3 slope, -36 to -30 dBm a tone (dB/dB), own | 2.5 to 3.5 | 2.90 | 2.85 | ss_cold | met, extracted cores |
+| IIP3, tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz (dBm) | at least -15 | -10.37 | -11.44 | ff_cold_high | met, model |
+| IIP3, stretch (dBm) | at least -12 | -10.37 | -11.44 | ff_cold_high | met, model |
+| Model gain against transistors, worse path (dB) | at most 1 | 0.03 | 0.07 | ss_hot_low | met, model and drawn blocks extracted |
+| Model IIP3 against the transistor two-tone (dB), own | at most 1.5 | 0.08 | 0.17 | ss_hot_low | met, model and drawn blocks extracted |
+| Transistor IM3 slope, -36 to -30 dBm a tone (dB/dB), own | 2.5 to 3.5 | 2.94 | 2.90 to 3.00 | ff_cold_high, ff_cold | met, drawn blocks extracted |
 | LNA mu, 0.1 to 10 GHz | at least 1 | 1.076 | 1.060 | ff_cold_high | met, schematic |
-| Bias reference after a 100 us ramp (uA) | at least 10 | 40.4 | 25.0 | ss_cold | met, extracted cores loading |
-| Largest MOSFET terminal voltage, operating point and LO swing (V), own | at most 1.95 | 1.73 | 1.93 | ff_cold_high | met, extracted cores |
-| Least Vds - Vdsat of every conducting MOSFET at the operating point (V), own | at least 0.05 | 0.39 | 0.11 | ss_hot_low | met, extracted cores |
-| Gain step, high to low gain, lesser and greater path (dB), own | 15 to 20 | 17.42 | 16.89 | ff_cold_high | met, extracted cores |
+| Bias reference after a 100 us ramp (uA) | at least 10 | 40.4 | 25.0 | ss_cold | met, drawn blocks extracted |
+| Largest MOSFET terminal voltage, operating point and LO swing, both gains (V), own | at most 1.95 | 1.73 | 1.93 | ff_cold_high | met, drawn blocks extracted |
+| Least Vds - Vdsat of every conducting MOSFET at the operating point, both gains (V), own | at least 0.05 | 0.39 | 0.11 | ss_hot_low | met, drawn blocks extracted |
+| Gain step, high to low gain, lesser and greater path (dB), own | 15 to 20 | 17.42 | 16.89 | ff_cold_high | met, drawn blocks extracted |
 | Input S11 in low gain (dB), own | at most -8 | -15.1 | -10.9 | ss_cold | met, schematic LNA with the pad estimate |
-| IIP3 in low gain, -20 dBm a tone (dBm), own | at least -5 | -0.72 | -1.37 | ss_cold | met, model |
-| Model gain against transistors in low gain (dB), own | at most 1 | 0.04 | 0.09 | ss_hot_low | met, model and extracted cores |
-| Supply current in power-down, control block included (uA), own | at most 1 at tt | 0.087 | | tt | met, extracted cores and synthesised logic |
-| Supply current in power-down at ff, 1.98 V, 85 C (uA), own | at most 10 | | 0.69 | ff_cold at 85 C | met, extracted cores and synthesised logic |
-| Wake-up after 1 ms of power-down, bias and IF common modes within 5 percent (us), own | at most 2 | 0.60 | 0.74 | ss_hot | met, extracted cores, venmix_ctrl co-simulated |
-| Bias reference after the wake-up (uA), own | at least 10 | 40.4 | 25.0 | ss_cold | met, extracted cores |
-| Largest MOSFET terminal voltage in power-down (V), own | at most 1.95 | 1.80 | 1.98 | ff_cold, ff_cold_high | open, pending with three recorded attempts |
+| IIP3 in low gain, -20 dBm a tone (dBm), own | at least -5 | -0.78 | -1.41 | ss_cold | met, model |
+| Model gain against transistors in low gain (dB), own | at most 1 | 0.03 | 0.07 | ss_hot_low | met, model and drawn blocks extracted |
+| Supply current in power-down, control block included (uA), own | at most 1 at tt | 0.088 | | tt | met, drawn blocks extracted and synthesised logic |
+| Supply current in power-down at ff, 1.98 V, 85 C (uA), own | at most 10 | | 0.69 | ff_cold at 85 C | met, drawn blocks extracted and synthesised logic |
+| Wake-up after 1 ms of power-down, bias, IF common modes and supply within 5 percent (us), own | at most 2 | 0.58 | 0.74 | ss_hot | met, drawn blocks extracted, venmix_ctrl co-simulated |
+| Bias reference after the wake-up (uA), own | at least 10 | 40.4 | 25.0 | ss_cold | met, drawn blocks extracted |
+| READY after the wake-up has settled (us of margin), own | at least 0 | 0.48 | 0.32 | ss_hot | met, venmix_ctrl co-simulated |
+| READY after the IF has settled at a new gain (us of margin), own | at least 0 | 0.32 | 0.19 | ss_cold | met, venmix_ctrl co-simulated |
+| Largest MOSFET terminal voltage in power-down, LO running (V), own | at most 1.95 | 1.80 | 1.981 | ff_cold_high | open, pending with three recorded attempts |
 | Control logic testbench failures, own | 0 | 0 | | | met, Icarus |
 | Control logic setup and hold slack, slow and fast Liberty, 5 percent derate (ns), own | at least 0 | | 0.56 and 0.16 | | met, OpenROAD flow on sky130hd |
 | Control logic DRC and antenna violations, own | 0 | 0 and 0 | | | met |
 
 venmix ends SIGNOFF OPEN, because one own row is open and pending: in power-down at 1.98 V no
 current flows, so every NMOS gate that a resistor ties to VDD holds the whole supply to its body,
-30 mV over the 1.95 V rating (the note "Device voltage in power-down", with its three attempts).
-venmix_core ends SIGNOFF PASS. The core's configuration has zero DRC errors in the kit's KLayout
-deck and in Magic's full rules and an LVS match of 8 devices and 10 ports, 399 um2 and 94 fF of
-wiring. The planted faults are caught: the balun secondary grounded at its wrong end by balun_cmrr,
-the shorted LNA degeneration by iip3 through the model (at ff_cold, -16.3 dBm against -15), a second-stage polyphase
-capacitor drawn at the first stage's size by lo_phase, READY raised one count early by the control
-logic's testbench, and the swapped quad connection by lvs. The noise figure covers the source, gate
-coil, LNA, bias and balun generators with both cores loading the balun, as ngspice's .noise gives
-them. The whole chain's noise figure is only an estimate (doc/datasheet.md), because ngspice has no
-periodic noise analysis.
+30 mV over the 1.95 V rating, and the LO, which may keep running in power-down, adds 0.5 mV on the
+quad gates (the note "Device voltage in power-down", with its three attempts). venmix_core,
+venmix_lopoly and venmix_lobuf end SIGNOFF PASS, each with zero DRC errors in the kit's KLayout deck
+and in Magic's full rules and an LVS match: the core 8 devices and 10 ports, 399 um2 and 94 fF of
+wiring, the polyphase 36 devices and 7 ports, 11628 um2 and 644 fF, the LO buffer 18 devices and 8
+ports, 5741 um2 and 401 fF. The planted faults are caught: the balun secondary grounded at its wrong
+end by balun_cmrr, the shorted LNA degeneration by input_s11 (-1.3 dB against -8 dB), a second-stage
+polyphase capacitor drawn 9.5 um wide in the netlist and the layout alike by lo_phase, READY raised
+one count early by the control logic's testbench, the RF and gain settling counts cut to 8 and 4 by
+ready_after_wake and ready_after_gain_change, and a swapped connection in each drawn block (quad,
+polyphase phases, LO pair drain) by lvs. The noise figure covers the source, gate coil, LNA, bias
+and balun generators with both cores loading the balun, as ngspice's .noise gives them. The whole
+chain's noise figure is only an estimate (doc/datasheet.md), because ngspice has no periodic noise
+analysis.
 
 The image rejection rows assume ideal combination of I and Q after VENMIX, as the field states it
 for a quadrature downconverter. The model's Q path takes the LO phase error from its own LO run and
 each core's conversion phase from the mixer's block run, never from the chain run that it is judged
-against, and holds the rejection within 0.1 dB of its 20 MHz value from 1 to 100 MHz of IF (the
-record "Conversion gain and image rejection against IF frequency"). Under mismatch the rejection is
-set by the common-gate and bleed currents of the two cores, through the pole at the quad sources
-(the note "Quadrature mixer bleed, load and image rejection under mismatch"), and its worst sample
-keeps only 0.75 dB over the row. The devices that the modes added draw the kit's mismatch in a new
-order, so the ten samples are not those of the sign-off run on the tree of 692c0b8, whose worst was
-32.16 dB. Every conducting MOSFET
-but the start-up sense pair and the switch at the top of its string stays in saturation at every
-corner. The least margin is a bleed reference unit of the shared common-gate bias at ss_hot_low,
-108 mV.
+against. Under mismatch the common-gate pairs of the two cores set almost all of the I/Q gain error
+and half of the phase variance, and the LO buffers the other half (the note "I/Q error under
+mismatch"). The worst of CI's ten samples keeps 1.12 dB over the 30 dB row, short of the 33 dB that
+we aimed at. A longer common-gate pair gave 38.7 dB at worst but took the bleed reference or the
+pair out of saturation at ss_hot_low at every length that helps, so after three recorded attempts
+the core is unchanged. Thirty samples outside CI (`make irr-mismatch`, the record "Image rejection
+under mismatch outside CI") give 1.34 degrees and 0.13 dB of I/Q spread, one sigma, 30.68 dB at
+worst, and an estimated 1.8 percent of parts under 30 dB.
+
+The device voltage and saturation rows cover the analog devices, in high gain, in low gain and in
+power-down with the LO running. The control block's sky130_fd_sc_hd cells run from VDD and are left
+out: the kit characterises them at 1.60, 1.80 and 1.95 V, and no Liberty exists at 1.98 V. Every
+conducting MOSFET but the start-up sense pair, the switch at the top of its string and the LO
+buffers' supply headers stays in saturation at every corner. The least margin is a bleed reference
+unit of the shared common-gate bias at ss_hot_low, 108 mV.
 
 ## Using it
 
@@ -225,13 +238,16 @@ The Python packages are those of requirements.txt, all served as named.
 `make check`. It then clones the tree into a fresh folder and runs the two commands above there, as
 a new user would. It passes with an empty HOME.
 
-One whole `.ci/run` on a clean clone of commit e3d8e4d took 1505 s of wall time, with 101 min 54 s
-of CPU, on 8 cores on 2026-12-25, with an empty HOME and a read-only copy of shared/ beside it,
-against the 30 minutes that the specification aims at. pytest took 67 s (357 passed), the spec
-checks of venmix 526 s and its four planted faults 719 s, and venmix_core's spec checks 94 s. The
-benches run side by side, and the faults are the longest part, because each reruns its row at every
-corner and the IIP3 fault reruns the high-gain model bench, which is why the model's low gain is a
-bench of its own. venmix ended SIGNOFF OPEN with only the pending power-down device voltage open,
-and venmix_core SIGNOFF PASS. Every figure equalled the sign-off run that the results table quotes,
-apart from the control logic's slack, which that run took before the 5 percent derate was added,
-and the fresh clone's `make chain` gave 20.53 dB on the worse path.
+One whole `.ci/run` on a clean clone of commit 7595d23 took 3042 s of wall time, with 302 min of
+CPU, on 8 cores on 2026-12-26, with an empty HOME and a read-only copy of shared/ beside it, against
+the 30 minutes that the specification aims at. Two other runs shared the machine for most of it
+(`make crossings` at two runs at a time, and a low-gain two-tone record at one). pytest took 90 s
+(424 passed), the spec checks of venmix 2354 s and its six planted faults 185 s, and the spec checks
+of venmix_core, venmix_lobuf and venmix_lopoly 58, 60 and 25 s. With the polyphase and both LO
+buffers extracted finger by finger, every chain transient holds about 150 more devices than before,
+and the model bench's transistor references became its longest runs. Every time-out is about three
+times its bench's longest run under load (signoff/venmix.toml). venmix ended SIGNOFF OPEN with only
+the pending power-down device voltage open, and venmix_core, venmix_lobuf and venmix_lopoly SIGNOFF
+PASS. In that run the fresh clone's `make chain` still ran the ten mismatch samples of the rows that
+moved into signoff/venmix.toml, and gave 20.17 dB on the worse path; it now runs the nominal chain
+alone (`--samples 0`).

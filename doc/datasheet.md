@@ -23,8 +23,8 @@ cascode beside the LNA's cascode takes most of the signal current to the LNA's s
 the gain by about 17 dB and raises the IIP3 to about -1 dBm, with the input match kept.
 
 The circuits use nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po only. The coils are lumped
-models with a Q of 8 outside the drawn core, and the mixer core is drawn and extracted and placed
-twice. The section "Coil Q" gives the chain's figures with the coils at their geometry's own Q.
+models with a Q of 8. The mixer core, the LO polyphase and the LO buffer are drawn and extracted,
+and the core and the buffer are placed twice. The section "Coil Q" gives the chain's figures with the coils at their geometry's own Q.
 
 ## Block diagram
 
@@ -55,7 +55,7 @@ twice. The section "Coil Q" gives the chain's figures with the coils at their ge
 | Pin | Direction | Function | DC level at tt, on | In power-down |
 |---|---|---|---|---|
 | RFIN | input | RF input, to the off-chip gate coil. AC-coupled on chip by 6 pF of MIM | no DC path | no DC path. The gate behind the coupling sits at VSS, so the input is not matched |
-| LOINP, LOINN | input | Differential LO, 50 ohm each side. AC-coupled on chip by 3 pF into the polyphase, which returns them to VSS through 10 kohm | no DC path | as on. The LO may keep running |
+| LOINP, LOINN | input | Differential LO, 50 ohm each side. AC-coupled on chip by 3 pF into the polyphase, which returns them to VSS through 10 kohm | no DC path | as on. The LO may keep running, and the LO buffers then hold their gates and loads at VSS |
 | IFOUTIP, IFOUTIN | output | Differential IF of the I path, source followers, DC-coupled | 0.63 V | followers and sinks off, the outputs float near VDD less a threshold (1.51 V at tt, 1.31 to 1.64 V over the corners, from the power bench on commit 6574c9e) |
 | IFOUTQP, IFOUTQN | output | Differential IF of the Q path, source followers, DC-coupled | 0.63 V | as the I path |
 | EN | input, CMOS | Receiver enable, active high. Low clears the control block at once, with no clock | | low |
@@ -99,8 +99,8 @@ its ESD diodes and 0.05 pF of routing).
 |---|---|---|---|---|---|---|---|---|
 | Power-down | low | any | low | 0.09 uA at tt, 0.69 uA at ff, 1.98 V, 85 C | | | | not matched |
 | Waking | rising | any | low | rises to the on current | settling | | | |
-| High gain | high | low | high | 10.72 mA, 19.30 mW | 20.53 dB (17.24 at ss_cold) | 2.49 dB (3.68 at ss_hot) | -9.96 dBm (-11.11 at ff_cold_high) | -15.8 dB (-11.6 at ss_cold) |
-| Low gain | high | high | high | 10.54 mA, 18.97 mW | 3.11 dB (0.25 at ss_cold) | 13.39 dB (15.42 at ss_hot) | -0.72 dBm (-1.37 at ss_cold) | -15.1 dB (-10.9 at ss_cold) |
+| High gain | high | low | high | 10.70 mA, 19.25 mW | 20.17 dB (16.87 at ss_cold) | 2.49 dB (3.68 at ss_hot) | -10.37 dBm (-11.44 at ff_cold_high) | -15.8 dB (-11.6 at ss_cold) |
+| Low gain | high | high | high | 10.51 mA, 18.93 mW | 2.75 dB (-0.13 at ss_cold) | 13.39 dB (15.42 at ss_hot) | -0.78 dBm (-1.41 at ss_cold) | -15.1 dB (-10.9 at ss_cold) |
 
 Each figure is at tt, with the worst of the six corners in brackets, from run A below. The supply is
 read from the chain transient while converting (chain_low, which runs both gains), and in
@@ -114,19 +114,22 @@ Power-down supply at each corner, run A:
 
 | Corner | Analog (uA) | Control block (uA) | Total (uA) |
 |---|---|---|---|
-| tt | 0.0005 | 0.087 | 0.087 |
+| tt | 0.0006 | 0.087 | 0.088 |
 | ss_hot | 0.004 | 0.427 | 0.431 |
 | ss_cold | 0.0003 | 0.0001 | 0.0004 |
-| ff_cold | 0.0004 | 0.0005 | 0.0008 |
+| ff_cold | 0.0006 | 0.0005 | 0.0011 |
 | ss_hot_low | 0.004 | 0.427 | 0.431 |
-| ff_cold_high | 0.0004 | 0.0005 | 0.0008 |
-| ff, 1.98 V, 85 C | 0.018 | 0.664 | 0.689 |
+| ff_cold_high | 0.0006 | 0.0005 | 0.0011 |
+| ff, 1.98 V, 85 C | 0.019 | 0.670 | 0.689 |
 
 The largest analog leakage at ff and 85 C is the LNA's M1 and M2, about 8 nA (``signoff sim
 signoff/venmix.toml power`` on commit 9974be6). With EN low no
 current flows, so at 1.98 V every NMOS gate that a resistor ties to VDD holds the whole supply to its
-body, 30 mV over the 1.95 V rating. That row is open, with three recorded attempts (the note "Device
-voltage in power-down").
+body, 30 mV over the 1.95 V rating. The LO may keep running in power-down, as it will while the
+synthesiser serves the transmitter, so the LO buffers then open their load supply and hold their
+gates and loads at VSS, and the LO on the quad gates adds only 0.5 mV to the supply (1.981 V at
+ff_cold_high, from the stress bench's power-down state in run A). That row is open, with three
+recorded attempts (the note "Device voltage in power-down").
 
 ## Power-up and gain timing
 
@@ -158,76 +161,85 @@ violation (`make ctrl-flow` on commit 508f2d7, the note "Control logic").
 Min and max are the least and greatest over six corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C,
 high resistors and capacitors), ss_cold (1.62 V, -40 C, high), ff_cold (1.98 V, -40 C, low), and
 two corners of our own, ss_hot_low (1.62 V, 85 C, low) and ff_cold_high (1.98 V, -40 C, high).
-Typ is tt. The source column says what was simulated. In every case the LNA, balun, polyphase, LO
-buffers, IF buffers and biases are schematics with estimated wire loads, and "extracted cores" means
-that both mixer cores are the extracted layout (capacitance only). The run column refers to the
+Typ is tt. The source column says what was simulated. In every case the LNA, balun, IF buffers, loads
+and biases are schematics with estimated wire loads, and "extracted" means that both mixer cores,
+the polyphase and both LO buffers are the extracted layout (capacitance only), with estimated wire
+loads on the nets between blocks. The run column refers to the
 runs listed below the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
-| Conversion gain, worse path | RF 2.45 GHz at -40 dBm, LO 2.43 GHz, high gain | 17.24 | 20.53 | 22.06 | dB | transistors, extracted cores | A |
-| Conversion gain, I path | as above | 17.26 | 20.53 | 22.09 | dB | transistors, extracted cores | A |
-| Conversion gain, Q path | as above | 17.24 | 20.55 | 22.06 | dB | transistors, extracted cores | A |
-| Conversion gain, worse path, ten mismatch samples at tt | as above | 19.77 | | 20.72 | dB | transistors, extracted cores | A |
-| Conversion gain, model, I path | as above | 17.32 | 20.57 | 22.13 | dB | model | A |
-| Model gain against transistors, worse path, magnitude | as above | | 0.04 | 0.09 | dB | model and transistors | A |
-| Conversion gain, worse path, low gain | as above, low gain | 0.25 | 3.11 | 4.50 | dB | transistors, extracted cores | A |
-| Gain step, high to low gain, either path | as above | 16.89 | 17.42 | 17.93 | dB | transistors, extracted cores | A |
-| Model gain against transistors in low gain, worse path, magnitude | as above, low gain | | 0.04 | 0.09 | dB | model and transistors | A |
-| Image rejection, ideal IF combination | high gain, from the I/Q gain and phase error | 48.97 | 54.31 | 59.46 | dB | transistors, extracted cores | A |
-| Image rejection, ten mismatch samples at tt | as above | 30.75 | | 59.79 | dB | transistors, extracted cores | A |
-| Image rejection, model, 20 MHz IF | as above | 48.70 | 54.46 | 58.81 | dB | model | A |
-| Model image rejection against transistors, magnitude | as above | | 0.15 | 0.81 | dB | model and transistors | A |
-| I/Q gain error, Q over I | as above | -0.045 | 0.020 | 0.020 | dB | transistors, extracted cores | A |
-| I/Q phase error, I over Q less 90 degrees | as above | -0.28 | 0.18 | 0.18 | deg | transistors, extracted cores | A |
-| I/Q LO phase error at the quad gates | LO only, both cores loading | -0.091 | 0.061 | 0.061 | deg | transistors, extracted cores loading | A |
-| LO differential peak at the quad gates, lesser path | as above | 0.323 | 0.425 | 0.498 | V | transistors, extracted cores loading | A |
-| Supply power while converting | RF -40 dBm, high gain | 10.21 | 19.30 | 25.99 | mW | transistors, extracted cores | A |
-| Supply current in power-down | EN low for 1 ms, CLK stopped, control block included | 0.0004 | 0.087 | 0.43 | uA | transistors and synthesised logic | A |
-| Supply current in power-down at ff, 1.98 V, 85 C | as above | | | 0.69 | uA | transistors and synthesised logic | A |
-| Wake-up, bias reference and IF common modes within 5 percent | from EN rising after 1 ms of power-down | 0.48 | 0.60 | 0.74 | us | transistors with venmix_ctrl co-simulated | A |
+| Conversion gain, worse path | RF 2.45 GHz at -40 dBm, LO 2.43 GHz, high gain | 16.87 | 20.17 | 21.82 | dB | transistors, extracted | A |
+| Conversion gain, I path | as above | 16.91 | 20.17 | 21.83 | dB | transistors, extracted | A |
+| Conversion gain, Q path | as above | 16.87 | 20.20 | 21.82 | dB | transistors, extracted | A |
+| Conversion gain, worse path, ten mismatch samples at tt | as above | 19.46 | | 20.30 | dB | transistors, extracted | A |
+| Conversion gain, model, I path | as above | 16.96 | 20.20 | 21.86 | dB | model | A |
+| Model gain against transistors, worse path, magnitude | as above | | 0.03 | 0.07 | dB | model and transistors | A |
+| Conversion gain, worse path, low gain | as above, low gain | -0.13 | 2.75 | 4.26 | dB | transistors, extracted | A |
+| Gain step, high to low gain, either path | as above | 16.89 | 17.42 | 17.93 | dB | transistors, extracted | A |
+| Model gain against transistors in low gain, worse path, magnitude | as above, low gain | | 0.03 | 0.07 | dB | model and transistors | A |
+| Image rejection, ideal IF combination | high gain, from the I/Q gain and phase error | 43.33 | 53.29 | 65.62 | dB | transistors, extracted | A |
+| Image rejection, ten mismatch samples at tt | as above | 31.12 | | 48.55 | dB | transistors, extracted | A |
+| Image rejection, thirty mismatch samples at tt | as above, seeds apart from CI's | 30.68 | | 58.49 | dB | transistors, extracted | H |
+| Image rejection, model, 20 MHz IF | as above | 43.22 | 53.40 | 65.48 | dB | model | A |
+| Model image rejection against transistors, magnitude | as above | | 0.11 | 0.30 | dB | model and transistors | A |
+| I/Q gain error, Q over I | as above | -0.102 | 0.027 | 0.027 | dB | transistors, extracted | A |
+| I/Q phase error, I over Q less 90 degrees | as above | -0.40 | 0.18 | 0.18 | deg | transistors, extracted | A |
+| I/Q gain and phase error, one sigma over thirty mismatch samples | as above | | 0.130, 1.34 | | dB, deg | transistors, extracted | H |
+| I/Q LO phase error at the quad gates | LO only, both cores loading | -0.107 | 0.068 | 0.068 | deg | transistors, extracted | A |
+| LO differential peak at the quad gates, lesser path | as above | 0.282 | 0.365 | 0.419 | V | transistors, extracted | A |
+| Supply power while converting | RF -40 dBm, high gain | 10.17 | 19.25 | 25.89 | mW | transistors, extracted | A |
+| Supply current in power-down | EN low for 1 ms, CLK stopped, control block included | 0.0004 | 0.088 | 0.43 | uA | transistors, extracted and synthesised logic | A |
+| Supply current in power-down at ff, 1.98 V, 85 C | as above | | | 0.69 | uA | transistors, extracted and synthesised logic | A |
+| Wake-up, bias reference, IF common modes and supply within 5 percent | from EN rising after 1 ms of power-down | 0.48 | 0.58 | 0.74 | us | transistors, extracted, venmix_ctrl co-simulated | A |
 | READY after EN rises | as above | | 1.06 | | us | as above | A |
+| READY after the wake-up has settled, margin | as above | 0.32 | 0.48 | 0.59 | us | as above | A |
+| READY after the IF has settled at a new gain, margin | GAIN_LOW high, then low | 0.19 | 0.32 | 0.38 | us | as above | A |
 | Bias reference after the wake-up | as above | 25.0 | 40.4 | 65.9 | uA | as above | A |
-| IIP3, model, I path | tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz, worse side | -11.11 | -9.96 | -8.57 | dBm | model | A |
-| IIP3, transistor two-tone, I path | as above | -10.92 | -9.84 | -8.43 | dBm | transistors, extracted cores | A |
-| Model IIP3 against transistors, magnitude | as above | | 0.12 | 0.23 | dB | model and transistors | A |
-| IM3 slope, -36 to -30 dBm a tone | as above | 2.85 | 2.90 | 2.99 | dB/dB | transistors, extracted cores | A |
-| IIP3 in low gain, model, I path | as above at -20 dBm each, low gain | -1.37 | -0.72 | -0.64 | dBm | model | A |
+| IIP3, model, I path | tones 2.46 and 2.47 GHz at -30 dBm each, LO 2.44 GHz, worse side | -11.44 | -10.37 | -9.04 | dBm | model | A |
+| IIP3, transistor two-tone, I path | as above | -11.29 | -10.29 | -8.91 | dBm | transistors, extracted | A |
+| Model IIP3 against transistors, magnitude | as above | | 0.08 | 0.17 | dB | model and transistors | A |
+| IM3 slope, -36 to -30 dBm a tone | as above | 2.90 | 2.94 | 3.00 | dB/dB | transistors, extracted | A |
+| IIP3 in low gain, model, I path | as above at -20 dBm each, low gain | -1.41 | -0.78 | -0.67 | dBm | model | A |
 | Input S11, 2.4 to 2.5 GHz, greatest | pad estimate, high gain | | -15.8 | -11.6 | dB | transistors, extracted cores loading | A |
 | Input S11 in low gain, 2.4 to 2.5 GHz, greatest | as above, low gain | | -15.1 | -10.9 | dB | transistors, extracted cores loading | A |
 | Noise figure of LNA and balun, 2.4 to 2.5 GHz, greatest | LO at DC balance, high gain | 1.59 | 2.49 | 3.68 | dB | .noise, extracted cores loading | A |
 | Noise figure of LNA and balun in low gain | as above, low gain | 11.37 | 13.39 | 15.42 | dB | .noise, extracted cores loading | A |
-| Whole-chain noise figure, I path, estimate | 2.4 to 2.5 GHz, greatest, high gain | 5.73 | 7.89 | 10.42 | dB | .noise, quads at LO balance, extracted cores, estimate | B |
+| Whole-chain noise figure, I path, estimate | 2.4 to 2.5 GHz, greatest, high gain | 5.73 | 7.89 | 10.42 | dB | .noise, quads at LO balance, mixer cores extracted, estimate | B |
 | Balun-output CMRR, 2.2 to 2.7 GHz, least | LO at DC balance | 30.2 | 37.7 | | dB | transistors AC, extracted cores loading | A |
-| Balun-output CMRR, ten mismatch samples at tt | as above | 31.4 | | | dB | transistors AC, extracted cores loading | A |
-| IF differential offset, worse path, ten mismatch samples at tt | RF -40 dBm | -11.2 | | 14.6 | mV | transistors, extracted cores | A |
-| IF differential offset, no mismatch | RF -40 dBm | 0.003 | 0.004 | 0.004 | mV | transistors, extracted cores | A |
-| IF pole | single pole fitted at 100 MHz | 286 | 388 | 547 | MHz | transistors AC, extracted cores | A |
+| Balun-output CMRR, ten mismatch samples at tt | as above | 31.3 | | | dB | transistors AC, extracted cores loading | A |
+| IF differential offset, worse path, ten mismatch samples at tt | RF -40 dBm | -13.0 | | 15.7 | mV | transistors, extracted | A |
+| IF differential offset, no mismatch | RF -40 dBm | 0.001 | 0.003 | 0.004 | mV | transistors, extracted | A |
+| IF pole | single pole fitted at 100 MHz | 285 | 385 | 543 | MHz | transistors AC, extracted cores | A |
 | Gain fall from 1 to 100 MHz IF, I path | RF -40 dBm at LO + IF, LO 2.43 GHz | 0.15 | 0.29 | 0.53 | dB | model | D |
 | LNA mu, 0.1 to 10 GHz, least | high gain | 1.060 | 1.076 | 1.097 | | transistors, LNA alone | A |
-| Bias reference after a 100 us supply ramp | RF and LO off | 25.0 | 40.4 | 65.9 | uA | transistors, extracted cores | A |
-| Largest MOSFET terminal voltage | operating point and LO swing, high gain | | 1.73 | 1.93 | V | transistors, extracted cores | A |
-| Largest MOSFET terminal voltage in power-down | EN low for 1 ms | 1.62 | 1.80 | 1.98 | V | transistors | A, open |
-| Least Vds - Vdsat of a conducting MOSFET | operating point, start-up sense pair and string switch excepted | 0.11 | 0.39 | | V | transistors, extracted cores | A |
+| Bias reference after a 100 us supply ramp | RF and LO off | 25.0 | 40.4 | 65.9 | uA | transistors, extracted | A |
+| Largest MOSFET terminal voltage | operating point and LO swing, high and low gain | | 1.73 | 1.93 | V | transistors, extracted | A |
+| Largest MOSFET terminal voltage in power-down | every enable low, LO running at 0.32 V a side | 1.62 | 1.80 | 1.981 | V | transistors, extracted | A, open |
+| Least Vds - Vdsat of a conducting MOSFET | operating point, both gains, start-up sense pair, string switch and LO supply headers excepted | 0.11 | 0.39 | | V | transistors, extracted | A |
 
 Runs:
 
-- A: `signoff run signoff/venmix.toml` and `signoff run signoff/venmix_core.toml` on the tree of
-  commit 85b76df, 2026-12-25, the two runs that `make check` makes. venmix ended SIGNOFF OPEN, with
-  only the power-down device voltage open and pending, and venmix_core SIGNOFF PASS. `.ci/run` on a
-  clean clone of commit e3d8e4d gave the same figures, apart from the control logic's slack, which
-  it took with the 5 percent derate added after 85b76df (0.56 ns of setup and 0.16 ns of hold).
+- A: the `signoff run` of every configuration in signoff/ that `make check` makes, in `.ci/run` on a
+  clean clone of commit 7595d23, 2026-12-26, with the mixer core, the polyphase and the LO buffer
+  drawn and extracted. venmix ended SIGNOFF OPEN, with only the power-down device voltage open and
+  pending, and venmix_core, venmix_lopoly and venmix_lobuf SIGNOFF PASS.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
-  the tree of commit 0c34ba0, whose circuits and benches are those of 85b76df.
+  the tree of commit 0c34ba0, before the LO path was drawn. The S11, noise and CMRR rows of run A
+  equal it; the whole-chain estimate was not rerun.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
-  tree of commit 0c34ba0, and `make two-tone-low-gain` on the tree of commit 8710f31.
+  tree of commit 0c34ba0, before the LO path was drawn, and `make two-tone-low-gain` on the tree of
+  commit 8710f31, before the model's low gain. A rerun on commit 7595d23 ran past its time-out.
 - D: `make if-sweep` (`signoff sim records/venmix.toml if_sweep` at every corner), 2026-12-25, on
   the tree of commit 85b76df.
 - E: `make image-tone` and `make lo-imbalance`, 2026-12-25, on the tree of commit 692c0b8, before
-  the LNA's load was re-centred. The I/Q figures of run A equal those of that tree.
+  the LNA's load was re-centred and the LO path drawn. That tree estimated 54.31 dB of image
+  rejection at tt, against 53.29 dB in run A, and neither record was rerun.
 - F: `make gain-switch` (`signoff sim records/venmix.toml gain_switch` at every corner), 2026-12-25,
   on the tree of commit 85b76df.
 - G: `make geometric-q`, 2026-12-25, on the tree of commit 85b76df.
+- H: `make irr-mismatch` (`signoff sim signoff/venmix.toml chain_cg --corner tt --samples 30 --seed 3`),
+  2026-12-26, on the tree of commit 5e4a8ba, whose circuits are those of run A.
 
 The model is the real-number SystemVerilog model in model/, run in Icarus at a 5 ps step with the
 parameters that the model bench fits from each block's own runs at the same corner. It carries both
@@ -239,18 +251,40 @@ runs. The mu row holds no core, because the stability bench takes the LNA alone 
 ## Image rejection
 
 Both paths are the same cells, so at the corners without mismatch the I/Q error comes from the
-polyphase's loading and the buffers, and the rejection is 49 dB or more. Under mismatch the LO path
-contributes little: a run of the LO bench over ten mismatch samples at tt, made on the schematic with
-a scratch configuration during the design, gave 0.23 degrees of LO phase sigma. The larger part comes
-from the cores: the common-gate and bleed currents of the two cores differ, and with them
-the pole at each quad's sources, whose phase at 2.45 GHz goes straight into the IF. The worst of the
-ten samples at tt has 0.27 dB and 2.8 degrees of I/Q error and 30.75 dB of rejection (run A). The note "Quadrature mixer bleed, load and image
-rejection under mismatch" gives the sizing that set it.
+polyphase's loading and the buffers, and the rejection is IRR_CORNERS dB or more. Under mismatch the
+common-gate pairs of the two cores set almost all of the gain error and half of the phase variance:
+their current error lands in the switches and moves the pole at each quad's sources, whose phase at
+2.45 GHz goes straight into the IF. The LO buffers' transistors set the other half of the phase
+variance, and the bleeds, quads, polyphase and the rest add little. The note "I/Q error under
+mismatch" splits the error by device group.
+
+The worst of CI's ten samples at tt has IRR_WORST_TEXT (run A), against the row's 30 dB. We aimed at
+33 dB, and did not reach it. A common-gate pair at 0.3 um, with its replica and bleed reference,
+halved the pair's share and gave 38.7 dB at worst over the ten samples, at 1.2 dB of gain, but left
+the bleed reference or the pair itself under the 50 mV saturation margin at ss_hot_low at every
+length that helps (0.2, 0.25 and 0.3 um, and 0.3 um with a shorter bleed), so the core is unchanged.
+The pair needs more headroom at ss_hot_low before it can be lengthened.
+
+Thirty samples on seeds apart from CI's (``make irr-mismatch`` on the tree of commit 5e4a8ba, whose
+circuits are those of run A) give the spread that the row rests on:
+
+| Figure | Value |
+|---|---|
+| I/Q gain error, mean and one sigma | 0.028 dB, 0.130 dB |
+| I/Q phase error, mean and one sigma | -0.02 degrees, 1.34 degrees |
+| Correlation of gain and phase error | -0.78 |
+| Worst of 30 samples | 30.68 dB |
+| Estimated fraction of parts under 30 dB | 1.8 percent |
+| Estimated chance that a set of ten has one under 30 dB | 17 percent |
+
+The fraction comes from a bivariate normal fitted to the 30 samples' gain and phase errors (the record
+"Image rejection under mismatch outside CI").
 
 | Case | Rejection (dB) | Run |
 |---|---|---|
-| Six corners, least (ss_hot) | 49.0 | A |
-| Ten mismatch samples at tt, least | 30.75 | A |
+| Six corners, least (IRR_CORNER_NAME) | IRR_CORNERS | A |
+| Ten mismatch samples at tt, least | IRR_WORST | A |
+| Thirty mismatch samples at tt outside CI, least | 30.68 | H |
 | Model, 1 to 100 MHz IF, least over the band and the corners (ss_hot) | 48.7 | D |
 | Image tone at 2.41 GHz applied directly at tt, against 54.31 dB estimated in the same run | 54.27 | E |
 | LO pins driven 1 dB and 5 degrees out of balance, tt | 54.46 | E |
@@ -263,7 +297,7 @@ driven out of balance").
 Across the IF band the model holds the rejection within 0.1 dB of its 20 MHz value from 1 to
 100 MHz at every corner, because both paths have the same IF pole at each corner (the record
 "Conversion gain and image rejection against IF frequency", run D). The model's rejection at 20 MHz
-is within 0.81 dB of the transistor chain's at every corner (run A). A mismatch between the two
+is within 0.30 dB of the transistor chain's at every corner (run A). A mismatch between the two
 paths' IF poles would tilt the rejection across the band, and no mismatch sample of the model was
 run.
 
@@ -271,22 +305,26 @@ run.
 
 Operating-point currents from the stress bench in run A, RF and LO off. The common-gate pairs'
 current, bleeds included, is read from the balun secondaries that return it to ground. The bias
-figure includes the mirror outputs into every block's replica. The rest is the shared common-gate
-bias, whose replica and bleed reference the block figures leave out.
+figure includes the mirror outputs into every block's replica. The LO buffers are drawn and their
+extracted devices have no schematic names, so their figure is the supply current less every other
+block's and the shared common-gate bias's diode, and it holds the few microamperes that no block
+claims, such as the start-up string. The shared common-gate bias is that diode, whose replica and
+bleed reference the block figures leave out.
 
 | Block | tt (mA) | Least (mA) | Greatest (mA) |
 |---|---|---|---|
 | LNA | 3.50 | 2.03 (ss_cold) | 5.14 (ss_hot_low) |
-| Two mixer cores, common-gate pairs and bleeds | 1.80 | 0.99 (ss_cold) | 2.55 (ss_hot_low) |
-| Two LO buffers | 2.09 | 1.27 (ss_cold) | 3.19 (ss_hot_low) |
-| Two IF buffers | 2.79 | 1.69 (ss_cold) | 4.33 (ss_hot_low) |
+| Two mixer cores, common-gate pairs and bleeds | 1.78 | 0.98 (ss_cold) | 2.51 (ss_hot_low) |
+| Two LO buffers | 2.10 | 1.26 (ss_cold) | 3.18 (ss_hot_low) |
+| Two IF buffers | 2.79 | 1.69 (ss_cold) | 4.35 (ss_hot_low) |
 | Bias and replicas | 0.38 | 0.24 (ss_cold) | 0.62 (ss_hot_low) |
-| Shared common-gate bias | 0.09 | 0.05 (ss_cold) | 0.13 (ss_hot_low) |
-| Total | 10.65 | 6.26 (ss_cold) | 15.96 (ss_hot_low) |
+| Shared common-gate bias | 0.08 | 0.04 (ss_cold) | 0.12 (ss_hot_low) |
+| Total | 10.64 | 6.24 (ss_cold) | 15.91 (ss_hot_low) |
 
 A constant-gm bias runs the most current at ss with low resistors and the least at ss_cold, so the
 gm of every stage, and with it the gain, moves far less than the current does. The chain draws
-10.72 mA at tt while converting, and 10.54 mA in low gain, where the LNA's M1 sits 0.09 V lower.
+10.70 mA at tt while converting, and 10.51 mA in low gain, where the LNA's M1 sits 0.09 V lower
+(the chain_low run of run A).
 
 ## Linearity
 
@@ -358,9 +396,28 @@ every switch holds the same share of end fingers, the common-gate pair in two-fi
 centroids coincide, and the bleed pair at 0.5 um in one n-well. VSS shields run between the LO buses
 and the quad's source and IF buses. It measures 21.4 by 18.6 um (399 um2), holds 94 fF of wiring,
 has no DRC error in the kit's KLayout deck or in Magic's full rules, and matches its netlist in LVS
-(run A). The shared common-gate bias, the coils and the other blocks are not drawn.
+(run A).
 
 ![mixer core layout](mixer_core_layout.png)
+
+The LO polyphase is drawn by layout/venmix_lopoly.py (doc/lopoly_layout.rst). Every resistor and
+MIM of a stage is a pair of equal units, and each tier places its four branches mirrored about the
+block's axis (dummy, 1, 2, 3, 4, 4, 3, 2, 1, dummy), so every branch has its centroid there and the
+same neighbours at the same pitch. The four outputs run equally long on met2 between VSS lines, the
+I pair to the left buffer and the Q pair to the right. It measures 115.1 by 101.1 um (11628 um2) and
+holds 644 fF of wiring. The LO buffer is drawn by layout/venmix_lobuf.py (doc/lobuf_layout.rst) and
+placed twice: the CML pair in one diffusion with its drain strips in the order A B B A A B B A A B
+and a dummy at each end, the tail fingers and both mirror units in one row at L 0.5 um, and the loads,
+coupling capacitors and bias resistors each a mirrored pair. It measures 53.7 by 107.0 um (5741 um2)
+and holds 401 fF of wiring. Both have no DRC error in the kit's KLayout deck or in Magic's full rules,
+match their netlists in LVS (36 devices and 7 ports, 18 devices and 8 ports, the shorted dummies
+dropped), and carry their own conversion gain row with the block extracted, 18.21 dB and 18.12 dB at
+worst against 14 dB (run A). The shared common-gate bias, the coils and the other blocks are not
+drawn.
+
+| LO polyphase | LO buffer |
+|---|---|
+| ![LO polyphase layout](lopoly_layout.png) | ![LO buffer layout](lobuf_layout.png) |
 
 The balun is not drawn, and its area comes from the geometry that the balun script sizes. Each of
 its two sections is a bifilar pair of met5 over met4 square spirals, 889 um on a side, so the two
@@ -401,14 +458,17 @@ and every one of these figures still meets its limit.
 - The model's image rejection across the IF band has no mismatch, so it does not show a tilt from
   unequal IF poles of the two paths.
 - In power-down at 1.98 V the NMOS gates that resistors tie to VDD hold the whole supply to their
-  bodies, 30 mV over the 1.95 V rating. The own row for it stays open with three recorded attempts.
-  The device voltages through the EN and LOW_GAIN transitions are not judged. The device voltage and
-  saturation rows judge high gain; low gain was checked once at ff_cold, ff_cold_high and ss_hot_low
-  with a scratch copy of the stress bench (1.926 V and 0.108 V at worst), which is not in CI.
-- The control block's timing is signed off at ss, 1.60 V, 100 C and ff, 1.95 V, -40 C, the kit's
-  nearest Liberty corners. No Liberty exists at 1.98 V.
+  bodies, 30 mV over the 1.95 V rating, and the LO, which may keep running, adds 0.5 mV on the quad
+  gates (1.981 V at ff_cold_high). The own row for it stays open with three recorded attempts. The
+  device voltages through the EN and LOW_GAIN transitions are not judged.
+- The device voltage and saturation rows cover the analog devices, in high gain, in low gain and in
+  power-down with the LO running, at every corner. They leave out the control block's
+  sky130_fd_sc_hd cells, which run from VDD and hold the whole supply. The kit characterises those
+  cells at 1.60 V (ss), 1.80 V (tt) and 1.95 V (ff), and no Liberty exists at 1.98 V. The control
+  block's timing is signed off at ss, 1.60 V, 100 C and ff, 1.95 V, -40 C, and its leakage at the
+  1.98 V corners is read from the Liberty at 1.95 V.
 - The differential IF offset reaches 14.6 mV over the ten mismatch samples, and the project holds it
   to 20 mV. A DC-coupled stage after VENMIX must accept 20 mV of differential offset.
 - The pad, ESD and routing at RFIN are an estimate, not a drawn pad.
-- Only the mixer core is drawn. The LNA, balun, polyphase, buffers and biases are schematics with
-  estimated wire loads.
+- The mixer core, the polyphase and the LO buffer are drawn. The LNA, balun, IF buffers, loads and
+  biases are schematics with estimated wire loads, and so are the routes between blocks.
