@@ -151,7 +151,10 @@ drops every output at once, with no clock.
 With the control block co-simulated in the analog power bench, after 1 ms of power-down the bias
 reference and all four IF common modes are within 5 percent of their final values 0.48 to 0.74 us
 after EN rises, and READY rises at 1.06 us (run A). The start-up fires again at every corner: the
-reference ends at 25.0 to 65.9 uA. The gain settling comes from ``make gain-switch`` (run F). The
+reference ends at 25.0 to 65.9 uA. The gain settling comes from ``make gain-switch`` (run F). The own
+rows ready_after_wake and ready_after_gain_change hold READY behind the analog settling in the
+co-simulated power and gain_ready benches: at every corner READY rises at least 0.32 us after the
+wake-up has settled and at least 0.19 us after the IF has settled at a new gain (run A). The
 control block is 79 cells in 952 um2 on a 60 by 60 um die, with 0.56 ns of setup and 0.16 ns of hold
 slack over its slow and fast Liberty corners with a 5 percent derate, and no DRC or antenna
 violation (`make ctrl-flow` on commit 508f2d7, the note "Control logic").
@@ -328,8 +331,8 @@ gm of every stage, and with it the gain, moves far less than the current does. T
 
 ## Linearity
 
-The model's IIP3 stays within 0.23 dB of the transistor two-tone at every corner, at -30 dBm a tone.
-That level lies in the cubic region at every corner, as the IM3 slope of 2.85 to 2.99 dB/dB between
+The model's IIP3 stays within 0.17 dB of the transistor two-tone at every corner, at -30 dBm a tone
+(run A). That level lies in the cubic region at every corner, as the IM3 slope of 2.90 to 3.00 dB/dB between
 -36 and -30 dBm a tone shows. The model bench fits each block's cubic term from short single-tone
 runs of that block alone, with the LNA's taken on linear terminations equal to the common-gate input
 and the mixer's referred to an ideal source behind the balun's output impedance, so that the pair's
