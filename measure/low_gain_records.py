@@ -119,7 +119,7 @@ def note(rows, lna, facts):
         "|---|---|",
         f"| Command | `signoff sim {CONFIG} two_tone_low_gain --corner {facts['corner']}`, from `make two-tone-low-gain` |",
         f"| Date | {facts['date']} |",
-        f"| Netlists | {model_records.netlist_words(facts['core'])} |",
+        f"| Netlists | {model_records.netlist_words(facts['core'], facts.get('extracted'))} |",
         "| Transistor runs | chain_cg deck, 5 ps step, DFT over 50 to 150 ns |",
         "| Record | two_tone_low_gain.csv |",
         "",
@@ -135,13 +135,19 @@ def record(records):
     records.mkdir(parents=True, exist_ok=True)
     model_records.remove([csv_path, note_path])
     facts = {"corner": corner, "date": datetime.date.today().isoformat(),
-             "core": model_records.mixer_core_source(netlist)}
+             "core": model_records.mixer_core_source(netlist),
+             "extracted": "+".join(model_records.extracted_cells(netlist))}
 
     terminations = lna_terminations(work, header, netlist)
     lna = {mode: lna_block(work, header, netlist, terminations, mode) for mode in MODES}
-    rows = [model_records.measured(level, lambda: two_tone_row(work, header, netlist, level)) for level in LEVELS_DBM]
+    # The levels are independent runs of one thread each, so they run side by side.
+    with model_bench.runner() as pool:
+        futures = [pool.submit(model_records.measured, level,
+                               lambda level=level: two_tone_row(work, header, netlist, level))
+                   for level in LEVELS_DBM]
+        rows = [future.result() for future in futures]
 
-    run = f"run corner={corner} date={facts['date']} core={facts['core']}"
+    run = f"run corner={corner} date={facts['date']} core={facts['core']} extracted={facts['extracted']}"
     model_records.write_csv(csv_path, [GENERATED, run], model_records.TWO_TONE_COLUMNS, rows)
     note_path.write_text(note(rows, lna, facts))
 

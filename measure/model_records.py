@@ -39,6 +39,8 @@ SHORTEST_WINDOW_S = 100e-9
 IF_COLUMNS = ("if_mhz", "cg_db", "irr_db", "window_ns", "failure")
 MERGED_COLUMNS = ("corner", "if_mhz", "cg_db", "irr_db", "failure")
 RUN_KEYS = ("corner", "date", "core", "model_step_ps", "cg_transistor_db", "irr_transistor_db")
+# Records from before the LO path was drawn have no list of extracted blocks.
+OPTIONAL_RUN_KEYS = ("extracted",)
 
 
 # GENERATED FILES
@@ -126,7 +128,19 @@ def mixer_core_source(netlist):
     return "extracted" if re.search(r"^\* venmix_mixer_core, extracted", text, re.MULTILINE) else "schematic"
 
 
-def netlist_words(core):
+def extracted_cells(netlist):
+    """The blocks that signoff supplied extracted, read from their netlists' first lines."""
+    try:
+        text = Path(netlist).read_text()
+    except OSError as error:
+        raise MeasurementError(f"cannot read {netlist}: {error}") from error
+    return sorted(set(re.findall(r"^\* (\S+), extracted", text, re.MULTILINE)))
+
+
+def netlist_words(core, extracted=None):
+    """The netlists of a run. A record from before the LO path was drawn names only the core."""
+    if extracted:
+        return f"{', '.join(extracted.split('+'))} extracted (capacitance only), the other blocks as schematics"
     if core == "extracted":
         return "mixer core extracted (capacitance only), the other blocks as schematics"
     return "every block as its schematic"
@@ -332,7 +346,7 @@ def two_tone_note(transistor, model, facts):
         f"| Command | `signoff sim {CONFIG} two_tone --corner {facts['corner']}`, from `make two-tone` |",
         f"| Corner | {facts['corner']} |",
         f"| Date | {facts['date']} |",
-        f"| Netlists | {netlist_words(facts['core'])} |",
+        f"| Netlists | {netlist_words(facts['core'], facts.get('extracted'))} |",
         "| Transistor runs | chain_cg deck, 5 ps step, DFT over 50 to 150 ns |",
         f"| Model | real-number SystemVerilog in Icarus, {step_ps:g} ps step, DFT over 50 to 150 ns |",
         "| Records | two_tone_transistor.csv, two_tone_model.csv |",
@@ -344,6 +358,8 @@ def two_tone_note(transistor, model, facts):
 def write_two_tone(records, transistor, model, facts):
     note = generated_note("two-tone", "two-tone")
     run = f"run corner={facts['corner']} date={facts['date']} core={facts['core']}"
+    if "extracted" in facts:
+        run += f" extracted={facts['extracted']}"
     write_csv(records / "two_tone_transistor.csv", [note, run], TWO_TONE_COLUMNS, transistor)
     write_csv(records / "two_tone_model.csv", [note, run], TWO_TONE_COLUMNS, model)
     (records / "two_tone.md").write_text(two_tone_note(transistor, model, facts))
@@ -355,7 +371,8 @@ def two_tone(records):
         raise MeasurementError(f"the two-tone record is taken at {TWO_TONE_CORNER} alone, not at {corner}")
     records.mkdir(parents=True, exist_ok=True)
     remove([records / name for name in ("two_tone_transistor.csv", "two_tone_model.csv", "two_tone.md")])
-    facts = {"corner": corner, "date": datetime.date.today().isoformat(), "core": mixer_core_source(netlist)}
+    facts = {"corner": corner, "date": datetime.date.today().isoformat(), "core": mixer_core_source(netlist),
+             "extracted": "+".join(extracted_cells(netlist))}
     transistor, model, facts["chain_cubic_per_v2"] = two_tone_sweep(work, header, netlist)
     write_two_tone(records, transistor, model, facts)
 
@@ -428,6 +445,7 @@ def if_sweep(records):
     path = corner_record(records, corner)
     remove([path])
     facts = {"corner": corner, "date": datetime.date.today().isoformat(), "core": mixer_core_source(netlist),
+             "extracted": "+".join(extracted_cells(netlist)),
              "model_step_ps": f"{model_bench.MODEL_STEP_S * 1e12:g}", "cg_transistor_db": "failed",
              "irr_transistor_db": "failed"}
 
@@ -444,7 +462,7 @@ def if_sweep(records):
     except FAILURES:
         pass
 
-    run = "run " + " ".join(f"{key}={facts[key]}" for key in RUN_KEYS)
+    run = run_line(facts)
     write_csv(path, [generated_note("if-sweep", "if-sweep"), run], IF_COLUMNS, rows)
     figures = {f"cg_model_{row['if_mhz']:g}mhz_db": row["cg_db"] for row in rows if not row["failure"]}
     figures |= {f"irr_model_{row['if_mhz']:g}mhz_db": row["irr_db"] for row in rows if not row["failure"]}
@@ -546,12 +564,17 @@ def if_sweep_note(corners, tables):
     for corner in corners:
         facts = tables[corner][0]
         if facts:
-            lines.append(f"| {corner} | {facts['date']} | {netlist_words(facts['core'])} | "
+            lines.append(f"| {corner} | {facts['date']} | {netlist_words(facts['core'], facts.get('extracted'))} | "
                          f"{corner_record(Path(), corner)} |")
         else:
             lines.append(f"| {corner} | | | no usable record |")
     lines.append("")
     return "\n".join(lines)
+
+
+def run_line(facts):
+    keys = RUN_KEYS + tuple(key for key in OPTIONAL_RUN_KEYS if key in facts)
+    return "run " + " ".join(f"{key}={facts[key]}" for key in keys)
 
 
 def if_merge(records, corners):
@@ -561,8 +584,7 @@ def if_merge(records, corners):
     remove([merged_csv, merged_note])
     tables = {corner: read_corner(records, corner) for corner in corners}
     rows = [{"corner": corner, **row} for corner in corners for row in tables[corner][1]]
-    runs = ["run " + " ".join(f"{key}={facts[key]}" for key in RUN_KEYS)
-            for facts, _ in tables.values() if facts]
+    runs = [run_line(facts) for facts, _ in tables.values() if facts]
     write_csv(merged_csv, [generated_note("if-sweep", "if-merge"), *runs], MERGED_COLUMNS, rows)
     merged_note.write_text(if_sweep_note(corners, tables))
     return {}, [f"IF {row['if_mhz']:g} MHz at {row['corner']}: {row['failure']}" for row in rows if row["failure"]]

@@ -218,3 +218,19 @@ def test_image_rejection_follows_the_lo_phase_error(image, tmp_path):
     path.write_text("\n".join("lo_phase_deg 2" if line.startswith("lo_phase_deg") else line for line in lines) + "\n")
     _, irr_db, _ = model_records.model_if_gain(image, str(path), str(tmp_path), 10)
     assert irr_db == pytest.approx(35.2, abs=0.2)
+
+
+def test_netlists_name_every_extracted_block(tmp_path):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("* venmix_lopoly, extracted by Magic\n.subckt venmix_lopoly a b\n.ends\n"
+                       "* venmix_mixer_core, extracted by Magic\n.subckt venmix_mixer_core a b\n.ends\n"
+                       ".subckt venmix_lna a b\n.ends\n")
+    cells = model_records.extracted_cells(netlist)
+    assert cells == ["venmix_lopoly", "venmix_mixer_core"]
+    words = model_records.netlist_words(model_records.mixer_core_source(netlist), "+".join(cells))
+    assert words.startswith("venmix_lopoly, venmix_mixer_core extracted")
+
+
+def test_unreadable_netlist_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model_records.extracted_cells(tmp_path / "absent.spice")
