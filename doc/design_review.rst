@@ -434,10 +434,11 @@ extracted.
      - ``make crossings`` on the tree of commit 7595d23 met every row at the four crossings, the power
        and gain_ready benches included (the corner notes' section "Crossings"). The low-gain note's
        open part is closed with the stress bench's low-gain state (1.880 to 1.912 V on the gain select
-       inverter at ff_cold_high). The low-gain two-tone
-       record was not rerun: ``make two-tone-low-gain`` on the tree of commit 7595d23 ran past its
-       bench's 20 minute time-out while CI and the crossings shared the machine, so the committed
-       record still predates the model's low gain, and that part stays open.
+       inverter at ff_cold_high). ``make two-tone-low-gain`` on the tree of commit 7595d23 ran past its
+       bench's 20 minute time-out while CI and the crossings shared the machine; its five levels now
+       run side by side, and the rerun on the tree of commit c26f6eb, with the polyphase and LO
+       buffers extracted, took 4.2 min and gives -0.75 dBm at -20 dBm a tone at tt, against
+       -0.78 dBm from the model in run A (the record "Two-tone input sweep in low gain at tt").
    * - 33
      - The image rejection under mismatch rested on the draw. The worst of ten samples moved from
        32.16 to 30.75 dB between two sign-off runs of unchanged cores, and a fresh draw of ten gave

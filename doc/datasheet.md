@@ -231,8 +231,8 @@ Runs:
   the tree of commit 0c34ba0, before the LO path was drawn. The S11, noise and CMRR rows of run A
   equal it; the whole-chain estimate was not rerun.
 - C: `make two-tone` (`signoff sim records/venmix.toml two_tone --corner tt`), 2026-12-25, on the
-  tree of commit 0c34ba0, before the LO path was drawn, and `make two-tone-low-gain` on the tree of
-  commit 8710f31, before the model's low gain. A rerun on commit 7595d23 ran past its time-out.
+  tree of commit 0c34ba0, before the LO path was drawn, and `make two-tone-low-gain`, 2026-12-26,
+  on the tree of commit c26f6eb, with the mixer core, the polyphase and the LO buffer extracted.
 - D: `make if-sweep` (`signoff sim records/venmix.toml if_sweep` at every corner), 2026-12-25, on
   the tree of commit 85b76df.
 - E: `make image-tone` and `make lo-imbalance`, 2026-12-25, on the tree of commit 692c0b8, before
@@ -358,10 +358,10 @@ The transistor two-tone at tt from -40 to -20 dBm a tone, with the model's curve
 the record "Two-tone input sweep at tt" (run C).
 
 In low gain the LNA's M1 keeps all its current and its own distortion, and the mixer and IF buffer
-see 17 dB less signal. The model gives -0.72 dBm at tt and -1.37 dBm at worst (ss_cold) at -20 dBm a
-tone. The transistor two-tone in low gain at tt gives -0.72 dBm at -20 dBm a tone, with an IM3 slope
-of 2.87 dB/dB, and leaves the cubic region above -20 dBm a tone (the record "Two-tone input sweep in
-low gain at tt", run C).
+see 17 dB less signal. The model gives -0.78 dBm at tt and -1.41 dBm at worst (ss_cold) at -20 dBm a
+tone (run A). The transistor two-tone in low gain at tt gives -0.75 dBm at -20 dBm a tone, with an IM3
+slope of 2.87 dB/dB, and leaves the cubic region above -20 dBm a tone (the record "Two-tone input
+sweep in low gain at tt", run C).
 
 ## Noise
 

@@ -2,17 +2,17 @@
 
 # Two-tone input sweep in low gain at tt
 
-We drive the receive chain in low gain with two tones of equal available power at 2.46 and 2.47 GHz, LO at 2.44 GHz, as in the record "Two-tone input sweep at tt". Each level is the chain_cg deck with the two-tone source and LOW_GAIN high. The figures are read as in that record, on the I path, the worse IM3 side first. No model level is given, because the model has no low-gain mode yet.
+We drive the receive chain in low gain with two tones of equal available power at 2.46 and 2.47 GHz, LO at 2.44 GHz, as in the record "Two-tone input sweep at tt". Each level is the chain_cg deck with the two-tone source and LOW_GAIN high. The figures are read as in that record, on the I path, the worse IM3 side first. The model's low-gain IIP3 at -20 dBm a tone is a row of the model bench, so it is not repeated here.
 
 ## IIP3 against input level
 
 | Level (dBm) | Lower (dBm) | Upper (dBm) | IM3 slope (dB/dB) | Fundamental (dBV) | IM3 (dBV) |
 |---|---|---|---|---|---|
-| -30 | -1.06 | -1.16 |  | -36.98 | -94.67 |
-| -25 | -0.91 | -0.95 | 2.90 | -32.04 | -80.14 |
-| -20 | -0.69 | -0.72 | 2.87 | -27.24 | -65.81 |
-| -15 | 0.56 | 0.53 | 2.40 | -22.72 | -53.80 |
-| -10 | 2.66 | 2.37 | 2.08 | -18.66 | -43.41 |
+| -30 | -1.01 | -1.14 |  | -37.34 | -95.07 |
+| -25 | -0.90 | -0.99 | 2.93 | -32.40 | -80.44 |
+| -20 | -0.72 | -0.75 | 2.87 | -27.60 | -66.11 |
+| -15 | 0.48 | 0.47 | 2.41 | -23.10 | -54.04 |
+| -10 | 2.57 | 2.28 | 2.08 | -19.06 | -43.63 |
 
 ## LNA alone
 
@@ -20,15 +20,15 @@ The LNA's block runs of the model bench (lna_terminated.sp, both balun outputs o
 
 | Mode | Gain to OUT (dB) | a1 | a3 (per V2) | IIP3 (dBm) |
 |---|---|---|---|---|
-| high gain | 10.02 | 3.1683 | -40.75 | 0.16 |
-| low gain | -7.41 | 0.4259 | -6.239 | -0.41 |
+| high gain | 10.00 | 3.1609 | -40.46 | 0.18 |
+| low gain | -7.43 | 0.4249 | -6.198 | -0.39 |
 
 ## Run
 
 | Item | Value |
 |---|---|
 | Command | `signoff sim records/venmix.toml two_tone_low_gain --corner tt`, from `make two-tone-low-gain` |
-| Date | 2026-12-25 |
-| Netlists | mixer core extracted (capacitance only), the other blocks as schematics |
+| Date | 2026-12-26 |
+| Netlists | venmix_lobuf, venmix_lopoly, venmix_mixer_core extracted (capacitance only), the other blocks as schematics |
 | Transistor runs | chain_cg deck, 5 ps step, DFT over 50 to 150 ns |
 | Record | two_tone_low_gain.csv |
