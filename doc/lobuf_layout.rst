@@ -2,7 +2,8 @@ LO buffer layout
 ================
 
 The LO buffer is drawn by layout/venmix_lobuf.py, which reads the device sizes from
-netlist/venmix_lobuf.spice and places every shape and wire with klayout.db. One cell serves both
+netlist/venmix_lobuf.spice and places every shape and wire with klayout.db, from the device
+primitives of layout/primitives.py. One cell serves both
 xlobufi and xlobufq. The GDS is built, never committed::
 
     /opt/eda/bin/python3 layout/venmix_lobuf.py build/gds/venmix_lobuf.gds

@@ -2,7 +2,8 @@ LO polyphase layout
 ===================
 
 The LO polyphase is drawn by layout/venmix_lopoly.py, which reads the device sizes from
-netlist/venmix_lopoly.spice and places every shape with klayout.db. The block holds the two
+netlist/venmix_lopoly.spice and places every shape with klayout.db, from the resistor, MIM plate,
+tap and via primitives of layout/primitives.py. The block holds the two
 3 pF input couplings with their 10 kohm DC returns and the two RC-CR stages. Every resistor and
 capacitor of a stage is a pair of equal units in parallel, so that the pairs can be placed about
 one centroid. The GDS is built, never committed::

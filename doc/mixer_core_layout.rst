@@ -2,7 +2,8 @@ Mixer core layout
 =================
 
 The mixer core is drawn by layout/venmix_mixer_core.py, which reads the device sizes from
-netlist/venmix_mixer_core.spice and places every shape and wire itself with klayout.db. The
+netlist/venmix_mixer_core.spice and places every shape and wire itself with klayout.db, from the
+finger rows, taps and vias of layout/primitives.py, which the LO blocks' scripts share. The
 same cell serves the I and the Q path. The common-gate bias, the bleed reference and the gate
 bypass live in venmix_cgbias outside the core, so the core holds transistors only. The GDS is
 built, never committed::

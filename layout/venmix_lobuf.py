@@ -1,47 +1,19 @@
-import math
-import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
+from primitives import (CUT, GAP, HEAD, PAD_MID, PLATE, TAP, bus, exit_strip, gate_pads, label, landing, mim, rect,
+                        read_sizes, resistor, row, row_length, spread, square, start, tap_strip, via1, via2, via3)
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist" / "venmix_lobuf.spice"
 CELL = "venmix_lobuf"
 
-# LAYERS
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "capm": (89, 44),
-}
-TEXT, PIN = 5, 16
 
 # RULES
-END = 0.29            # diffusion beyond an outer gate
-INNER = 0.30          # diffusion between two gates
-GAP = 0.27            # between diffusion islands
-CUT = 0.17
-PAD_NEAR, PAD_FAR = 0.16, 0.49    # gate pad, from the diffusion edge
-PAD_MID = (PAD_NEAR + PAD_FAR) / 2
 STEP = 0.60           # bus pitch
-HALF = 0.15           # bus half width
-TAP = 0.41
-HEAD = 2.10           # poly beyond the res_high_po marker
-PLATE = 0.30          # met3 bottom plate beyond capm
 RISER = 0.25          # half width of a met3 or met4 riser
 
 
 # SIZES FROM THE NETLIST
-def read_sizes(path):
-    sizes = {}
-    for line in path.read_text().splitlines():
-        body = line.split("$")[0]
-        if body.startswith("x"):
-            sizes[body.split()[0]] = {key: float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", body)}
-    return sizes
-
-
 SIZES = read_sizes(NETLIST)
 
 
@@ -61,144 +33,15 @@ for first, second in (("xcinp", "xcinn"), ("xrbp", "xrbn"), ("xrlp", "xrln"), ("
 CIN, CS = SIZES["xcinp"], SIZES["xcs"]
 RB, RG, RL, RS = SIZES["xrbp"], SIZES["xrgb"], SIZES["xrlp"], SIZES["xrs1"]
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-
-
-def snap(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def square(layer, x, y, size):
-    half = snap(size / 2)
-    box = db.Box(snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half)
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def label(layer, text, x, y, pin=True):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, TEXT)).insert(db.Text(text, db.Trans(snap(x), snap(y))))
-    if pin:
-        top.shapes(layout.layer(number, PIN)).insert(db.Box(snap(x - 0.07), snap(y - 0.07), snap(x + 0.07), snap(y + 0.07)))
-
-
-def spread(low, high, size, space):
-    count = int((high - low + space) / (size + space) + 1e-6)
-    start = (low + high) / 2 - (count * size + (count - 1) * space) / 2 + size / 2
-    return [start + k * (size + space) for k in range(count)]
+layout, top = start(CELL)
 
 
 # CONTACTS AND VIAS
-def via1(x, y):
-    square("via", x, y, 0.15)
-    rect("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.20)
-    rect("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-    rect("m3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-
-
-def via3(x, y):
-    square("via3", x, y, 0.20)
-    rect("m3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-    rect("m4", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-
-
-def landing(x, y):
-    """li1 up to met2, on a gate bar."""
-    rect("li", x - 0.165, y - CUT / 2, x + 0.165, y + CUT / 2)
-    square("mcon", x, y, CUT)
-    rect("m1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
-    via1(x, y)
-
-
-def bus(y, x1, x2):
-    rect("m2", x1, y - HALF, x2, y + HALF)
-
-
 def riser(layer, x, y1, y2):
     rect(layer, x - RISER, y1, x + RISER, y2)
 
 
 # TRANSISTOR ROWS
-def row_length(gates, gate):
-    return 2 * END + gates * gate + (gates - 1) * INNER
-
-
-def row(x0, y0, nets, width, gate, implant="nsdm"):
-    """One diffusion with len(nets) - 1 gates; returns strip centres and gate centres."""
-    gates = len(nets) - 1
-    pitch = gate + INNER
-    length = row_length(gates, gate)
-    gate_x = [x0 + END + gate / 2 + k * pitch for k in range(gates)]
-    strips = [x0 + 0.06 + CUT / 2] + [x + pitch / 2 for x in gate_x[:-1]] + [x0 + length - 0.06 - CUT / 2]
-    rect("diff", x0, y0, x0 + length, y0 + width)
-    if implant:
-        rect(implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + width + 0.125)
-    for x in gate_x:
-        rect("poly", x - gate / 2, y0 - 0.13, x + gate / 2, y0 + width + 0.13)
-    for x in strips:
-        for y in spread(y0 + 0.06, y0 + width - 0.06, CUT, CUT):
-            square("licon", x, y, CUT)
-        for y in spread(y0 + 0.195, y0 + width - 0.195, CUT, 0.19):
-            square("mcon", x, y, CUT)
-        rect("li", x - CUT / 2, y0 - 0.015, x + CUT / 2, y0 + width + 0.015)
-        rect("m1", x - 0.115, y0 + 0.135, x + 0.115, y0 + width - 0.135)
-    return strips, gate_x
-
-
-def exit_strip(x, y0, width, y_bus):
-    """A strip's met1 carried out of its diffusion to a bus, with a via there."""
-    edge = y0 + width - 0.135 if y_bus > y0 else y0 + 0.135
-    rect("m1", x - 0.115, edge, x + 0.115, y_bus)
-    via1(x, y_bus)
-
-
-def gate_pads(xs, y_edge, side, gate):
-    """Contacted poly pads on one side of a row, joined by li1; pads closer than poly spacing share a bar."""
-    xs = sorted(xs)
-    centre = y_edge + side * PAD_MID
-    pad = max(0.135, gate / 2)
-    runs = [[xs[0]]]
-    for x in xs[1:]:
-        if x - runs[-1][-1] < 2 * pad + 0.21:
-            runs[-1].append(x)
-        else:
-            runs.append([x])
-    for run in runs:
-        rect("poly", run[0] - pad, y_edge + side * PAD_NEAR, run[-1] + pad, y_edge + side * PAD_FAR)
-        for x in run:
-            rect("poly", x - gate / 2, y_edge, x + gate / 2, centre)
-            square("licon", x, centre, CUT)
-    rect("npc", xs[0] - 0.235, centre - 0.185, xs[-1] + 0.235, centre + 0.185)
-    rect("li", xs[0] - 0.165, centre - CUT / 2, xs[-1] + 0.165, centre + CUT / 2)
-    return centre
-
-
-def tap_strip(x1, y1, x2, y2, implant="psdm"):
-    """A contacted tap; li1 runs to its ends so that strips which abut join."""
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    rect("tap", x1, y1, x2, y2)
-    rect(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    if x2 - x1 > y2 - y1:
-        for x in spread(x1 + 0.12, x2 - 0.12, CUT, 0.34):
-            square("licon", x, (y1 + y2) / 2, CUT)
-        rect("li", x1 - 0.05, y1 + 0.04, x2 + 0.05, y2 - 0.04)
-    else:
-        for y in spread(y1 + 0.12, y2 - 0.12, CUT, 0.34):
-            square("licon", (x1 + x2) / 2, y, CUT)
-        rect("li", x1 + 0.04, y1 - 0.05, x2 - 0.04, y2 + 0.05)
-
-
 def tap_metal(x1, x2, y):
     """mcon and met1 along a horizontal tap strip centred on y."""
     for x in spread(x1 + 0.12, x2 - 0.12, CUT, 0.34):
@@ -209,7 +52,7 @@ def tap_metal(x1, x2, y):
 def dummy(x0, y0, width, gate, side, tap_low):
     """A one-gate dummy on its own diffusion beside a row, every terminal tied by li1 to a tap
     outside it. Its implant bridges the gap to the row."""
-    strips, gate_x = row(x0, y0, ["VSS", "VSS"], width, gate)
+    strips, gate_x, _ = row(x0, y0, ["VSS", "VSS"], width, gate)
     pad = gate_pads(gate_x, y0 if side < 0 else y0 + width, side, gate)
     for x in strips:
         rect("li", x - CUT / 2, min(pad, y0 + width / 2), x + CUT / 2, max(pad, y0 + width / 2))
@@ -226,45 +69,8 @@ def dummy(x0, y0, width, gate, side, tap_low):
 
 
 # PASSIVES
-def resistor(x, y_bottom, size):
-    """A straight res_high_po running up from y_bottom; returns its bottom and top contact rows."""
-    width, body = size["w"], size["l"]
-    y_top = y_bottom + body + 2 * HEAD
-    rect("poly", x - width / 2, y_bottom, x + width / 2, y_top)
-    rect("polyres", x - width / 2, y_bottom + HEAD, x + width / 2, y_top - HEAD)
-    for layer, grow in (("rpm", max(0.2, (1.27 - width) / 2 + 0.005)), ("psdm", 0.2), ("npc", 0.1)):
-        rect(layer, x - width / 2 - grow, y_bottom - grow, x + width / 2 + grow, y_top + grow)
-    span = width - 0.16
-    count = math.ceil((span + 0.35) / 2.35)
-    piece = (span - (count - 1) * 0.35) / count
-    rows = (y_bottom + 0.175, y_top - 0.175)
-    for y in rows:
-        for k in range(count):
-            left = x - span / 2 + k * (piece + 0.35)
-            rect("licon", left, y - 0.095, left + piece, y + 0.095)
-        rect("li", x - width / 2, y - 0.175, x + width / 2, y + 0.175)
-        half = max(width / 2 - 0.25, 0.0)
-        for xc in spread(x - half, x + half, CUT, 0.34):
-            square("mcon", xc, y, CUT)
-        rect("m1", x - half - 0.1, y - 0.145, x + half + 0.1, y + 0.145)
-    return rows
-
-
 def resistor_height(size):
     return size["l"] + 2 * HEAD
-
-
-def mim(x, y_bottom, size):
-    """A cap_mim_m3_1 plate above y_bottom, the bottom of its met3; returns capm's bottom and top."""
-    half = size["w"] / 2
-    low, high = y_bottom + PLATE, y_bottom + PLATE + size["l"]
-    rect("capm", x - half, low, x + half, high)
-    rect("m3", x - half - PLATE, y_bottom, x + half + PLATE, high + PLATE)
-    rect("m4", x - half, low, x + half, high)
-    for xv in spread(x - half + 0.4, x + half - 0.4, 0.2, 1.3):
-        for yv in spread(low + 0.4, high - 0.4, 0.2, 1.3):
-            square("via3", xv, yv, 0.2)
-    return low, high
 
 
 # FLOORPLAN
@@ -322,7 +128,7 @@ tail_nets = ["IB", "VSS"] + ["tail", "VSS"] * int(SIZES["xtail"]["nf"] // 2) + [
 assert len(tail_nets) - 1 == SIZES["xtail"]["nf"] + 2
 tail_length = row_length(len(tail_nets) - 1, TAIL_L)
 tail_left = -tail_length / 2
-tail_strips, tail_gates = row(tail_left, T0, tail_nets, TAIL_W, TAIL_L)
+tail_strips, tail_gates, _ = row(tail_left, T0, tail_nets, TAIL_W, TAIL_L)
 gate_pads(tail_gates, T0 + TAIL_W, 1, TAIL_L)
 tap_top = T0 - 1.0
 dummy(tail_left - GAP - row_length(1, TAIL_L), T0, TAIL_W, TAIL_L, -1, tap_top)
@@ -372,7 +178,7 @@ for letter in DRAINS:
     pair_nets += [DRAIN_NET[letter], "tail"]
 pair_length = row_length(len(pair_nets) - 1, PAIR_L)
 pair_left = -pair_length / 2
-pair_strips, pair_gates = row(pair_left, P0, pair_nets, PAIR_W, PAIR_L)
+pair_strips, pair_gates, _ = row(pair_left, P0, pair_nets, PAIR_W, PAIR_L)
 gate_owner = [letter for letter in DRAINS for _ in range(2)]
 for letter, side, edge in (("A", 1, P0 + PAIR_W), ("B", -1, P0)):
     gate_pads([g for g, owner in zip(pair_gates, gate_owner) if owner == letter], edge, side, PAIR_L)
@@ -417,7 +223,7 @@ short_x = -RL_X - RL["w"] / 2 - 4.0
 short_y = VGB_LINE + 2.0
 short_nets = ["LOP", "LON", "LOP"]
 assert len(short_nets) - 1 == SIZES["xsh"]["nf"]
-short_strips, short_gates = row(short_x, short_y, short_nets, SHORT_W, SHORT_L)
+short_strips, short_gates, _ = row(short_x, short_y, short_nets, SHORT_W, SHORT_L)
 short_bar = gate_pads(short_gates, short_y + SHORT_W, 1, SHORT_L)
 for x, net in zip(short_strips, short_nets):
     exit_strip(x, short_y, SHORT_W, drain_bus[net])
@@ -449,7 +255,7 @@ head_nets = ["VDD"] + ["vddsw", "VDD"] * int(SIZES["xhead"]["nf"] // 2)
 assert len(head_nets) - 1 == SIZES["xhead"]["nf"]
 head_length = row_length(len(head_nets) - 1, HEAD_L)
 head_left = -head_length / 2
-head_strips, head_gates = row(head_left, H0, head_nets, HEAD_W, HEAD_L, implant="psdm")
+head_strips, head_gates, _ = row(head_left, H0, head_nets, HEAD_W, HEAD_L, implant="psdm")
 gate_pads(head_gates, H0, -1, HEAD_L)
 tap_strip(head_left, NTAP_Y, -head_left, NTAP_Y + TAP, implant="nsdm")
 tap_metal(head_left, -head_left, NTAP_Y + TAP / 2)
@@ -468,7 +274,7 @@ bus(VDDSW_BUS, head_left, -head_left)
 # POWER-DOWN PULL-DOWN
 # Its gate pad sits on the ENB line, and its drain drops to the load supply line.
 pd_y = ENB_BUS - PAD_MID - PD_W
-pd_strips, pd_gates = row(PD_X, pd_y, ["VSS", "vddlo"], PD_W, PD_L)
+pd_strips, pd_gates, _ = row(PD_X, pd_y, ["VSS", "vddlo"], PD_W, PD_L)
 gate_pads(pd_gates, pd_y + PD_W, 1, PD_L)
 landing(pd_gates[0], ENB_BUS)
 rect("m1", pd_strips[1] - 0.115, VDDLO_LINE, pd_strips[1] + 0.115, pd_y + 0.135)

@@ -1,43 +1,22 @@
-import math
 import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
+from primitives import (CUT, HEAD, PLATE, TAP, label, mim, rect, read_sizes, resistor, spread, square, start,
+                        tap_strip, via1, via2, via3)
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist" / "venmix_lopoly.spice"
 CELL = "venmix_lopoly"
 
-# LAYERS
-LAYERS = {
-    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
-    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20),
-    "capm": (89, 44),
-}
-TEXT, PIN = 5, 16
 
 # RULES
-CUT = 0.17
-HEAD = 2.10           # poly beyond the res_high_po marker, at least 2.08 (licon.1c + li.5)
-PLATE = 0.30          # met3 bottom plate beyond capm
 PLATE_CLEAR = 1.30    # from a bottom plate to met3 of another net (capm.2b, and Magic's 1.34 um from capm)
 STEP = 0.90           # channel pitch
 HALF = 0.15           # channel line half width
 TAB = 0.25            # half width of a met3 or met4 tab
-TAP = 0.41
 
 
 # SIZES FROM THE NETLIST
-def read_sizes(path):
-    sizes = {}
-    for line in path.read_text().splitlines():
-        body = line.split("$")[0]
-        if body.startswith("x"):
-            sizes[body.split()[0]] = {key: float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", body)}
-    return sizes
-
-
 SIZES = read_sizes(NETLIST)
 
 
@@ -73,111 +52,10 @@ SHIFT_R = 2.20        # resistor centre, outward from the column centre
 SHIFT_TOP = (2.50, 2.00)   # top-plate tab of each tier, inward
 SHIFT_UP = 0.30       # bottom-plate tab, inward
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-
-
-def snap(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def square(layer, x, y, size):
-    half = snap(size / 2)
-    box = db.Box(snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half)
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def label(layer, text, x, y, pin=True):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, TEXT)).insert(db.Text(text, db.Trans(snap(x), snap(y))))
-    if pin:
-        top.shapes(layout.layer(number, PIN)).insert(db.Box(snap(x - 0.07), snap(y - 0.07), snap(x + 0.07), snap(y + 0.07)))
-
-
-def spread(low, high, size, space):
-    count = int((high - low + space) / (size + space) + 1e-6)
-    start = (low + high) / 2 - (count * size + (count - 1) * space) / 2 + size / 2
-    return [start + k * (size + space) for k in range(count)]
-
-
-# CONTACTS AND VIAS
-def via1(x, y):
-    square("via", x, y, 0.15)
-    rect("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.20)
-    rect("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-    rect("m3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-
-
-def via3(x, y):
-    square("via3", x, y, 0.20)
-    rect("m3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-    rect("m4", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-
-
-def tap_strip(x1, y1, x2, y2):
-    """A contacted substrate tap; li1 runs to its ends so that strips which abut join."""
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    rect("tap", x1, y1, x2, y2)
-    rect("psdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    if x2 - x1 > y2 - y1:
-        for x in spread(x1 + 0.12, x2 - 0.12, CUT, 0.34):
-            square("licon", x, (y1 + y2) / 2, CUT)
-        rect("li", x1 - 0.05, y1 + 0.04, x2 + 0.05, y2 - 0.04)
-    else:
-        for y in spread(y1 + 0.12, y2 - 0.12, CUT, 0.34):
-            square("licon", (x1 + x2) / 2, y, CUT)
-        rect("li", x1 + 0.04, y1 - 0.05, x2 - 0.04, y2 + 0.05)
+layout, top = start(CELL)
 
 
 # DEVICES
-def resistor(x, y_bottom, size):
-    """A straight res_high_po running up from y_bottom; returns its bottom and top contact rows."""
-    width, body = size["w"], size["l"]
-    y_top = y_bottom + body + 2 * HEAD
-    rect("poly", x - width / 2, y_bottom, x + width / 2, y_top)
-    rect("polyres", x - width / 2, y_bottom + HEAD, x + width / 2, y_top - HEAD)
-    for layer, grow in (("rpm", max(0.2, (1.27 - width) / 2 + 0.005)), ("psdm", 0.2), ("npc", 0.1)):
-        rect(layer, x - width / 2 - grow, y_bottom - grow, x + width / 2 + grow, y_top + grow)
-    span = width - 0.16
-    count = math.ceil((span + 0.35) / 2.35)
-    piece = (span - (count - 1) * 0.35) / count
-    rows = (y_bottom + 0.175, y_top - 0.175)
-    for y in rows:
-        for k in range(count):
-            left = x - span / 2 + k * (piece + 0.35)
-            rect("licon", left, y - 0.095, left + piece, y + 0.095)
-        rect("li", x - width / 2, y - 0.175, x + width / 2, y + 0.175)
-        half = max(width / 2 - 0.25, 0.0)
-        for xc in spread(x - half, x + half, CUT, 0.34):
-            square("mcon", xc, y, CUT)
-        rect("m1", x - half - 0.1, y - 0.145, x + half + 0.1, y + 0.145)
-    return rows
-
-
-def mim(x, y_bottom, size):
-    """A cap_mim_m3_1 plate above y_bottom, the bottom of its met3, w across and l up; returns capm's bottom and top."""
-    half = size["w"] / 2
-    low, high = y_bottom + PLATE, y_bottom + PLATE + size["l"]
-    rect("capm", x - half, low, x + half, high)
-    rect("m3", x - half - PLATE, y_bottom, x + half + PLATE, high + PLATE)
-    rect("m4", x - half, low, x + half, high)
-    for xv in spread(x - half + 0.4, x + half - 0.4, 0.2, 1.3):
-        for yv in spread(low + 0.4, high - 0.4, 0.2, 1.3):
-            square("via3", xv, yv, 0.2)
-    return low, high
-
-
 # CHANNELS
 # Every line is met2. VSS lines separate the phases, so no two phases couple along a
 # channel, and every stub crosses the whole channel, so every line is crossed by the

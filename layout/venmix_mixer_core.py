@@ -1,44 +1,19 @@
-import re
 import sys
 from pathlib import Path
 
-import klayout.db as db
+from primitives import (CUT, GAP, HALF, INNER, PAD_MID, TAP, bus, exit_strip, gate_pads, label, landing, rect,
+                        read_sizes, row, row_length, spread, square, start, tap_strip, via1, via2)
 
 NETLIST = Path(__file__).resolve().parent.parent / "netlist" / "venmix_mixer_core.spice"
 CELL = "venmix_mixer_core"
 
-# LAYERS
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
-    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via": (68, 44),
-    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44), "m4": (71, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "rpm": (86, 20), "capm": (89, 44),
-}
-TEXT, PIN = 5, 16
 
 # RULES
 GATE = 0.15
-END = 0.29            # diffusion beyond an outer gate
-INNER = 0.30          # diffusion between two gates
-GAP = 0.27            # between diffusion islands
-CUT = 0.17
-PAD_NEAR, PAD_FAR = 0.16, 0.49    # gate pad, from the diffusion edge
-PAD_MID = (PAD_NEAR + PAD_FAR) / 2
 STEP = 0.60           # bus pitch
-HALF = 0.15           # bus half width
-TAP = 0.41
 
 
 # SIZES FROM THE NETLIST
-def read_sizes(path):
-    sizes = {}
-    for line in path.read_text().splitlines():
-        body = line.split("$")[0]
-        if body.startswith("x"):
-            sizes[body.split()[0]] = {key: float(value) for key, value in re.findall(r"(\w+)=([\d.]+)", body)}
-    return sizes
-
-
 SIZES = read_sizes(NETLIST)
 W = SIZES["xswa"]["w"] / SIZES["xswa"]["nf"]
 BLEED = SIZES["xblp"]["l"]
@@ -64,69 +39,10 @@ QUAD_ISLANDS = ["bcdabc", "dabcda", "adcbad", "cbadcb"]
 for letter in SWITCHES:
     assert "".join(QUAD_ISLANDS).count(letter) == SIZES["xsw" + letter]["nf"], letter
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell(CELL)
-
-
-def snap(value):
-    return int(round(value * 200)) * 5
-
-
-def rect(layer, x1, y1, x2, y2):
-    box = db.Box(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def square(layer, x, y, size):
-    half = snap(size / 2)
-    box = db.Box(snap(x) - half, snap(y) - half, snap(x) + half, snap(y) + half)
-    top.shapes(layout.layer(*LAYERS[layer])).insert(box)
-
-
-def label(layer, text, x, y):
-    number = LAYERS[layer][0]
-    top.shapes(layout.layer(number, TEXT)).insert(db.Text(text, db.Trans(snap(x), snap(y))))
-    top.shapes(layout.layer(number, PIN)).insert(db.Box(snap(x - 0.07), snap(y - 0.07), snap(x + 0.07), snap(y + 0.07)))
-
-
-def spread(low, high, size, space):
-    count = int((high - low + space) / (size + space) + 1e-6)
-    start = (low + high) / 2 - (count * size + (count - 1) * space) / 2 + size / 2
-    return [start + k * (size + space) for k in range(count)]
+layout, top = start(CELL)
 
 
 # CONTACTS AND VIAS
-def via1(x, y):
-    square("via", x, y, 0.15)
-    rect("m1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-    rect("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.20)
-    rect("m2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
-    rect("m3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-
-
-def via3(x, y):
-    square("via3", x, y, 0.20)
-    rect("m3", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-    rect("m4", x - 0.245, y - 0.245, x + 0.245, y + 0.245)
-
-
-def landing(x, y):
-    """li1 up to met2, on a gate bar or a resistor head."""
-    rect("li", x - 0.165, y - CUT / 2, x + 0.165, y + CUT / 2)
-    square("mcon", x, y, CUT)
-    rect("m1", x - 0.16, y - 0.145, x + 0.16, y + 0.145)
-    via1(x, y)
-
-
-def bus(y, x1, x2):
-    rect("m2", x1, y - HALF, x2, y + HALF)
-
-
 def crossover(y_near, y_far, x, span):
     """Two buses that trade places at the row centre: the first net is near on the left
     and far on the right, and jumps over on met3 at -x and x."""
@@ -142,75 +58,6 @@ def crossover(y_near, y_far, x, span):
 
 
 # TRANSISTOR ROWS
-def row_length(gates, gate=GATE):
-    return 2 * END + gates * gate + (gates - 1) * INNER
-
-
-def row(x0, y0, nets, implant="nsdm", gate=GATE):
-    """One diffusion with len(nets) - 1 gates; returns strip centres, gate centres and the x extent."""
-    gates = len(nets) - 1
-    pitch = gate + INNER
-    length = row_length(gates, gate)
-    gate_x = [x0 + END + gate / 2 + k * pitch for k in range(gates)]
-    strips = [x0 + 0.06 + CUT / 2] + [x + pitch / 2 for x in gate_x[:-1]] + [x0 + length - 0.06 - CUT / 2]
-    rect("diff", x0, y0, x0 + length, y0 + W)
-    if implant:
-        rect(implant, x0 - 0.125, y0 - 0.125, x0 + length + 0.125, y0 + W + 0.125)
-    for x in gate_x:
-        rect("poly", x - gate / 2, y0 - 0.13, x + gate / 2, y0 + W + 0.13)
-    for x in strips:
-        for y in spread(y0 + 0.06, y0 + W - 0.06, CUT, CUT):
-            square("licon", x, y, CUT)
-        for y in spread(y0 + 0.195, y0 + W - 0.195, CUT, 0.19):
-            square("mcon", x, y, CUT)
-        rect("li", x - CUT / 2, y0 - 0.015, x + CUT / 2, y0 + W + 0.015)
-        rect("m1", x - 0.115, y0 + 0.135, x + 0.115, y0 + W - 0.135)
-    return strips, gate_x, (x0, x0 + length)
-
-
-def exit_strip(x, y0, y_bus):
-    """A strip's met1 carried out of its diffusion to a bus, with a via there."""
-    edge = y0 + W - 0.135 if y_bus > y0 else y0 + 0.135
-    rect("m1", x - 0.115, edge, x + 0.115, y_bus)
-    via1(x, y_bus)
-
-
-def gate_pads(xs, y_edge, side, gate=GATE):
-    """Contacted poly pads on one side of a row, joined by li1; pads closer than poly spacing share a bar."""
-    xs = sorted(xs)
-    centre = y_edge + side * PAD_MID
-    pad = max(0.135, gate / 2)
-    runs = [[xs[0]]]
-    for x in xs[1:]:
-        if x - runs[-1][-1] < 2 * pad + 0.21:
-            runs[-1].append(x)
-        else:
-            runs.append([x])
-    for run in runs:
-        rect("poly", run[0] - pad, y_edge + side * PAD_NEAR, run[-1] + pad, y_edge + side * PAD_FAR)
-        for x in run:
-            rect("poly", x - gate / 2, y_edge, x + gate / 2, centre)
-            square("licon", x, centre, CUT)
-    rect("npc", xs[0] - 0.235, centre - 0.185, xs[-1] + 0.235, centre + 0.185)
-    rect("li", xs[0] - 0.165, centre - CUT / 2, xs[-1] + 0.165, centre + CUT / 2)
-    return centre
-
-
-def tap_strip(x1, y1, x2, y2, implant="psdm"):
-    """A contacted tap; li1 runs to its ends so that strips which abut join."""
-    x1, x2, y1, y2 = min(x1, x2), max(x1, x2), min(y1, y2), max(y1, y2)
-    rect("tap", x1, y1, x2, y2)
-    rect(implant, x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-    if x2 - x1 > y2 - y1:
-        for x in spread(x1 + 0.12, x2 - 0.12, CUT, 0.34):
-            square("licon", x, (y1 + y2) / 2, CUT)
-        rect("li", x1 - 0.05, y1 + 0.04, x2 + 0.05, y2 - 0.04)
-    else:
-        for y in spread(y1 + 0.12, y2 - 0.12, CUT, 0.34):
-            square("licon", (x1 + x2) / 2, y, CUT)
-        rect("li", x1 + 0.04, y1 - 0.05, x2 - 0.04, y2 + 0.05)
-
-
 def shield(y, x_end):
     """A VSS line on met2, dropped onto the side tap strips at both ends."""
     bus(y, -x_end, x_end)
@@ -253,16 +100,16 @@ CENTRE_GAP = 0.60      # keeps the inner RF strips clear of the crossover's met2
 UNITS = "ABABB" + "AABBA"
 UNIT_NETS = {"A": ["RFP", "XP", "RFP"], "B": ["RFN", "XN", "RFN"]}
 assert 2 * UNITS.count("A") == SIZES["xcgp"]["nf"] and 2 * UNITS.count("B") == SIZES["xcgn"]["nf"]
-unit_width = row_length(2)
+unit_width = row_length(2, GATE)
 half_width = CENTRE_GAP / 2 + len(UNITS) // 2 * (unit_width + GAP) - GAP
 islands = []
 x = -half_width
 for index, letter in enumerate(UNITS):
-    islands.append((UNIT_NETS[letter], row(x, CG_Y, UNIT_NETS[letter], implant=None)))
+    islands.append((UNIT_NETS[letter], row(x, CG_Y, UNIT_NETS[letter], W, GATE, implant=None)))
     x += unit_width + (CENTRE_GAP if index == len(UNITS) // 2 - 1 else GAP)
 rect("nsdm", -half_width - 0.125, CG_Y - 0.125, half_width + 0.125, CG_Y + W + 0.125)
 
-gate_pads([g for _, (_, gate_x, _) in islands for g in gate_x], CG_Y + W, 1)
+gate_pads([g for _, (_, gate_x, _) in islands for g in gate_x], CG_Y + W, 1, GATE)
 cg_span = half_width + 0.6
 bus(BUS_CG, -cg_span, cg_span)
 label("m2", "CG", -cg_span + 0.2, BUS_CG)
@@ -272,10 +119,10 @@ drain_bus = {"XP": BUS_XP_CG, "XN": BUS_XN_CG}
 for nets, (strips, _, _) in islands:
     for x, net in zip(strips, nets):
         if net in ("RFP", "RFN"):
-            exit_strip(x, CG_Y, rf_bus[net, 1 if x > 0 else -1])
+            exit_strip(x, CG_Y, W, rf_bus[net, 1 if x > 0 else -1])
             landing(x, BUS_CG)
         else:
-            exit_strip(x, CG_Y, drain_bus[net])
+            exit_strip(x, CG_Y, W, drain_bus[net])
 for y in (BUS_XN_CG, BUS_XP_CG):
     bus(y, -half_width, half_width)
 
@@ -287,7 +134,7 @@ label("m2", "RFP", -cg_span + 0.2, BUS_RF_NEAR)
 label("m2", "RFN", cg_span - 0.2, BUS_RF_NEAR)
 
 # SWITCHING QUAD ROW
-island_length = row_length(len(QUAD_ISLANDS[0]))
+island_length = row_length(len(QUAD_ISLANDS[0]), GATE)
 q_right = (len(QUAD_ISLANDS) * island_length + (len(QUAD_ISLANDS) - 1) * GAP) / 2
 q_left = -q_right
 quad = []
@@ -297,12 +144,12 @@ for fingers in QUAD_ISLANDS:
     for letter in fingers:
         drain, _, source = SWITCHES[letter]
         nets.append(drain if nets[-1] == source else source)
-    strips, gate_x, _ = row(x, Q_Y, nets, implant=None)
+    strips, gate_x, _ = row(x, Q_Y, nets, W, GATE, implant=None)
     quad.append((fingers, nets, strips, gate_x))
     x += island_length + GAP
 for net, side in (("LOP", 1), ("LON", -1)):
     gates = [g for fingers, _, _, gate_x in quad for g, letter in zip(gate_x, fingers) if SWITCHES[letter][1] == net]
-    gate_pads(gates, Q_Y + (W if side > 0 else 0), side)
+    gate_pads(gates, Q_Y + (W if side > 0 else 0), side, GATE)
 
 # IFP is near the row on the left and IFN on the right, as at the RF entry. LOP lands
 # on the inner source strips and LON on the drain strips, one of each net by turns.
@@ -310,12 +157,12 @@ quad_bus = {"XP": BUS_XP_Q, "XN": BUS_XN_Q,
             ("IFP", -1): BUS_IF_NEAR, ("IFN", -1): BUS_IF_FAR, ("IFP", 1): BUS_IF_FAR, ("IFN", 1): BUS_IF_NEAR}
 for _, nets, strips, _ in quad:
     for index, (x, net) in enumerate(zip(strips, nets)):
-        exit_strip(x, Q_Y, quad_bus.get(net) or quad_bus[net, 1 if x > 0 else -1])
+        exit_strip(x, Q_Y, W, quad_bus.get(net) or quad_bus[net, 1 if x > 0 else -1])
         if net in ("XP", "XN") and 0 < index < len(strips) - 1:
             landing(x, BUS_LOP)
         if net in ("IFP", "IFN"):
             landing(x, BUS_LON)
-single_width = row_length(1)
+single_width = row_length(1, GATE)
 ring_b = q_right + GAP + single_width + GAP + 0.03
 for name, y in (("LOP", BUS_LOP), ("LON", BUS_LON)):
     bus(y, -ring_b - 0.2, ring_b + 0.2)
@@ -336,8 +183,8 @@ for y in (SHIELD_LON, SHIELD_LOP):
 # Each quad dummy has its own diffusion, with every terminal on VSS.
 for side in (-1, 1):
     x_island = q_right + GAP if side > 0 else q_left - GAP - single_width
-    d_strips, d_gate, _ = row(x_island, Q_Y, ["VSS", "VSS"], implant=None)
-    pad = gate_pads(d_gate, Q_Y, -1)
+    d_strips, d_gate, _ = row(x_island, Q_Y, ["VSS", "VSS"], W, GATE, implant=None)
+    pad = gate_pads(d_gate, Q_Y, -1, GATE)
     rect("li", side * (ring_b + 0.1), pad - CUT / 2, d_strips[0 if side > 0 else 1] - side * CUT / 2, pad + CUT / 2)
     for x in d_strips:
         rect("li", x - CUT / 2, pad, x + CUT / 2, Q_Y + W / 2)
@@ -365,8 +212,8 @@ drains = ["XP", "XN"] * 7
 p_nets = [net for drain in drains for net in (drain, "VDD")][:-1]
 assert sum(1 for net in p_nets if net == "XP") * 2 - 1 == SIZES["xblp"]["nf"]
 p_length = row_length(len(p_nets) - 1, BLEED)
-p_strips, p_gates, (p_left, p_right) = row(-p_length / 2, P_Y, p_nets, implant="psdm", gate=BLEED)
-vbp_bar = gate_pads(p_gates, P_Y + W, 1, gate=BLEED)
+p_strips, p_gates, (p_left, p_right) = row(-p_length / 2, P_Y, p_nets, W, BLEED, implant="psdm")
+vbp_bar = gate_pads(p_gates, P_Y + W, 1, BLEED)
 tap_y = P_Y + W + 0.8
 tap_strip(p_left, tap_y, p_right, tap_y + TAP, implant="nsdm")
 for x in spread(p_left + 0.12, p_right - 0.12, CUT, 0.34):
@@ -379,7 +226,7 @@ for x, net in zip(p_strips, p_nets):
     if net == "VDD":
         rect("m1", x - 0.115, P_Y + W - 0.135, x + 0.115, tap_y)
     else:
-        exit_strip(x, P_Y, bleed_bus[net])
+        exit_strip(x, P_Y, W, bleed_bus[net])
 centre = len(p_strips) // 2
 vbp_taps = (p_strips[centre - 1], p_strips[centre + 1])
 for x in vbp_taps:

@@ -222,7 +222,7 @@ benches of signoff/venmix.toml. `make ctrl-leakage` prints its leakage at tt and
 | balun/ | The balun script |
 | rtl/ | venmix_ctrl, the control logic |
 | flow/ | The control logic's OpenROAD flow configuration and constraints |
-| layout/ | The klayout.db scripts that draw the mixer core and the LO buffer (each placed twice, for I and Q) and the LO polyphase, and the script that renders their pictures |
+| layout/ | The klayout.db scripts that draw the mixer core and the LO buffer (each placed twice, for I and Q) and the LO polyphase, the device primitives that they share (primitives.py: a finger row with its gate pads, a tap strip, a resistor, a MIM plate, contacts and vias), and the script that renders their pictures |
 | model/ | The real-number SystemVerilog model, one module a block, and its testbench (doc/model.rst) |
 | measure/ | Figures that the benches hand to Python: chain gain, power and image rejection by DFT, the low-gain step, the LO phase and swing, the direct image reading, noise figure from the generators, the whole-chain noise estimate, mu, device voltages and saturation margins, power-down current and wake-up times, the gain select's settling, the control logic's bench, flow and leakage, the model bench and its fits, the IIP3 extractor, the Icarus driver, the model records and the record of the I/Q error under mismatch |
 | records/ | venmix-records, which adds the benches of the model records, the low-gain two-tone, the gain select's settling and the image tone to venmix |
