@@ -466,4 +466,6 @@ extracted.
        with the same figures. Every bench's time-out is about three times its longest run in a
        whole sign-off run on shared cores, written beside it.
      - CI on a clean clone of commit 7595d23: 3042 s with two other runs beside it, every model
-       bench finished, and venmix ended SIGNOFF OPEN with only the pending row open.
+       bench finished, and venmix ended SIGNOFF OPEN with only the pending row open. On commit
+       6d4c302, on an otherwise idle machine, CI took 4324 s (473 min of CPU on 8 cores) with the
+       same verdicts. That is over the 30 minute aim, which stays unmet.

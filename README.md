@@ -238,16 +238,17 @@ The Python packages are those of requirements.txt, all served as named.
 `make check`. It then clones the tree into a fresh folder and runs the two commands above there, as
 a new user would. It passes with an empty HOME.
 
-One whole `.ci/run` on a clean clone of commit 7595d23 took 3042 s of wall time, with 302 min of
-CPU, on 8 cores on 2026-12-26, with an empty HOME and a read-only copy of shared/ beside it, against
-the 30 minutes that the specification aims at. Two other runs shared the machine for most of it
-(`make crossings` at two runs at a time, and a low-gain two-tone record at one). pytest took 90 s
-(424 passed), the spec checks of venmix 2354 s and its six planted faults 185 s, and the spec checks
-of venmix_core, venmix_lobuf and venmix_lopoly 58, 60 and 25 s. With the polyphase and both LO
-buffers extracted finger by finger, every chain transient holds about 150 more devices than before,
-and the model bench's transistor references became its longest runs. Every time-out is about three
-times its bench's longest run under load (signoff/venmix.toml). venmix ended SIGNOFF OPEN with only
-the pending power-down device voltage open, and venmix_core, venmix_lobuf and venmix_lopoly SIGNOFF
-PASS. In that run the fresh clone's `make chain` still ran the ten mismatch samples of the rows that
-moved into signoff/venmix.toml, and gave 20.17 dB on the worse path; it now runs the nominal chain
-alone (`--samples 0`).
+One whole `.ci/run` on a clean clone of commit 6d4c302 took 4324 s of wall time, with 473 min of
+CPU, on 8 cores on 2026-12-26, with an empty HOME and a read-only copy of shared/ beside it and no
+other run on the machine. That is more than twice the 30 minutes that the specification aims at,
+and the aim is not met. The run is bound by CPU: 473 min of work on 8 cores cannot finish in less
+than about 59 min, so a shorter CI needs less simulation, not another order of runs. pytest took
+102 s (426 passed), the spec checks of venmix 3286 s and its six planted faults 397 s, and the spec
+checks of venmix_core, venmix_lobuf and venmix_lopoly 114, 122 and 37 s. The fresh clone's
+`make chain` gave 20.17 dB on the worse path at tt. venmix ended SIGNOFF OPEN with only the pending
+power-down device voltage open, and venmix_core, venmix_lobuf and venmix_lopoly ended SIGNOFF PASS.
+With the polyphase and both LO buffers extracted finger by finger, every chain transient holds about
+150 more devices than before, and the model bench's transistor references became its longest runs.
+Every time-out is about three times its bench's longest run under load (signoff/venmix.toml). An
+earlier run on commit 7595d23, on another machine of the same kind with two other runs beside it,
+took 3042 s with 302 min of CPU.

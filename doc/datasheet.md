@@ -226,7 +226,8 @@ Runs:
 - A: the `signoff run` of every configuration in signoff/ that `make check` makes, in `.ci/run` on a
   clean clone of commit 7595d23, 2026-12-26, with the mixer core, the polyphase and the LO buffer
   drawn and extracted. venmix ended SIGNOFF OPEN, with only the power-down device voltage open and
-  pending, and venmix_core, venmix_lopoly and venmix_lobuf SIGNOFF PASS.
+  pending, and venmix_core, venmix_lopoly and venmix_lobuf SIGNOFF PASS. The same `.ci/run` on
+  clean clones of commits e26c7eb and 6d4c302 gave the same value for every row of venmix.
 - B: `make plots` (`signoff sim` of s11, nf, cmrr and chain_noise at every corner), 2026-12-25, on
   the tree of commit 0c34ba0, before the LO path was drawn. The S11, noise and CMRR rows of run A
   equal it; the whole-chain estimate was not rerun.
