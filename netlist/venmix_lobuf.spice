@@ -21,7 +21,7 @@ xrln vddlo LON VSS sky130_fd_pr__res_high_po w=2.85 l=2.69 $ 450 ohm, common mod
 * LOAD SUPPLY
 * The off side of LOP and LON rises to the load supply, so the loads sit one drop below VDD to
 * keep the quad gates and the pair's drains within 1.95 V of the body at 1.98 V.
-xhead vddsw ENB VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.2 nf=30 ad=43.5 as=44.95 pd=308.7 ps=319 $ 16 ohm at tt, 20 ohm at ss_hot_low
+xhead vddsw ENB VDD VDD sky130_fd_pr__pfet_01v8 w=300 l=0.2 nf=30 ad=43.5 as=44.95 pd=308.7 ps=319 $ 300 um for 16 ohm at tt and 20 ohm at ss_hot_low, a 21 mV drop at tt beside the 79 ohm loads' supply drop
 xrs1 vddsw vddlo VSS sky130_fd_pr__res_high_po w=5.73 l=1.5 $ two strips of 158 ohm, 79 ohm, the single-path drop at 1 mA
 xrs2 vddsw vddlo VSS sky130_fd_pr__res_high_po w=5.73 l=1.5
 xcs vddlo VSS sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 $ 2 pF holds the load supply at AC ground at the LO

@@ -14,7 +14,8 @@ name in the table is cut short.
 Failure
 -------
 
-The first extracted run (``signoff sim`` at tt with the buffer's layout key added) read
+The first extracted run (``signoff sim`` at tt with the buffer's layout key added, on the working
+tree that became commit 5e4a8ba) read
 lo_tail_margin_i_v = -0.751 V. Half the fingers are drawn with their drain on VSS and their
 source on the tail, and ngspice reports a negative Vds for them.
 

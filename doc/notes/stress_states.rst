@@ -13,7 +13,7 @@ In the first cut the low-gain state followed the high-gain transient with only `
 device table was right, with xm3 on and xm2b off, but the low-gain record began with lna_out at
 1.715 V instead of the operating point's 1.701 V and kicked to 2.30 V within 0.13 ns, so the device
 voltage row read 2.299 V on the LNA cascode at tt (``signoff sim signoff/venmix.toml stress --corner
-tt``). The same deck without the earlier transient stayed at 1.701 V, and with a 0.5 ns transient
+tt`` on the working tree that became commit ea3e441). The same deck without the earlier transient stayed at 1.701 V, and with a 0.5 ns transient
 ahead of it lna_out rose to 3.03 V. ngspice carried the earlier transient's inductor and capacitor
 state into the next one. Every state after the first now begins with `reset`, which rebuilds the
 circuit and drops earlier alterations, so each state sets its own enables. With the reset the
