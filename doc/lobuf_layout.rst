@@ -115,4 +115,4 @@ and pulls vddlo to VSS, the gate-bias line follows it and a small NMOS shorts LO
 then swings the pair's gates about VSS, and no node that the LO reaches sits at VDD. The header is 300 um at L 0.2 um, 16 ohm
 at tt and 20 ohm at ss_hot_low, and it lowers the LO common mode by its drop (21 mV at tt). It
 adds 0.2 nA to the power-down current at ff, 1.98 V and 85 C, and the cell grows by its row and
-tap, about 13 um in height. doc/notes/lobuf_power_down_lo.rst has the figures.
+tap, about 13 um in height. The note "LO buffer gates above the supply in power-down" has the figures.

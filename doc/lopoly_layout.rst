@@ -52,7 +52,7 @@ Matching
 In a mirrored row of four branches one pair of neighbours in the phase sequence never meets. Here
 it is branch 4 and branch 1 (QP and IP), which couple 0.33 fF against 0.45 to 0.47 fF for the
 other three pairs. The pitch is kept at 11.4 um because a tighter row makes that imbalance worse
-(doc/notes/lopoly_line_load.rst).
+(the note "Polyphase channel lines load the LO buffers").
 
 Ports
 -----
@@ -102,17 +102,17 @@ plates.
 Results
 -------
 
-``signoff run signoff/venmix_lopoly.toml -j 2 --out build/helper-lopoly/full`` ends SIGNOFF PASS:
+``signoff run signoff/venmix_lopoly.toml`` on the tree of commit 6d4c302 ends SIGNOFF PASS:
 
 - DRC, no violation in the kit's KLayout deck or in Magic's full rules;
 - LVS, 36 devices and 7 ports match (the eight dummies dropped as shorted);
 - area_um2 11628, wiring_fF 644;
-- conversion_gain_extracted from 18.16 dB (ss_cold) to 22.37 dB (ff_cold), against 14 dB;
+- conversion_gain_extracted from 18.21 dB (ss_cold) to 22.42 dB (ff_cold), against 14 dB;
 - the fault tests/faults/lopoly_phase_cross.patch (IP and QP swapped at the second stage) fails LVS.
 
 The chain, with the polyphase extracted and with its schematic, from ``signoff sim
-signoff/venmix_lopoly.toml chain_cg --corner tt,ss_hot,ss_cold,ff_cold -j 2 --out
-build/helper-lopoly/ex4`` and the same command with ``--schematic`` (build/helper-lopoly/sch4). The
+signoff/venmix_lopoly.toml chain_cg --corner tt,ss_hot,ss_cold,ff_cold -j 2`` and the same
+command with ``--schematic``. The
 LO figures come from ``signoff sim signoff/venmix.toml lo`` at the same corners (schematic) and from
 a copy of signoff/venmix.toml with a layout key for venmix_lopoly (extracted). Both were run on the
 tree of commit 6cce533 with the LO buffer's head switch, which was not yet committed. The extracted

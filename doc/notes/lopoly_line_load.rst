@@ -36,8 +36,9 @@ All at tt on the tree of commit 6cce533 with the LO buffer's head switch:
 
 - schematic, ``signoff sim signoff/venmix.toml lo --corner tt`` and ``signoff sim
   signoff/venmix_lopoly.toml chain_cg --corner tt --schematic``;
-- first drawing, the same benches with its GDS (build/helper-lopoly/first), through copies of
-  both configurations whose layout key points there;
-- final drawing, build/helper-lopoly/lo4_ex and build/helper-lopoly/ex4 (see doc/lopoly_layout.rst);
+- first drawing, the same benches with its GDS, through copies of both configurations whose
+  layout key points there;
+- final drawing, the same benches with the committed drawing (the section "Results" of "LO
+  polyphase layout");
 - tighter row, its extracted netlist given as venmix_lopoly's schematic in a copy of
-  signoff/venmix.toml (build/helper-lopoly/try/lo_compact).
+  signoff/venmix.toml.

@@ -77,7 +77,7 @@ The datasheet is doc/datasheet.md. Every figure below is from the `signoff run` 
 configuration in signoff/ that `make check` makes, in `.ci/run` on a clean clone of commit 7595d23
 on 2026-12-26, on transistors with kit devices, lumped coil models and estimated pad and wire loads.
 The mixer core (placed twice), the LO polyphase and the LO buffer (placed twice) are drawn
-(doc/mixer_core_layout.rst, doc/lopoly_layout.rst, doc/lobuf_layout.rst), extracted with capacitance
+("Mixer core layout", "LO polyphase layout" and "LO buffer layout" in doc/), extracted with capacitance
 only, and every bench that holds them (all but stability) simulates that extraction. The other blocks
 are schematics, and the nets between blocks carry estimated wire loads. Every gain row judges the
 worse of the I and Q paths. The IIP3 rows judge the real-number SystemVerilog model in model/, whose

@@ -404,12 +404,12 @@ has no DRC error in the kit's KLayout deck or in Magic's full rules, and matches
 
 ![mixer core layout](mixer_core_layout.png)
 
-The LO polyphase is drawn by layout/venmix_lopoly.py (doc/lopoly_layout.rst). Every resistor and
+The LO polyphase is drawn by layout/venmix_lopoly.py ("LO polyphase layout"). Every resistor and
 MIM of a stage is a pair of equal units, and each tier places its four branches mirrored about the
 block's axis (dummy, 1, 2, 3, 4, 4, 3, 2, 1, dummy), so every branch has its centroid there and the
 same neighbours at the same pitch. The four outputs run equally long on met2 between VSS lines, the
 I pair to the left buffer and the Q pair to the right. It measures 115.1 by 101.1 um (11628 um2) and
-holds 644 fF of wiring. The LO buffer is drawn by layout/venmix_lobuf.py (doc/lobuf_layout.rst) and
+holds 644 fF of wiring. The LO buffer is drawn by layout/venmix_lobuf.py ("LO buffer layout") and
 placed twice: the CML pair in one diffusion with its drain strips in the order A B B A A B B A A B
 and a dummy at each end, the tail fingers and both mirror units in one row at L 0.5 um, and the loads,
 coupling capacitors and bias resistors each a mirrored pair. It measures 53.7 by 107.0 um (5741 um2)
