@@ -83,7 +83,7 @@ are schematics, and the nets between blocks carry estimated wire loads. Every ga
 worse of the I and Q paths. The IIP3 rows judge the real-number SystemVerilog model in model/, whose
 parameters the model bench fits from transistor runs of each block at the same corner, in both paths
 and both gains. Worst is the worst of six corners: tt, ss_hot, ss_cold and ff_cold of the
-specification, and ss_hot_low and ff_cold_high of our own (doc/corners.rst). Rows marked own are the
+specification, and ss_hot_low and ff_cold_high of our own ("Corners and headroom" in doc/). Rows marked own are the
 project's, not the specification's.
 
 | Row | Limit | tt | Worst | Where | Status |
@@ -143,7 +143,7 @@ one count early by the control logic's testbench, the RF and gain settling count
 ready_after_wake and ready_after_gain_change, and a swapped connection in each drawn block (quad,
 polyphase phases, LO pair drain) by lvs. The noise figure covers the source, gate coil, LNA, bias
 and balun generators with both cores loading the balun, as ngspice's .noise gives them. The whole
-chain's noise figure is only an estimate (doc/datasheet.md), because ngspice has no periodic noise
+chain's noise figure is only an estimate (the datasheet's section "Noise"), because ngspice has no periodic noise
 analysis.
 
 The image rejection rows assume ideal combination of I and Q after VENMIX, as the field states it
