@@ -469,3 +469,9 @@ extracted.
        bench finished, and venmix ended SIGNOFF OPEN with only the pending row open. On commit
        6d4c302, on an otherwise idle machine, CI took 4324 s (473 min of CPU on 8 cores) with the
        same verdicts. That is over the 30 minute aim, which stays unmet.
+   * - 35
+     - Conversion gain was undefined in the README and datasheet, the wake-up rows named the supply,
+       which that figure omits, and "Image rejection" printed unfilled names.
+     - Misleads a reader
+     - Defined; supply withdrawn; the sign-off run's figures filled in.
+     - None; documents only.

@@ -80,9 +80,10 @@ The mixer core (placed twice), the LO polyphase and the LO buffer (placed twice)
 ("Mixer core layout", "LO polyphase layout" and "LO buffer layout" in doc/), extracted with capacitance
 only, and every bench that holds them (all but stability) simulates that extraction. The other blocks
 are schematics, and the nets between blocks carry estimated wire loads. Every gain row judges the
-worse of the I and Q paths. The IIP3 rows judge the real-number SystemVerilog model in model/, whose
-parameters the model bench fits from transistor runs of each block at the same corner, in both paths
-and both gains. Worst is the worst of six corners: tt, ss_hot, ss_cold and ff_cold of the
+worse of the I and Q paths. Conversion gain is the IF differential amplitude over the available
+source voltage, half the open-circuit voltage of the 50 ohm source. The IIP3 rows judge the
+real-number SystemVerilog model in model/, whose parameters the model bench fits from transistor
+runs of each block at the same corner, in both paths and both gains. Worst is the worst of six corners: tt, ss_hot, ss_cold and ff_cold of the
 specification, and ss_hot_low and ff_cold_high of our own ("Corners and headroom" in doc/). Rows marked own are the
 project's, not the specification's.
 
@@ -120,7 +121,7 @@ project's, not the specification's.
 | Model gain against transistors in low gain (dB), own | at most 1 | 0.03 | 0.07 | ss_hot_low | met, model and drawn blocks extracted |
 | Supply current in power-down, control block included (uA), own | at most 1 at tt | 0.088 | | tt | met, drawn blocks extracted and synthesised logic |
 | Supply current in power-down at ff, 1.98 V, 85 C (uA), own | at most 10 | | 0.69 | ff_cold at 85 C | met, drawn blocks extracted and synthesised logic |
-| Wake-up after 1 ms of power-down, bias, IF common modes and supply within 5 percent (us), own | at most 2 | 0.58 | 0.74 | ss_hot | met, drawn blocks extracted, venmix_ctrl co-simulated |
+| Wake-up after 1 ms of power-down, bias reference and IF common modes within 5 percent (us), own | at most 2 | 0.58 | 0.74 | ss_hot | met, drawn blocks extracted, venmix_ctrl co-simulated |
 | Bias reference after the wake-up (uA), own | at least 10 | 40.4 | 25.0 | ss_cold | met, drawn blocks extracted |
 | READY after the wake-up has settled (us of margin), own | at least 0 | 0.48 | 0.32 | ss_hot | met, venmix_ctrl co-simulated |
 | READY after the IF has settled at a new gain (us of margin), own | at least 0 | 0.32 | 0.19 | ss_cold | met, venmix_ctrl co-simulated |

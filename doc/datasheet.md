@@ -167,8 +167,9 @@ two corners of our own, ss_hot_low (1.62 V, 85 C, low) and ff_cold_high (1.98 V,
 Typ is tt. The source column says what was simulated. In every case the LNA, balun, IF buffers, loads
 and biases are schematics with estimated wire loads, and "extracted" means that both mixer cores,
 the polyphase and both LO buffers are the extracted layout (capacitance only), with estimated wire
-loads on the nets between blocks. The run column refers to the
-runs listed below the table.
+loads on the nets between blocks. Conversion gain is the IF differential amplitude over the
+available source voltage, half the open-circuit voltage of the 50 ohm source. The run column refers
+to the runs listed below the table.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source | Run |
 |---|---|---|---|---|---|---|---|
@@ -194,7 +195,7 @@ runs listed below the table.
 | Supply power while converting | RF -40 dBm, high gain | 10.17 | 19.25 | 25.89 | mW | transistors, extracted | A |
 | Supply current in power-down | EN low for 1 ms, CLK stopped, control block included | 0.0004 | 0.088 | 0.43 | uA | transistors, extracted and synthesised logic | A |
 | Supply current in power-down at ff, 1.98 V, 85 C | as above | | | 0.69 | uA | transistors, extracted and synthesised logic | A |
-| Wake-up, bias reference, IF common modes and supply within 5 percent | from EN rising after 1 ms of power-down | 0.48 | 0.58 | 0.74 | us | transistors, extracted, venmix_ctrl co-simulated | A |
+| Wake-up, bias reference and IF common modes within 5 percent | from EN rising after 1 ms of power-down | 0.48 | 0.58 | 0.74 | us | transistors, extracted, venmix_ctrl co-simulated | A |
 | READY after EN rises | as above | | 1.06 | | us | as above | A |
 | READY after the wake-up has settled, margin | as above | 0.32 | 0.48 | 0.59 | us | as above | A |
 | READY after the IF has settled at a new gain, margin | GAIN_LOW high, then low | 0.19 | 0.32 | 0.38 | us | as above | A |
@@ -255,19 +256,19 @@ runs. The mu row holds no core, because the stability bench takes the LNA alone 
 ## Image rejection
 
 Both paths are the same cells, so at the corners without mismatch the I/Q error comes from the
-polyphase's loading and the buffers, and the rejection is IRR_CORNERS dB or more. Under mismatch the
-common-gate pairs of the two cores set almost all of the gain error and half of the phase variance:
-their current error lands in the switches and moves the pole at each quad's sources, whose phase at
-2.45 GHz goes straight into the IF. The LO buffers' transistors set the other half of the phase
-variance, and the bleeds, quads, polyphase and the rest add little. The note "I/Q error under
-mismatch" splits the error by device group.
+polyphase's loading and the buffers, and the rejection is 43.3 dB or more (ss_hot, run A). Under
+mismatch the common-gate pairs of the two cores set almost all of the gain error and half of the
+phase variance: their current error lands in the switches and moves the pole at each quad's sources,
+whose phase at 2.45 GHz goes straight into the IF. The LO buffers' transistors set the other half of
+the phase variance, and the bleeds, quads, polyphase and the rest add little. The note "I/Q error
+under mismatch" splits the error by device group.
 
-The worst of CI's ten samples at tt has IRR_WORST_TEXT (run A), against the row's 30 dB. We aimed at
-33 dB, and did not reach it. A common-gate pair at 0.3 um, with its replica and bleed reference,
-halved the pair's share and gave 38.7 dB at worst over the ten samples, at 1.2 dB of gain, but left
-the bleed reference or the pair itself under the 50 mV saturation margin at ss_hot_low at every
-length that helps (0.2, 0.25 and 0.3 um, and 0.3 um with a shorter bleed), so the core is unchanged.
-The pair needs more headroom at ss_hot_low before it can be lengthened.
+The worst of CI's ten samples at tt has 31.12 dB (sample 9, run A), against the row's 30 dB. We
+aimed at 33 dB, and did not reach it. A common-gate pair at 0.3 um, with its replica and bleed
+reference, halved the pair's share and gave 38.7 dB at worst over the ten samples, at 1.2 dB of
+gain, but left the bleed reference or the pair itself under the 50 mV saturation margin at
+ss_hot_low at every length that helps (0.2, 0.25 and 0.3 um, and 0.3 um with a shorter bleed), so
+the core is unchanged. The pair needs more headroom at ss_hot_low before it can be lengthened.
 
 Thirty samples on seeds apart from CI's (``make irr-mismatch`` on the tree of commit 5e4a8ba, whose
 circuits are those of run A) give the spread that the row rests on:
@@ -286,8 +287,8 @@ The fraction comes from a bivariate normal fitted to the 30 samples' gain and ph
 
 | Case | Rejection (dB) | Run |
 |---|---|---|
-| Six corners, least (IRR_CORNER_NAME) | IRR_CORNERS | A |
-| Ten mismatch samples at tt, least | IRR_WORST | A |
+| Six corners, least (ss_hot) | 43.3 | A |
+| Ten mismatch samples at tt, least (sample 9) | 31.12 | A |
 | Thirty mismatch samples at tt outside CI, least | 30.68 | H |
 | Model, 1 to 100 MHz IF, least over the band and the corners (ss_hot) | 48.7 | D |
 | Image tone at 2.41 GHz applied directly at tt, against 54.31 dB estimated in the same run | 54.27 | E |
